@@ -1,4 +1,5 @@
 #include "measures.h"
+#include "stress.h"
 #include "waveform.h"
 
 #include <cmath>
@@ -6,6 +7,7 @@
 #include <cstdlib>
 #include <map>
 #include <set>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -23,9 +25,32 @@ const char* const usage =
     " [--cycles 10]\n"
     "  step   FILE A B --level V --at T [--from T] [--to T]\n"
     "  delta  FILE SIG --from T0 --to T1 --span S\n"
-    "  tone   FILE SIG --freq F --from T0 --to T1\n";
+    "  tone   FILE SIG --freq F --from T0 --to T1\n"
+    "  stress FILE... --cells CELL_FILE,... --instance LINE [--instance LINE]...\n";
 
 using Figures = std::vector<std::pair<std::string, double>>;
+
+// figures, then lines of text that hold no "="
+struct Report {
+    Figures figures;
+    std::vector<std::string> notes;
+};
+
+using Command = Report (*)(const std::vector<std::string>&);
+
+std::vector<std::string> names(const std::string& option, const std::string& value) {
+    std::vector<std::string> items;
+    std::size_t start = 0;
+    while (true) {
+        const std::size_t comma = value.find(',', start);
+        items.push_back(value.substr(start, comma - start));
+        if (items.back().empty())
+            throw MeasureError("option " + option + " has an empty name in '" + value + "'");
+        if (comma == std::string::npos)
+            return items;
+        start = comma + 1;
+    }
+}
 
 class Arguments {
 public:
@@ -92,20 +117,7 @@ public:
         return static_cast<int>(result);
     }
 
-    std::vector<std::string> list(const std::string& option) const {
-        std::vector<std::string> items;
-        const std::string& value = text(option);
-        std::size_t start = 0;
-        while (true) {
-            const std::size_t comma = value.find(',', start);
-            items.push_back(value.substr(start, comma - start));
-            if (items.back().empty())
-                throw MeasureError("option " + option + " has an empty name in '" + value + "'");
-            if (comma == std::string::npos)
-                return items;
-            start = comma + 1;
-        }
-    }
+    std::vector<std::string> list(const std::string& option) const { return names(option, text(option)); }
 
     Window window(const Waveform& wave) const {
         return checkWindow(wave, {number("--from", wave.start()), number("--to", wave.end())});
@@ -199,12 +211,70 @@ Figures tone(const std::vector<std::string>& words) {
     return {{"tone_v", measureTone(wave, args.signal(0), frequency, args.window(wave))}};
 }
 
+Report stress(const std::vector<std::string>& words) {
+    std::vector<std::string> files;
+    std::vector<std::string> cellFiles;
+    std::vector<Instance> instances;
+    for (std::size_t index = 0; index < words.size(); ++index) {
+        const std::string& word = words[index];
+        if (word.rfind("--", 0) != 0) {
+            files.push_back(word);
+            continue;
+        }
+        if (word != "--cells" && word != "--instance")
+            throw MeasureError("unknown option " + word);
+        if (index + 1 == words.size())
+            throw MeasureError("option " + word + " needs a value");
+        const std::string& value = words[++index];
+        if (word == "--instance") {
+            instances.push_back(parseInstance(value));
+            continue;
+        }
+        if (!cellFiles.empty())
+            throw MeasureError("option --cells given twice");
+        cellFiles = names(word, value);
+    }
+    if (files.empty())
+        throw MeasureError("expected at least one file");
+    if (cellFiles.empty())
+        throw MeasureError("option --cells is required");
+    if (instances.empty())
+        throw MeasureError("option --instance is required");
+
+    CellLibrary library;
+    for (const std::string& path : cellFiles)
+        readCells(path, library);
+    const std::vector<ProbedDevice> devices = probeDevices(library, instances);
+
+    StressResult worst;
+    std::string worstFile;
+    for (const std::string& file : files) {
+        const StressResult result = measureStress(readWaveform(file), devices);
+        if (result.volts > worst.volts) {
+            worst = result;
+            worstFile = file;
+        }
+    }
+
+    std::ostringstream note;
+    note.precision(9);
+    note << "stress_v set by " << worst.device << " (" << worst.model << ") from " << terminalName(worst.first)
+         << " to " << terminalName(worst.second) << " at " << worst.time << " s in " << worstFile;
+    return {{{"stress_v", worst.volts}}, {note.str()}};
+}
+
+template <Figures (*measure)(const std::vector<std::string>&)>
+Report figuresOnly(const std::vector<std::string>& words) {
+    return {measure(words), {}};
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    const std::map<std::string, Figures (*)(const std::vector<std::string>&)> commands = {
-        {"duty", duty}, {"period", period}, {"lock", lock},   {"counts", counts},
-        {"step", step}, {"delta", delta},   {"tone", tone}};
+    const std::map<std::string, Command> commands = {
+        {"duty", figuresOnly<duty>}, {"period", figuresOnly<period>}, {"lock", figuresOnly<lock>},
+        {"counts", figuresOnly<counts>}, {"step", figuresOnly<step>}, {"delta", figuresOnly<delta>},
+        {"tone", figuresOnly<tone>}, {"stress", stress}};
 
     if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
         std::fputs(usage, stdout);
@@ -220,9 +290,11 @@ int main(int argc, char** argv) {
     }
 
     try {
-        const Figures figures = commands.at(argv[1])(std::vector<std::string>(argv + 2, argv + argc));
-        for (const auto& [name, value] : figures)
+        const Report report = commands.at(argv[1])(std::vector<std::string>(argv + 2, argv + argc));
+        for (const auto& [name, value] : report.figures)
             std::printf("%s = %.9g\n", name.c_str(), value);
+        for (const std::string& note : report.notes)
+            std::printf("%s\n", note.c_str());
     } catch (const std::exception& error) {
         std::fprintf(stderr, "lapel_measure: %s\n", error.what());
         return 2;

@@ -242,3 +242,47 @@ MEASURE_TEST(cli_fails_on_bad_requests) {
     expectFailure("spread " + file + " 'v(c30)'", "unknown command 'spread'");
     expectFailure("", "no command given");
 }
+
+MEASURE_TEST(cli_stress_over_two_files) {
+    // the pair cell with xn at 1.75 V from d to b in the first file, and 1.6 V in the second
+    const std::vector<std::string> names{"time", "v(in)", "v(out)", "v(xdut.tail)", "v(xdut.bias)", "v(vdd_dut)"};
+    const auto wave = [&](double peak) {
+        lapel::Waveform result;
+        result.names = names;
+        result.columns = {{0, 1e-9, 2e-9}, {0.6, 0.2, 0.9}, {0.6, peak, 0.1}, {0.3, 0.35, 0.2}, {0.5, 0.5, 0.5},
+                          {1.2, 1.2, 1.2}};
+        return result;
+    };
+    const std::string high = written(wave(1.75), "stress_high.txt");
+    const std::string low = written(wave(1.6), "stress_low.txt");
+    const std::string cells = " --cells " + quote(caseFile("stress_cells.sp"));
+    const std::string instances = " --instance 'xdut in out vdd_dut 0 pair' --instance 'xr a b passive'";
+    for (const auto& [files, worst] : {std::pair{low + " " + high, high}, std::pair{high + " " + low, high}}) {
+        const Run result = run("stress " + files + cells + instances);
+        expect(result.status == 0 && result.err.empty(), "run failed: " + describe(result));
+        expect(result.out.size() == 2, std::to_string(result.out.size()) + " lines printed, expected 2");
+        expect(result.out[0] == "stress_v = 1.75", "figure line '" + result.out[0] + "'");
+        const std::string note =
+            "stress_v set by xdut.xn (sg13_lv_nmos) from d to b at 1e-09 s in " + worst.substr(1, worst.size() - 2);
+        expect(result.out[1] == note, "note line '" + result.out[1] + "', expected '" + note + "'");
+    }
+}
+
+MEASURE_TEST(cli_stress_fails_on_bad_input) {
+    const lapel::Waveform partial = signals::sample({0, 1e-9}, {{"v(in)", [](double) { return 0.6; }},
+                                                                {"v(out)", [](double) { return 1.0; }}});
+    const std::string file = written(partial, "stress_partial.txt");
+    const std::string cells = " --cells " + quote(caseFile("stress_cells.sp"));
+    const std::string instance = " --instance 'xdut in out vdd_dut 0 pair'";
+    expectFailure("stress " + file + cells + instance, "no column 'v(xdut.tail)' in the file, for terminal s");
+    expectFailure("stress " + file + " --cells " + quote(caseFile("stress_garbled.sp")) + instance,
+                  "'xn' is a 'vss', which is not a kit device");
+    expectFailure("stress " + file + cells + " --instance 'xdut in out vdd_dut 0 pear'", "no cell file defines");
+    expectFailure("stress " + file + cells + " --instance 'xr a b passive'", "hold no sg13_lv_nmos");
+    expectFailure("stress " + file + " --cells " + quote(caseFile("no_such_cells.sp")) + instance, "cannot open");
+    expectFailure("stress " + file + cells, "option --instance is required");
+    expectFailure("stress " + file + instance, "option --cells is required");
+    expectFailure("stress" + cells + instance, "expected at least one file");
+    expectFailure("stress " + file + cells + instance + " --level 0.6", "unknown option --level");
+    expectFailure("stress " + quote(caseFile("garbled_word.txt")) + cells + instance, "is not a finite number");
+}

@@ -1,6 +1,6 @@
 # Measurement code
 
-`lapel_measure` reads a waveform written by ngspice's `wrdata` and prints figures for the benches. The library behind it has three parts: `waveform` reads the file into columns, `crossings` finds level crossings, and `measures` holds one function a measure. `main.cpp` is the command line alone.
+`lapel_measure` reads a waveform written by ngspice's `wrdata` and prints figures for the benches. The library behind it has four parts: `waveform` reads the file into columns, `crossings` finds level crossings, `measures` holds one function a measure, and `stress` reads the project's subcircuits and finds the largest voltage across a device. `main.cpp` is the command line alone.
 
 ## Input
 
@@ -25,8 +25,9 @@ lapel_measure COMMAND FILE SIGNAL... OPTIONS
 | `step` | A B | `--level V` `--at T` `[--from T]` `[--to T]` | `step_ps`, `step_sign`, `phase_before_ps`, `phase_after_ps` |
 | `delta` | SIG | `--from T0` `--to T1` `--span S` | `delta_v` |
 | `tone` | SIG | `--freq F` `--from T0` `--to T1` | `tone_v` |
+| `stress` | none, and FILE may be repeated | `--cells FILE,...` `--instance LINE`, repeated for each instance | `stress_v` |
 
-Option values are plain numbers in seconds, volts and hertz (`200e-9`, not `200n`). `--osc-phase` takes no value. A window left out is the whole record. Figures are printed as `name = number`, one a line, in the units that the name gives, and the exit status is 0.
+Option values are plain numbers in seconds, volts and hertz (`200e-9`, not `200n`). `--osc-phase` takes no value. A window left out is the whole record. Figures are printed as `name = number`, one a line, in the units that the name gives, and the exit status is 0. `stress` then prints one more line, which holds no `=`, naming the device, the terminal pair, the time and the file of its figure (`stress_v set by xvco.xm1 (sg13_lv_nmos) from d to b at 3.1e-09 s in stress_b15_p2.data`).
 
 ## Definitions
 
@@ -48,12 +49,25 @@ Option values are plain numbers in seconds, volts and hertz (`200e-9`, not `200n
 | `step_ps`, `step_sign` | `phase_after_ps` minus `phase_before_ps`, and its sign (1 or -1). |
 | `delta_v` | Mean of SIG over [T1 - S, T1] minus its mean over [T0, T0 + S], both by trapezoidal integration. |
 | `tone_v` | Amplitude of SIG's component at F, by a single-bin Fourier sum with trapezoidal weights after the window is cut to the largest whole number of periods of F from T0. |
+| `stress_v` | Largest magnitude of the voltage between any two terminals of any device of the instances, over every sample of every file. |
 
 Note that `step` pairs edges by nearest time, so a phase that passes half a period of A changes sign. Phase steps of less than 1 fs count as no step and are an error, since wrdata's nine digits resolve no finer. Offset and slow drift in SIG are not removed before the `tone` sum, so a ramp of R volts across n periods adds R / (pi n) at F.
+
+## Cells read by stress
+
+`stress` reads the subcircuits of the cell files, for example `circuits/vco.sp`, and takes the devices of each instance named by `--instance` (`xvco vctrl band0 band1 band2 band3 ibias_vco outp outn vdd_vco 0 vco`, as written in the deck). Each device is an x-line whose model is `sg13_lv_nmos` or `sg13_lv_pmos`, with exactly four nets in the order d, g, s, b. Other kit devices (`rppd`, `cap_cmim` and every other subcircuit of the kit's ngspice models) are skipped, and so are lines that are not x-lines. Continuation lines (`+`), comment lines (`*`) and comments after `;` are allowed, and names are read in lower case as ngspice does.
+
+| Net of a terminal | Column |
+|---|---|
+| A port of the subcircuit | `v(NET)`, where NET is the instance's net on that port |
+| Any other net | `v(INSTANCE.NET)`, for example `v(xvco.tail)` |
+| `0` or `gnd`, directly or through a port | none, zero volts |
 
 ## Errors
 
 Every problem ends the run with exit status 2 and a single line on stderr, starting `lapel_measure:`, and no figure is printed. This covers a missing or empty file, a header alone, a missing or repeated column, a field that is not a finite number (`nan` and `inf` included), a row with the wrong number of fields, a last line with no line end (a truncated write), time that does not increase, a window outside the data, too few crossings or intervals for the measure, and an unknown command or option or a malformed value.
+
+For `stress` it also covers a cell file that cannot be read, a continuation line with nothing before it, a nested or unclosed `.subckt`, a subcircuit defined twice, an instance of an unknown subcircuit or with the wrong number of nets, and instances that hold no device. Inside an instantiated subcircuit, an x-line of anything but a kit device is an error rather than a skip, because only one level is read, and so is a device with other than four nets.
 
 ## Tests
 
