@@ -3,7 +3,7 @@ LAPEL pump bench: currents over the control window, icp*r1 and the locked refere
 .param vdd=1.2
 .param dfb=1.1n
 .param atrip=0.6
-.param vco_on=0 vtune={vdd/2}
+.param vco_on=0 vtune={vdd/2} tank_cm=0
 .csparam supply={vdd}
 .csparam vhi={vdd-0.3}
 .csparam vstep={vdd/2-0.3}
@@ -84,10 +84,11 @@ xvbuf outp outn mmd_p mmd_n clk vddv 0 vco_buf
 cmmdp mmd_p 0 10f
 cmmdn mmd_n 0 10f
 cclk clk 0 5f
-ikick outp outn pulse(0 2m 20p 20p 20p 100p 1)
 
-* start the filter at vmid and the input coupling cap near its settled charge
+* start the filter at vmid and the input coupling cap near its settled charge, and the tank, once
+* powered, from a 10 mV imbalance about its operating common mode
 .ic v(vcp)={vdd/2} v(xlf.vz)={vdd/2} v(vctrl)={vdd/2} v(xrb.a)={atrip-vdd/2}
+.ic v(outp)={vco_on*(tank_cm + 5m)} v(outn)={vco_on*(tank_cm - 5m)}
 
 .options method=trap
 .control
@@ -214,17 +215,22 @@ let vtlo = supply/2 - 0.05
 alterparam vco_on=1
 alterparam vtune=$&vtlo
 reset
-tran 5p 4n
+op
+let common = (v(outp) + v(outn))/2
+set tank = $&common
+alterparam tank_cm=$tank
+reset
+tran 5p 6n
 let vdiff = v(outp) - v(outn)
-meas tran tlo trig vdiff val=0 rise=1 td=2n targ vdiff val=0 rise=6 td=2n
+meas tran tlo trig vdiff val=0 rise=1 td=4n targ vdiff val=0 rise=6 td=4n
 let flo = 5/tlo
 set flo = $&flo
 let vthi = supply/2 + 0.05
 alterparam vtune=$&vthi
 reset
-tran 5p 4n
+tran 5p 6n
 let vdiff = v(outp) - v(outn)
-meas tran thi trig vdiff val=0 rise=1 td=2n targ vdiff val=0 rise=6 td=2n
+meas tran thi trig vdiff val=0 rise=1 td=4n targ vdiff val=0 rise=6 td=4n
 let kvco_mhz_v = 1e-6*(5/thi - $flo)/0.1
 let f_ghz = 1e-9*(5/thi + $flo)/2
 let kvco_source = 1

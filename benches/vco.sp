@@ -1,61 +1,103 @@
-LAPEL oscillator bench: 16 bands at three control voltages
+LAPEL oscillator bench: 16 bands at five control voltages behind the loop filter
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../circuits/bias_gen.sp
+.include ../circuits/loop_filter.sp
 .include ../circuits/vco.sp
 .include ../circuits/vco_buf.sp
-.include sg13g2_stdcell.spice
+.include ../circuits/div23_cml.sp
+.include ../circuits/div2_tspc.sp
 
-.param band=0 vmid={vdd/2} vlo=0.3 vhi={vdd-0.3} dv=0.05
-.param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
-.param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
+* run and frequency window
+* Frequency is read over three cycles from the first rising crossing after window_start, when the
+* slow corner's band 15 is within 4% of its amplitude.
+.param window_start=4.0n run_stop=5.5n
+.csparam window_start={window_start}
+.csparam run_stop={run_stop}
+
+* control window and start-up
+.param vmid={vdd/2} vlo=0.3 vhi={vdd-0.3} dv=0.05
+.param tank_cm={vdd} imbalance=10m
+.csparam vmid={vmid}
+.csparam vlo={vlo}
+.csparam vhi={vhi}
+.csparam dv={dv}
+.csparam vdd_level={vdd}
+
+* loop bench mode
+* With a target above zero, every band runs at vmid alone, and the band nearest the target at vmid
+* then runs at the other four control voltages. Only that band's figures are printed.
+.param loop_target_ghz=0
+.csparam loop_target_ghz={loop_target_ghz}
 
 * supplies
 vdd_vco vdd_vco 0 {vdd}
 vdd_buf vdd_buf 0 {vdd}
 vdd_aux vdd_aux 0 {vdd}
 
-* bias_gen forces a share of vdd across rppd, so its 50 uA follows vdd and the
-* rppd sheet resistance (260 ohm/sq typical). The source does the same.
-ibias_vco vdd_aux ibias_vco dc {50u * vdd / 1.2 * 260 / rsh_rppd}
+* bias
+xbias vdd_aux iref_pump ibias_vco ibias_cml vmid_bias vdd_aux 0 bias_gen
+xiref_load iref_pump iref_pump 0 0 sg13_lv_nmos w=5u l=1u ng=5    ; the pump's input diode
 
-* control: vmid, vmid - dv, vmid + dv, vlo, vhi
-vctrl vctrl 0 pwl(0 {vmid} 5.0n {vmid} 5.1n {vmid-dv} 6.8n {vmid-dv} 6.9n {vmid+dv}
-+ 8.6n {vmid+dv} 8.7n {vlo} 10.4n {vlo} 10.6n {vhi} 12.4n {vhi})
+* control, the pump's node held by the bench
+vcp vcp 0 {vmid}
+xfilter vcp vctrl vdd_aux 0 loop_filter
 
-* band bits
-vbit0 bit0_in 0 {bit0*vdd}
-vbit1 bit1_in 0 {bit1*vdd}
-vbit2 bit2_in 0 {bit2*vdd}
-vbit3 bit3_in 0 {bit3*vdd}
-xdrv0 band0 bit0_in vdd_aux 0 sg13g2_buf_1
-xdrv1 band1 bit1_in vdd_aux 0 sg13g2_buf_1
-xdrv2 band2 bit2_in vdd_aux 0 sg13g2_buf_1
-xdrv3 band3 bit3_in vdd_aux 0 sg13g2_buf_1
+* band bits, through the logic's output impedance
+vbit0 bit0_in 0 0
+vbit1 bit1_in 0 0
+vbit2 bit2_in 0 0
+vbit3 bit3_in 0 0
+rbit0 bit0_in band0 1k
+rbit1 bit1_in band1 1k
+rbit2 bit2_in band2 1k
+rbit3 bit3_in band3 1k
 
 xvco vctrl band0 band1 band2 band3 ibias_vco outp outn vdd_vco 0 vco
 xbuf outp outn mmd_p mmd_n clk vdd_buf 0 vco_buf
 
 * next stages
-* Inputs of div23_cml's clock pair and div2_tspc's clock, taken from the first
-* harmonic of their pin currents with both cells dividing. The cells themselves
-* quadruple the run time.
-cload_p mmd_p 0 33f
-cload_n mmd_n 0 33f
-cload_clk clk 0 11f
+* The first divider cell divides by 2 with modin low, and the lane divider toggles. Their outputs
+* carry the clock gates of the cells after them.
+xdiv mmd_p mmd_n ibias_cml 0 0 modout div_clk vdd_aux 0 div23_cml
+cdiv_clk div_clk 0 20f                                              ; div23 clock gates and wire
+xlane clk lane laneb vdd_aux 0 div2_tspc
+clane lane 0 60f                                                    ; 50 fF route and the word divider
 
-* start-up kick
-ikick outp outn pulse(0 2m 20p 20p 20p 100p 1)
+* operating point guesses at tt
+* The divider's clock is balanced at the operating point and bias_gen has a start-up loop, so
+* without these every run's operating point went through gmin stepping, about 1.5 s of 11 s.
+.nodeset v(xbias.pb)=0.55 v(xbias.o1)=0.46 v(xbias.nm)=0.46 v(xbias.x)=0.3 v(xbias.ntail)=0.78
++ v(xbias.ss)=1.11 v(xbias.st)=0.46
++ v(xdiv.a_p)=1.04 v(xdiv.a_n)=1.04 v(xdiv.q_p)=1.04 v(xdiv.q_n)=1.04
++ v(xdiv.m_p)=0.87 v(xdiv.m_n)=1.2 v(xdiv.s_p)=0.88 v(xdiv.s_n)=1.2
++ v(xdiv.ta)=0.23 v(xdiv.tad)=0.48 v(xdiv.tah)=0.47 v(xdiv.tat)=0.44
++ v(xdiv.tq)=0.24 v(xdiv.tqd)=0.47 v(xdiv.tqh)=0.47
++ v(xdiv.tm)=0.25 v(xdiv.tmd)=0.91 v(xdiv.tmh)=0.56 v(xdiv.tmt)=0.77
++ v(xdiv.ts)=0.24 v(xdiv.tsd)=0.88 v(xdiv.tsh)=0.55 v(xdiv.tst)=0.55
++ v(xdiv.tom)=0.26 v(xdiv.toq)=0.32
++ v(xlane.q)=0.2 v(xlane.x)=0.1 v(xlane.y)=0.63
+
+* loop gain probe
+* ac only, and an open circuit in the transient
+iprobe outn outp dc 0 ac 1
+
+* start-up
+* The operating point holds the 10 mV imbalance across the coil's 1.5 ohm halves, so the coil
+* currents also start 3.3 mA apart and the tank's first swing is about 0.1 V.
+.ic v(outp)={tank_cm + imbalance/2} v(outn)={tank_cm - imbalance/2}
 
 .options method=trap
 .control
 set num_threads=1
-let f_lo = vector(16) * 0
-let f_mid = vector(16) * 0
-let f_hi = vector(16) * 0
-let f_dn = vector(16) * 0
-let f_up = vector(16) * 0
+set wr_singlescale
+set wr_vecnames
+let f_run = vector(80) * 0
+let v_run = vector(80) * 0
+let startup = vector(80) * 0
+let gain = vector(5) * 0
 let amp = vector(16) * 0
 let i_vco = vector(16) * 0
 let i_buf = vector(16) * 0
@@ -63,110 +105,237 @@ let mmd_amp = vector(16) * 0
 let mmd_cm = vector(16) * 0
 let clk_hi = vector(16) * 0
 let clk_lo = vector(16) * 0
+let divide = vector(32) * 0
+
+* tank common mode, the same in every band and at every control voltage
+op
+let common = (v(outp) + v(outn)) / 2
+set tank = $&common
+echo tank_cm_v = $tank
+alterparam tank_cm = $tank
+reset
+destroy all
+
+* control voltages, and the band bits' levels
+let set_voltage = vector(5) * dv + vmid - 2 * dv
+let set_voltage[0] = vlo
+let set_voltage[4] = vhi
+let bit_level = vector(4) * 0
+
+let loop_band = -1
+foreach p 2 1 3 0 4
+  if loop_target_ghz > 0 and $p = 1
+    let f_vmid = vector(16) * 0
+    foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+      let run = $b * 5 + 2
+      let f_vmid[$b] = f_run[$&run]
+    end
+    let miss = abs(f_vmid - loop_target_ghz)
+    let loop_band = 0
+    foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+      if miss[$b] < miss[$&loop_band]
+        let loop_band = $b
+      end
+    end
+  end
+  foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+    if loop_band < 0 or $b = loop_band
+      let bit_level[0] = ($b - 2 * floor($b / 2)) * vdd_level
+      let bit_level[1] = (floor($b / 2) - 2 * floor($b / 4)) * vdd_level
+      let bit_level[2] = (floor($b / 4) - 2 * floor($b / 8)) * vdd_level
+      let bit_level[3] = floor($b / 8) * vdd_level
+      alter vbit0 dc = bit_level[0]
+      alter vbit1 dc = bit_level[1]
+      alter vbit2 dc = bit_level[2]
+      alter vbit3 dc = bit_level[3]
+      alter vcp dc = set_voltage[$p]
+
+      * loop gain at band 15
+      * The pair's differential conductance is -gm/2, so the tank's own loss is Re(Y) + gm/2 where
+      * the admittance across the tank Y is real, and the loop gain is gm/2 over that loss.
+      if $b = 15 and loop_target_ghz = 0
+        op
+        let gm_pair = @n.xvco.xm1.nsg13_lv_nmos[gm]
+        set pair = $&gm_pair
+        ac lin 301 2g 5g
+        let y = 1 / (v(outp) - v(outn))
+        let y_re = real(y)
+        let y_im = imag(y)
+        meas ac f_resonance when y_im=0 cross=1
+        meas ac g_resonance find y_re at=f_resonance
+        let gain[$p] = $pair / 2 / (g_resonance + $pair / 2)
+        destroy all
+      end
+
+      tran 5p $&run_stop
+      let vd = v(outp) - v(outn)
+      meas tran t_open when vd=0 rise=1 td=$&window_start
+      meas tran t_close when vd=0 rise=4 td=$&window_start
+      meas tran vd_max max vd from=$&t_open to=$&t_close
+      meas tran vd_min min vd from=$&t_open to=$&t_close
+      meas tran vctrl_mean avg v(vctrl) from=$&t_open to=$&t_close
+      let rise_level = 0.45 * (vd_max - vd_min)
+      let fall_level = -rise_level
+      meas tran t_rise when vd=$&rise_level rise=1
+      meas tran t_fall when vd=$&fall_level fall=1
+
+      let run = $b * 5 + $p
+      let f_run[$&run] = 3e-9 / (t_close - t_open)
+      let v_run[$&run] = vctrl_mean
+      let startup[$&run] = ((t_rise lt t_fall) * t_rise + (t_rise ge t_fall) * t_fall) * 1e9
+
+      if $p = 2
+        meas tran i_v avg i(vdd_vco) from=$&t_open to=$&t_close
+        meas tran i_b avg i(vdd_buf) from=$&t_open to=$&t_close
+        meas tran mp_max max v(mmd_p) from=$&t_open to=$&t_close
+        meas tran mp_min min v(mmd_p) from=$&t_open to=$&t_close
+        meas tran ck_max max v(clk) from=$&t_open to=$&t_close
+        meas tran ck_min min v(clk) from=$&t_open to=$&t_close
+        let half = vdd_level / 2
+        meas tran cml_first when v(div_clk)=$&half rise=1 td=$&window_start
+        meas tran cml_second when v(div_clk)=$&half rise=2 td=$&window_start
+        meas tran lane_first when v(lane)=$&half rise=1 td=$&window_start
+        meas tran lane_second when v(lane)=$&half rise=2 td=$&window_start
+        let divide[$b] = (cml_second - cml_first) / (t_close - t_open) * 3
+        let lane_index = $b + 16
+        let divide[$&lane_index] = (lane_second - lane_first) / (t_close - t_open) * 3
+        let amp[$b] = (vd_max - vd_min) / 2
+        let i_vco[$b] = -1e3 * i_v
+        let i_buf[$b] = -1e3 * i_b
+        let mmd_amp[$b] = (mp_max - mp_min) / 2
+        let mmd_cm[$b] = (mp_max + mp_min) / 2
+        let clk_hi[$b] = ck_max
+        let clk_lo[$b] = ck_min
+      end
+
+      * every net on an sg13_lv terminal of vco and vco_buf, for lapel_measure stress
+      * The list follows the present cells, and the measure stops on a net that a new cell adds.
+      if loop_target_ghz = 0
+        wrdata stress_b{$b}_p{$p}.data v(outp) v(outn) v(ibias_vco) v(xvco.pdiode) v(xvco.ngate) v(vdd_vco)
+        + v(xvco.ctap) v(xvco.pgate) v(xvco.wp) v(vctrl) v(xvco.wn) v(xvco.n1) v(xvco.vbw) v(xvco.n2)
+        + v(xvco.bandb0) v(band0) v(xvco.vhalf) v(xvco.sw0p) v(xvco.swg0) v(xvco.sw0n) v(xvco.bandb1)
+        + v(band1) v(xvco.sw1p) v(xvco.swg1) v(xvco.sw1n) v(xvco.bandb2) v(band2) v(xvco.sw2p) v(xvco.swg2)
+        + v(xvco.sw2n) v(xvco.bandb3) v(band3) v(xvco.sw3p) v(xvco.swg3) v(xvco.sw3n) v(xbuf.nbias) v(mmd_n)
+        + v(xbuf.cg_p) v(xbuf.cml_tail) v(mmd_p) v(xbuf.cg_n) v(xbuf.c1) v(xbuf.ci) v(vdd_buf) v(xbuf.c2)
+        + v(clk) v(xbuf.d1) v(xbuf.di) v(xbuf.d2)
+      end
+      destroy all
+    end
+  end
+end
+
+* frequencies at the set control voltages
+* The varactors pump charge into vctrl while the tank starts, and R3 with the vctrl load
+* returns it over about 10 ns, so vctrl's mean is still tens of mV above the source in the
+* window. Each frequency is moved to its set voltage along the band's slope there: the chord
+* from vmid - dv to vmid + dv for the three middle points, and the chord to the neighbouring
+* point for the two ends.
+let f_lo = vector(16) * 0
+let f_mid = vector(16) * 0
+let f_hi = vector(16) * 0
+let kvco = vector(16) * 0
+let offset = vector(16) * 0
+foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  if loop_band < 0 or $b = loop_band
+    let first = $b * 5
+    let last = first + 4
+    let fr = f_run[$&first,$&last]
+    let vr = v_run[$&first,$&last]
+    let slope = (fr[3] - fr[1]) / (vr[3] - vr[1])
+    let slope_lo = (fr[1] - fr[0]) / (vr[1] - vr[0])
+    let slope_hi = (fr[4] - fr[3]) / (vr[4] - vr[3])
+    let f_lo[$b] = fr[0] - slope_lo * (vr[0] - vlo)
+    let f_mid[$b] = fr[2] - slope * (vr[2] - vmid)
+    let f_hi[$b] = fr[4] - slope_hi * (vr[4] - vhi)
+    let kvco[$b] = slope * 1e3
+    let offset_band = vecmax(abs(vr - set_voltage))
+    let offset[$b] = offset_band
+  end
+end
 
 foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  alterparam band = $b
-  reset
-  tran 5p 12.4n
-  let vd = v(outp) - v(outn)
-
-  meas tran t_mid trig vd val=0 rise=1 td=3.5n targ vd val=0 rise=4 td=3.5n
-  meas tran t_dn trig vd val=0 rise=1 td=5.3n targ vd val=0 rise=4 td=5.3n
-  meas tran t_up trig vd val=0 rise=1 td=7.1n targ vd val=0 rise=4 td=7.1n
-  meas tran t_lo trig vd val=0 rise=1 td=8.9n targ vd val=0 rise=4 td=8.9n
-  meas tran t_hi trig vd val=0 rise=1 td=10.9n targ vd val=0 rise=4 td=10.9n
-  meas tran vd_max max vd from=3.5n to=5n
-  meas tran vd_min min vd from=3.5n to=5n
-  meas tran i_v avg i(vdd_vco) from=3.5n to=5n
-  meas tran i_b avg i(vdd_buf) from=3.5n to=5n
-  meas tran mp_max max v(mmd_p) from=3.5n to=5n
-  meas tran mp_min min v(mmd_p) from=3.5n to=5n
-  meas tran ck_max max v(clk) from=3.5n to=5n
-  meas tran ck_min min v(clk) from=3.5n to=5n
-
-  let f_mid[$b] = 3e-9 / t_mid
-  let f_dn[$b] = 3e-9 / t_dn
-  let f_up[$b] = 3e-9 / t_up
-  let f_lo[$b] = 3e-9 / t_lo
-  let f_hi[$b] = 3e-9 / t_hi
-  let amp[$b] = (vd_max - vd_min) / 2
-  let i_vco[$b] = -1e3 * i_v
-  let i_buf[$b] = -1e3 * i_b
-  let mmd_amp[$b] = (mp_max - mp_min) / 2
-  let mmd_cm[$b] = (mp_max + mp_min) / 2
-  let clk_hi[$b] = ck_max
-  let clk_lo[$b] = ck_min
-  destroy all
+  if loop_band < 0 or $b = loop_band
+    let x = f_lo[$b]
+    echo f_b{$b}_lo_ghz = $&x
+    let x = f_mid[$b]
+    echo f_b{$b}_mid_ghz = $&x
+    let x = f_hi[$b]
+    echo f_b{$b}_hi_ghz = $&x
+    let x = kvco[$b]
+    echo kvco_b{$b}_mhz_v = $&x
+  end
 end
 
-* gain at vmid from the points dv either side (2 dv = 0.1 V)
-let kvco = (f_up - f_dn) / 0.1 * 1e3
+if loop_band >= 0
+  echo loop_band = $&loop_band
+else
 
-foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let x = f_lo[$b]
-  echo f_b{$b}_lo_ghz = $&x
-  let x = f_mid[$b]
-  echo f_b{$b}_mid_ghz = $&x
-  let x = f_hi[$b]
-  echo f_b{$b}_hi_ghz = $&x
-  let x = kvco[$b]
-  echo kvco_b{$b}_mhz_v = $&x
+  * band 0 is the highest, band 15 the lowest
+  let fmin = vecmin(f_lo)
+  let fmax = vecmax(f_hi)
+  let reach_up = vecmin(f_hi - f_mid) * 1e3
+  let reach_dn = vecmin(f_mid - f_lo) * 1e3
+  let kvco_min = vecmin(kvco)
+  let kvco_max = vecmax(kvco)
+
+  * bands that reach into 3.12 to 3.28 GHz
+  let locking = (f_hi ge 3.12) * (f_lo le 3.28)
+  let kvco_lock_min = vecmin(kvco * locking + 1e4 * (1 - locking))
+  let kvco_lock_max = vecmax(kvco * locking)
+
+  let overlap = vector(15)
+  let step = vector(15)
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let upper = $k
+    let lower = $k + 1
+    let span = min(f_hi[upper] - f_lo[upper], f_hi[lower] - f_lo[lower])
+    let overlap[$k] = (f_hi[lower] - f_lo[upper]) / span * 100
+    let step[$k] = (f_mid[upper] / f_mid[lower] - 1) * 100
+  end
+  let overlap_min = vecmin(overlap)
+  let step_min = vecmin(step)
+  let step_max = vecmax(step)
+  let amp_min = vecmin(amp)
+  let amp_max = vecmax(amp)
+  let i_vco_max = vecmax(i_vco)
+  let i_buf_max = vecmax(i_buf)
+  let mmd_amp_min = vecmin(mmd_amp)
+  let mmd_cm_min = vecmin(mmd_cm)
+  let mmd_cm_max = vecmax(mmd_cm)
+  let clk_hi_min = vecmin(clk_hi)
+  let clk_lo_max = vecmax(clk_lo)
+  let startup_max = vecmax(startup)
+  let gain_min = vecmin(gain)
+  let offset_max = vecmax(abs(offset)) * 1e3
+  let divide_min = vecmin(divide)
+  let divide_max = vecmax(divide)
+
+  echo fmin_ghz = $&fmin
+  echo fmax_ghz = $&fmax
+  echo overlap_pct = $&overlap_min
+  echo reach_up_mhz = $&reach_up
+  echo reach_down_mhz = $&reach_dn
+  echo kvco_min_mhz_v = $&kvco_min
+  echo kvco_max_mhz_v = $&kvco_max
+  echo kvco_lock_min_mhz_v = $&kvco_lock_min
+  echo kvco_lock_max_mhz_v = $&kvco_lock_max
+  echo band_step_min_pct = $&step_min
+  echo band_step_max_pct = $&step_max
+  echo i_vco_ma = $&i_vco_max
+  echo i_buf_ma = $&i_buf_max
+  echo amplitude_v = $&amp_min
+  echo amplitude_max_v = $&amp_max
+  echo mmd_amplitude_v = $&mmd_amp_min
+  echo mmd_cm_min_v = $&mmd_cm_min
+  echo mmd_cm_max_v = $&mmd_cm_max
+  echo clk_high_v = $&clk_hi_min
+  echo clk_low_v = $&clk_lo_max
+  echo load_divide_min = $&divide_min
+  echo load_divide_max = $&divide_max
+  echo startup_ns = $&startup_max
+  echo loop_gain = $&gain_min
+  echo vctrl_offset_mv = $&offset_max
 end
-
-* band 0 is the highest, band 15 the lowest
-let fmin = vecmin(f_lo)
-let fmax = vecmax(f_hi)
-let reach_up = vecmin(f_hi - f_mid) * 1e3
-let reach_dn = vecmin(f_mid - f_lo) * 1e3
-let kvco_min = vecmin(kvco)
-let kvco_max = vecmax(kvco)
-
-* bands that reach into 3.12 to 3.28 GHz
-let locking = (f_hi ge 3.12) * (f_lo le 3.28)
-let kvco_lock_min = vecmin(kvco * locking + 1e4 * (1 - locking))
-let kvco_lock_max = vecmax(kvco * locking)
-
-let overlap = vector(15)
-let step = vector(15)
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let upper = $k
-  let lower = $k + 1
-  let span = min(f_hi[upper] - f_lo[upper], f_hi[lower] - f_lo[lower])
-  let overlap[$k] = (f_hi[lower] - f_lo[upper]) / span * 100
-  let step[$k] = (f_mid[upper] / f_mid[lower] - 1) * 100
-end
-let overlap_min = vecmin(overlap)
-let step_min = vecmin(step)
-let step_max = vecmax(step)
-let amp_min = vecmin(amp)
-let amp_max = vecmax(amp)
-let i_vco_max = vecmax(i_vco)
-let i_buf_max = vecmax(i_buf)
-let mmd_amp_min = vecmin(mmd_amp)
-let mmd_cm_min = vecmin(mmd_cm)
-let mmd_cm_max = vecmax(mmd_cm)
-let clk_hi_min = vecmin(clk_hi)
-let clk_lo_max = vecmax(clk_lo)
-
-echo fmin_ghz = $&fmin
-echo fmax_ghz = $&fmax
-echo overlap_pct = $&overlap_min
-echo reach_up_mhz = $&reach_up
-echo reach_down_mhz = $&reach_dn
-echo kvco_min_mhz_v = $&kvco_min
-echo kvco_max_mhz_v = $&kvco_max
-echo kvco_lock_min_mhz_v = $&kvco_lock_min
-echo kvco_lock_max_mhz_v = $&kvco_lock_max
-echo band_step_min_pct = $&step_min
-echo band_step_max_pct = $&step_max
-echo i_vco_ma = $&i_vco_max
-echo i_buf_ma = $&i_buf_max
-echo amplitude_v = $&amp_min
-echo amplitude_max_v = $&amp_max
-echo mmd_amplitude_v = $&mmd_amp_min
-echo mmd_cm_min_v = $&mmd_cm_min
-echo mmd_cm_max_v = $&mmd_cm_max
-echo clk_high_v = $&clk_hi_min
-echo clk_low_v = $&clk_lo_max
+rusage totcputime
 .endc
 .end

@@ -26,11 +26,10 @@ xc1h vz vss cap_cmim w=81.6u l=81.6u                       ; 10 pF
 * c2
 xc2 vcp vss cap_cmim w=34.6u l=34.6u                       ; 1.8 pF, the pump output adds about 0.2 pF
 
-* r3, third pole on the varactor load
-* the oscillator's vctrl input is about 1.06 pF at vmid, more than the whole 0.5 pF budget of c3,
-* so c3 is left out and r3 is halved to keep the pole near 7.5 MHz
-xr3a vcp r3a vss rppd w=1u l=38.65u                        ; 2 x 10k
-xr3b r3a vctrl vss rppd w=1u l=38.65u                      ; 10k
+* r3, third pole with c3
+* c3 is a cap_cmim inside the oscillator at its control input, where it also grounds the
+* varactors' second-harmonic current, so with the varactor load about 2 pF sits at vctrl
+xr3 vcp vctrl vss rppd w=1u l=38.65u                        ; 10k, pole near 8 MHz
 
 cw_vctrl vctrl vss 20f                                     ; wire estimate, 100 um
 .ends loop_filter

@@ -4,21 +4,21 @@
 * The cml tail follows (vdd - vgs) over rppd and the loads are rppd too, so
 * the output common mode tracks vdd and holds near 0.85 v at every corner.
 xr_ref vdd nbias vss rppd w=0.5u l=20u                        ; 10 kohm, about 60 ua
-xm_ref nbias nbias vss vss sg13_lv_nmos w=2u l=0.26u ng=1
-xr_gtop vdd vgate vss rppd w=0.5u l=20u                       ; input common mode at 0.8 vdd, 0.25 v left on the tail
+xm_ref nbias nbias vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+xr_gtop vdd vgate vss rppd w=0.5u l=34.3u                     ; input common mode at 0.7 vdd, so the gate peak stays under 1.45 v at fast
 xr_gbot vgate vss vss rppd w=0.5u l=80u
 xc_gate vgate vss cap_cmim w=15u l=15u                        ; 0.34 pf
 
 * cml buffer for div23_cml
-xcc_p inp cg_p cap_cmim w=10u l=10u                           ; 150 ff, ten times the pair's gate
-xcc_n inn cg_n cap_cmim w=10u l=10u
+xcc_p inp cg_p cap_cmim w=7u l=7u                             ; 73 ff, passes 0.7 to 0.77 of the tank swing to the gate
+xcc_n inn cg_n cap_cmim w=7u l=7u
 xrg_p cg_p vgate vss rppd w=0.5u l=30u                        ; 16 kohm
 xrg_n cg_n vgate vss rppd w=0.5u l=30u
 xm1 mmd_n cg_p cml_tail vss sg13_lv_nmos w=16u l=0.13u ng=8   ; switches fully on 0.3 v a side
 xm2 mmd_p cg_n cml_tail vss sg13_lv_nmos w=16u l=0.13u ng=8
 xrl_p vdd mmd_p vss rppd w=2u l=3.2u                          ; 450 ohm, 0.3 v a side at 3.8 ghz into div23_cml at the slow corner
 xrl_n vdd mmd_n vss rppd w=2u l=3.2u
-xm_tail cml_tail nbias vss vss sg13_lv_nmos w=60u l=0.26u ng=30 ; 30 x xm_ref, 1.8 ma
+xm_tail cml_tail nbias vss vss sg13_lv_nmos w=108u l=0.26u ng=54 ; 27 x xm_ref, 1.6 ma; wide for the lower input common mode
 
 * cmos clock
 xcc_clk inp ci cap_cmim w=8u l=8u                             ; 96 ff

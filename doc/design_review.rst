@@ -74,3 +74,77 @@ Second review
      - misses the sigma row
      - A switched load of half a fine step on the matching line, with D computed in half steps.
      - Built into the first-cut restorer and its sequencer. The mismatch bench of the duty_sigma row is not built yet, and the case stands in the pending list.
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches and notes were read against the specification, with short runs at tt where a reading needed a number.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The reset path of the restorer swallows the one-shot pulse. At tt, trim 0, code 5 with two fine loads, the pulse narrows from 182 ps at the one-shot to a 1 ps runt at the output flop's reset, so the output is set once and never reset.
+     - blocks the duty rows
+     - Carry an edge, not a pulse, down the set and reset paths, and make the reset pulse locally at the output flop, self-timed and ended by the flop's own state.
+     - None yet. The restorer is still the first cut, and the case stands in the pending list.
+   * - The calibration state cannot tell a missing reset from a late one, so with no reset it walks to its lower end and raises ready on a stuck output.
+     - false ready
+     - Detect that the reset was seen, and raise ready only after the output has been seen to toggle at the coded setting.
+     - None yet, listed in the pending list.
+   * - REF and REFB keep toggling at the unselected mux inputs during generation, which moved the set pulse width between 59 and 117 ps.
+     - duty error
+     - Hold REF and REFB low while the restorer generates.
+     - None yet, listed in the pending list.
+   * - The duty bench's 20 ps maximum step moved a tap by 13.8 ps and the reset by 19 ps against a 10 ps run.
+     - false figures
+     - A convergence run at each corner, and the bench run at the step that passes it.
+     - None yet, listed in the pending list.
+   * - The varactors' control node has no RF ground, so vctrl carries 178 mV peak to peak at twice the oscillator frequency behind R3, and the oscillator ran 19 to 26 MHz faster in the loop than on its bench with an ideal control source.
+     - wrong gain and range
+     - C3 is a cap_cmim of about 1 pF inside the oscillator at its control input, R3 is 10 kohm, and bench vco drives vctrl through the loop filter with the bias from bias_gen and the buffer loaded by dividing div23_cml and div2_tspc.
+     - Bench vco at every corner, and the loop bench's fit_error_mhz (run start against the fit from the same corner).
+   * - The ten-cycle transistor runs started from a vctrl moved by the start run's frequency error, a state that no loop reached, and correction_sign compared the early run with the late one, which cancels a common drift.
+     - figure does not show what it names
+     - The ten-cycle runs start from the settled state. A third run with no offset gives the drift, and correction_sign is 1 only when the early run raises vctrl and the late run lowers it, each against the drift run.
+     - Bench loop prints drift_mv, response_advance_mv and response_retard_mv at every corner.
+   * - The tank was centred on vdd and peaked at 1.85 V at tt, so the pair's drains, the varactor gates and the off bank switches passed the kit's 1.6 V safe-operating limit.
+     - reliability
+     - The current source is on top, into the coil's centre tap, with the NMOS pair's sources at ground, so the tank sits near the pair's gate-source voltage (0.5 to 0.68 V). The varactors are pmos units with the gate on vctrl and the channel and well on a node coupled to the tank through 4 pF, the off bank switch ends sit at a decoupled half supply, and the buffer's input is biased at 0.7 vdd behind a smaller coupling cap. The worst pair is 1.42 V at fast (gate to bulk of the buffer's input pair, hand runs).
+     - Row oscillator_stress at every corner, from the stress measure of bench vco over every band and both ends of the control window.
+   * - Every oscillator run started with an ideal 2 mA, 100 ps current kick across the tank, so an ideal source sat inside the oscillator and the start-up margin was never shown.
+     - ideal source, unshown margin
+     - The tank starts from initial conditions with a small differential imbalance, in the oscillator, pump and loop benches.
+     - Bench vco prints startup_ns and loop_gain at every corner.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the current source on top the tank's common mode is the pair's gate-source voltage, about 0.5 V, so an NMOS varactor with its gate on the tank has its C-V step below the 0.3 V end of the control window, and the gain at vmid collapses.
+     - blocks lock
+     - The varactors are AC-coupled to the tank. Their gate is on vctrl, and the coupled channel and well are biased one pmos gate-source voltage above vdd/2 by two varactor-sized diodes between 1 kohm resistors, so the C-V step sits at vdd/2 and follows the threshold.
+     - Bench vco: gain and reach at vmid at every corner, and row oscillator_stress.
+   * - The off bank switches stay over 1.6 V whatever the tank's common mode while their ends are pulled to vdd, because the ends follow the tank through the bank capacitor.
+     - reliability row
+     - The off switch ends are biased from a decoupled half supply.
+     - Row oscillator_stress at every corner.
+   * - The restorer keeps a pulse-width window even with edge-carried paths, because the output flop's data is tied high and a reset formed from the reset line's level fires again at the next set. A 50% input at slow, trim 0, shows it at codes 5 and 11.
+     - misses the duty row at codes 5 and 11
+     - A one-shot of exactly three coarse delays, a local reset armed on the rising edge of the reset line, and a reset that also clears the flop's second stage.
+     - None yet, listed in the pending list.
+   * - Ready can never rise at N = 26, where the word clock is exactly 13 sequencer periods and a synchronised sample of the output reads the same level every cycle.
+     - blocks requirement 4
+     - A two-bit counter clocked by the output, synchronised, and a change of its state required.
+     - None yet, listed in the pending list.

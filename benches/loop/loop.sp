@@ -79,11 +79,9 @@ xp1 p1 pb1 vdd 0 sg13g2_inv_1
 xp2 p2 pb2 vdd 0 sg13g2_inv_1
 xp3 p3 pb3 vdd 0 sg13g2_inv_1
 
-* preset at lock, and the oscillator bench's kick to start the tank; an initial condition on the
-* tank itself can stop the transient, because the operating point then drives the coil
-.ic v(vcp)={vlock} v(vctrl)={vlock}
-ikick outp outn pulse(0 2m 20p 20p 20p 100p 1)
-
+* preset at lock, and the tank started from a 10 mV imbalance about its operating common mode,
+* which run.sh takes from the oscillator bench's operating point
+.ic v(vcp)={vlock} v(vctrl)={vlock} v(outp)={tank_cm + 5m} v(outn)={tank_cm - 5m}
 * klu takes about a sixth off these runs, and gave the same edges and vctrl as sparse at tt
 .options method=trap klu
 .control

@@ -133,15 +133,16 @@ pick() {
 mkdir -p oscillator
 {
   sed -e '/^\.lib[[:space:]]/d' -e '/^\.include[[:space:]]/d' -e '/^\.end$/d' "$root/benches/vco.sp"
+  echo ".param loop_target_ghz = $(calc "$target / 1e9")"
   echo ".include $netlist"
   echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
   echo ".include $header"
   echo ".end"
 } > oscillator/deck.sp
-echo "run oscillator: benches/vco.sp, every band"
+echo "run oscillator: benches/vco.sp, every band at vdd/2 and the band nearest the target at every control voltage"
 run_deck oscillator
 
-# band nearest the target at vdd/2, and its fit
+# band nearest the target at vdd/2, chosen by the oscillator run, and its fit
 # a cubic through the band's frequencies at 0.3 V, vdd/2 and vdd - 0.3 V and its gain at vdd/2,
 # continued by straight lines outside that window
 awk -v target="$target" -v vdd="$vdd" '
@@ -153,12 +154,10 @@ awk -v target="$target" -v vdd="$vdd" '
   $2 == "=" && $1 ~ /^kvco_b[0-9]+_mhz_v$/ {
     split($1, part, "_"); band = substr(part[2], 2) + 0; value[band, "gain"] = $3 * 1e6; found[band]++
   }
+  $2 == "=" && $1 == "loop_band" { chosen = $3 + 0; named = 1 }
   END {
-    for (band = 0; band < 16; band++) {
-      if (found[band] != 4) { print "error band " band " lacks a figure"; exit 1 }
-      miss = value[band, "mid"] - target
-      if (band == 0 || (miss < 0 ? -miss : miss) < best) { best = (miss < 0 ? -miss : miss); chosen = band }
-    }
+    if (!named) { print "error no band was chosen"; exit 1 }
+    if (found[chosen] != 4) { print "error band " chosen " lacks a figure"; exit 1 }
     vm = vdd / 2; vlo = 0.3; vhi = vdd - 0.3
     f0 = value[chosen, "mid"]; k1 = value[chosen, "gain"]
     flo = value[chosen, "lo"]; fhi = value[chosen, "hi"]
@@ -181,6 +180,7 @@ fitted() {
   awk -v name="$1" '$1 == name { print $2 }' fit.txt
 }
 band=$(fitted band)
+tank_cm=$(meas_value oscillator tank_cm_v)
 vlock_fit=$(fitted vlock)
 gain_fit=$(fitted gain)
 {
@@ -255,6 +255,7 @@ preset() {
     echo "* preset at corner $corner: $2"
     echo ".param band = $band"
     echo ".param vlock = $1"
+    echo ".param tank_cm = $tank_cm"
   } > preset.sp
 }
 preset "$vctrl_settled" "band from run oscillator, vctrl from run settle"
@@ -276,15 +277,13 @@ fit_start=$(awk -v v="$vctrl_settled" '
   }' fit.txt)
 echo "run start: div_out edges at $fb_first s and $fb_second s; at the settled vctrl the oscillator runs at $frequency_start Hz, the fit gives $fit_start Hz"
 
-# the oscillator runs faster behind the filter than on its bench, so the ten-cycle runs start
-# from a vctrl moved by run start's frequency error over the fitted gain
-vctrl_preset=$(calc "$vctrl_settled - ($frequency_start - $target) / $gain_fit")
-preset "$vctrl_preset" "band from run oscillator, vctrl from run settle less run start's frequency error over the fitted gain"
-echo "runs advance and retard: vctrl preset $vctrl_preset V, reference lead $lead s plus and minus $correction_offset s"
+echo "runs hold, advance and retard: vctrl $vctrl_settled V as settled, reference lead $lead s, then plus and minus $correction_offset s"
 
 delta_from=$enable
 delta_to=$(calc "$enable + 10 * $reference_period")
 stop=$(calc "$delta_to + 2e-9")
+simulate hold loop.sp tstop="$stop" \
+  tref="$(reference_delay "$lead" "$fb_second" "$enable")" tenable="$enable"
 simulate advance loop.sp tstop="$stop" \
   tref="$(reference_delay "$(calc "$lead + $correction_offset")" "$fb_second" "$enable")" tenable="$enable"
 simulate retard loop.sp tstop="$stop" \
@@ -294,7 +293,7 @@ simulate retard loop.sp tstop="$stop" \
 # circuits/mmd.sp reads p late in the interval that it sets, so the code is read at the closing edge
 count_from=$(calc "$fb_first - 20e-12")
 count_errors=0
-for side in advance retard; do
+for side in hold advance retard; do
   report=$("$measure" counts "$side/loop.data" 'v(clk)' 'v(div_out)' --p 'v(p0),v(p1),v(p2),v(p3)' \
     --base 16 --latency -1 --level "$half" --from "$count_from" --cycles 10) \
     || fail "lapel_measure counts failed on run $side"
@@ -304,14 +303,18 @@ for side in advance retard; do
 done
 
 # correction sign
-# an early reference must raise vctrl; both runs share the start and the modulator sequence,
-# so their difference is the offset's own effect
-delta_advance=$("$measure" delta advance/loop.data 'v(vctrl)' --from "$delta_from" --to "$delta_to" --span "$reference_period" | pick delta_v) \
-  || fail "lapel_measure delta failed on run advance"
-delta_retard=$("$measure" delta retard/loop.data 'v(vctrl)' --from "$delta_from" --to "$delta_to" --span "$reference_period" | pick delta_v) \
-  || fail "lapel_measure delta failed on run retard"
-echo "run advance: vctrl moved $delta_advance V over ten cycles; run retard: $delta_retard V"
-if awk "BEGIN { exit !($delta_advance > $delta_retard) }"; then correction_sign=1; else correction_sign=0; fi
+# the three runs share the start and the modulator sequence, so the hold run's vctrl change is the
+# drift of the settled state, and the others less that drift are the offset's own effect
+vctrl_change() {
+  "$measure" delta "$1/loop.data" 'v(vctrl)' --from "$delta_from" --to "$delta_to" --span "$reference_period" | pick delta_v
+}
+delta_hold=$(vctrl_change hold) || fail "lapel_measure delta failed on run hold"
+delta_advance=$(vctrl_change advance) || fail "lapel_measure delta failed on run advance"
+delta_retard=$(vctrl_change retard) || fail "lapel_measure delta failed on run retard"
+response_advance=$(calc "$delta_advance - $delta_hold")
+response_retard=$(calc "$delta_retard - $delta_hold")
+echo "run hold: vctrl moved $delta_hold V over ten cycles; run advance: $delta_advance V; run retard: $delta_retard V"
+if awk "BEGIN { exit !($response_advance > 0 && $response_retard < 0) }"; then correction_sign=1; else correction_sign=0; fi
 
 # figures
 echo "from run settle, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the oscillator and"
@@ -321,10 +324,12 @@ echo "lock_rms_ps = $lock_rms_ps"
 [[ -z $settled ]] || echo "settle_time_us = $(calc "$settled * 1e6")"
 echo "vctrl_settled_v = $vctrl_settled"
 echo "lead_ps = $(calc "$lead * 1e12")"
-echo "from runs advance and retard, every block as transistors, ten cycles each:"
+echo "from runs hold, advance and retard, every block as transistors, ten cycles each from the settled state:"
 echo "count_errors = $count_errors"
 echo "correction_sign = $correction_sign"
-echo "vctrl_preset_v = $vctrl_preset"
+echo "drift_mv = $(calc "$delta_hold * 1e3")"
+echo "response_advance_mv = $(calc "$response_advance * 1e3")"
+echo "response_retard_mv = $(calc "$response_retard * 1e3")"
 echo "from run oscillator, the oscillator bench at corner $corner:"
 echo "band = $band"
 echo "vctrl_fit_v = $vlock_fit"

@@ -15,3 +15,7 @@ The cap_cmim on vctrl was removed and R3 was cut to 20 kohm (two of the 10 kohm 
 ## Run
 
 A hand run outside the registered benches: the small-signal input capacitance of circuits/vco.sp at vctrl = vmid, tt, schematic.
+
+## Later
+
+C3 has since moved into the oscillator as a 1 pF cap_cmim at its control input and R3 is 10 kohm. With the varactors the control input now loads vctrl with about 2.06 pF at vdd/2, 2.3 pF at 0.3 V and 1.6 to 1.7 pF at vdd - 0.3 V (hand runs of the centre-tap oscillator, schematic).

@@ -23,3 +23,7 @@ Runs advance and retard now start from the settled vctrl less run start's freque
 ## Runs
 
 `/tmp/lapel_runs/loop2/hand_tt/s3` (runs start, advance and retard of `s3_full.out` before the fix and `s3_full2.out` after it), `/tmp/lapel_runs/loop2/vctrl_shift/drift.sp` (the two oscillators), and bench `loop` through `signoff sim` at each corner (`/tmp/lapel_runs/loop2/signoff_results`), all on the schematic.
+
+## Later
+
+With C3 at the oscillator's control input and bench vco driving vctrl through the loop filter, the correction was removed. The ten-cycle runs start from the settled vctrl, and a third run with no offset gives the drift that the other two are judged against.

@@ -15,3 +15,7 @@ None in the oscillator yet. An amplitude control loop on the tail, or an oscilla
 ## Run
 
 signoff sim signoff/lapel.toml vco at tt, slow and fast (kvco_lock_min_mhz_v and kvco_lock_max_mhz_v), and hand runs of band 8 at slow with the bias at 36, 50 and 60 uA (219, 196 and 159 MHz/V), schematic.
+
+## Later
+
+The figures above belong to the tank on vdd, measured with an ideal control source. The centre-tap oscillator's gain behind the filter is in vco-reach.

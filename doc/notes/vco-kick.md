@@ -15,3 +15,7 @@ The bench kicks the tank with a 2 mA, 100 ps current pulse across outp and outn.
 ## Run
 
 Hand run settle.sp in the vco run folder, tt, band 8, schematic.
+
+## Later
+
+The kick is gone. The oscillator now has its current source on top, and every bench starts the tank from a 10 mV imbalance about its operating common mode (see vco-centre-tap-bias).

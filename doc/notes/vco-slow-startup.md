@@ -15,3 +15,7 @@ The pair is 80 um wide and the tail carries 6 mA (120 times the 50 uA bias). The
 ## Run
 
 Hand runs of benches/vco.sp at bands 0 and 15 (run.sh in the vco run folder), tt and slow, with pair and tail variants, schematic.
+
+## Later
+
+This fix belongs to the tail-current circuit. The centre-tap oscillator's start-up margin is in vco-pair-width.

@@ -15,3 +15,7 @@ The varactors are DC-coupled. An sg13_lv_nmos and an sg13_lv_pmos (well on vctrl
 ## Run
 
 Hand runs fv (stepped control, bands 0 and 15) and ls2 (varactor and bias network driven by a sine) in the vco run folder, tt, slow and fast, schematic.
+
+## Later
+
+This fix belongs to the tank on vdd. The varactors are now AC-coupled pmos units with their gate on vctrl (see vco-varactor-polarity and vco-varactor-bias-source).
