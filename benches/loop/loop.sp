@@ -97,7 +97,9 @@ tran 6.25p $&tstop 0 6.25p
 meas tran fb_first when v(div_out)=$&half rise=1
 meas tran fb_second when v(div_out)=$&half rise=2
 meas tran ref_second when v(ref)=$&half rise=2
-wrdata loop.data v(clk) v(ref) v(div_out) v(vctrl) v(p0) v(p1) v(p2) v(p3)
+* div_out rises within a few ps of a rising clk edge, so cycles are counted on clk's falling edges
+let clk_falling = 2 * half - v(clk)
+wrdata loop.data v(clk) clk_falling v(ref) v(div_out) v(vctrl) v(p0) v(p1) v(p2) v(p3)
 rusage totcputime
 .endc
 

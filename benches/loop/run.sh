@@ -294,7 +294,7 @@ simulate retard loop.sp tstop="$stop" \
 count_from=$(calc "$fb_first - 20e-12")
 count_errors=0
 for side in hold advance retard; do
-  report=$("$measure" counts "$side/loop.data" 'v(clk)' 'v(div_out)' --p 'v(p0),v(p1),v(p2),v(p3)' \
+  report=$("$measure" counts "$side/loop.data" 'clk_falling' 'v(div_out)' --p 'v(p0),v(p1),v(p2),v(p3)' \
     --base 16 --latency -1 --level "$half" --from "$count_from" --cycles 10) \
     || fail "lapel_measure counts failed on run $side"
   errors=$(pick count_errors <<< "$report")
