@@ -1,6 +1,6 @@
 # LAPEL
 
-LAPEL is a 3.2 GHz fractional-N clock generator for the PHY of a wide stacked-memory interface, on IHP SG13G2 with 1.2 V sg13_lv devices, rppd and rsil resistors and cap_cmim capacitors. A 125 MHz reference drives a type-II charge-pump loop with an LC oscillator. A multi-modulus divider under a MASH 1-1-1 modulator closes the loop, and two TSPC stages give 1.6 GHz for the lane serializers and 800 MHz for the word clock. An all-digital duty-cycle restorer at the far end of the clock spine measures the word clock's period with two delay lines and a time-to-digital detector, then rebuilds the clock with a programmed duty cycle of 31.25% to 68.75%. The supply is 1.2 V within 5% and the junction range is -40 to 125 °C.
+LAPEL is a 3.2 GHz fractional-N clock generator for the PHY of a wide stacked-memory interface, on IHP SG13G2 with 1.2 V sg13_lv devices, rppd and rsil resistors and cap_cmim capacitors. A 125 MHz reference drives a type-II charge-pump loop with an LC oscillator whose current source feeds the coil's centre tap, so that the tank sits near the pair's gate-source voltage and no thin-oxide device sees more than 1.6 V. A multi-modulus divider under a MASH 1-1-1 modulator closes the loop, and two TSPC stages give 1.6 GHz for the lane serializers and 800 MHz for the word clock. An all-digital duty-cycle restorer at the far end of the clock spine measures the word clock's period with two delay lines and a time-to-digital detector, then rebuilds the clock with a programmed duty cycle of 31.25% to 68.75%. The supply is 1.2 V within 5% and the junction range is -40 to 125 °C.
 
 The loop's bandwidth is untrimmed. The pump current is a fixed fraction of the supply forced across an rppd resistor of the same segment as the filter's R1, so Icp·R1 moves only with the supply, and the band search works at vdd/2, where the oscillator gain depends on the varactor slope alone.
 
@@ -13,17 +13,18 @@ The loop's bandwidth is untrimmed. The pump current is a fixed fraction of the s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lapel.toml` on a clean clone (the run of `.ci/run` of 2026-12-20), on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet, so no figure comes from the model. The closed loop takes the two-run path at every corner, because a settling run on transistors alone would take over three hours a corner (doc/notes/loop-timing.md).
+Every figure below comes from `signoff run signoff/lapel.toml` on a clean clone (the run of `.ci/run` of 2026-12-21), on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet, so no figure comes from the model. The closed loop takes the two-run path at every corner, because a settling run on transistors alone would take over three hours a corner (doc/notes/loop-timing.md).
 
 | Row | Limit | tt | slow | fast | Run that made it |
 |---|---|---|---|---|---|
-| vco_low_end, GHz | at most 3.12 | 2.969 | 2.879 | 3.059 | bench vco, transistors |
-| vco_high_end, GHz | at least 3.28 | 3.562 | 3.478 | 3.648 | bench vco, transistors |
-| band_overlap, % | at least 30 | 61.2 | 60.6 | 64.9 | bench vco, transistors |
-| reference_spur, dBc | at most -40 | -50.7 | -53.2 | -48.4 | bench pump, transistors with the oscillator gain measured in the same deck |
-| lock_typical and lock_corners, ps | at most 20 | 6.41 | 3.70 | 3.85 | bench loop, settling run: transistor ref_buf, pfd, pump, bias_gen and loop_filter, the modulator in Icarus, and a phase-domain oscillator and divider fitted to the oscillator bench at that corner |
-| divider_count, cycles | 0 | 0 | 0 | 0 | bench loop, two ten-cycle runs on transistors alone, started in lock |
-| correction_sign | 1 | 1 | 1 | 1 | bench loop, the same ten-cycle runs with the reference 1 ns early and 1 ns late |
+| vco_low_end, GHz | at most 3.12 | 2.913 | 2.830 | 3.000 | bench vco, transistors, vctrl behind the loop filter |
+| vco_high_end, GHz | at least 3.28 | 3.593 | 3.483 | 3.718 | bench vco, as above |
+| band_overlap, % | at least 30 | 58.4 | 50.6 | 63.3 | bench vco, as above |
+| oscillator_stress, V | at most 1.6 | 1.300 | 1.227 | 1.417 | bench vco, as above, every band at five control voltages; `lapel_measure stress` over every sg13_lv device of vco and vco_buf |
+| reference_spur, dBc | at most -40 | -46.7 | -50.5 | -42.8 | bench pump, transistors with the oscillator gain measured in the same deck |
+| lock_typical and lock_corners, ps | at most 20 | 6.47 | 3.81 | 2.11 | bench loop, settling run: transistor ref_buf, pfd, pump, bias_gen and loop_filter, the modulator in Icarus, and a phase-domain oscillator and divider fitted to the oscillator bench at that corner |
+| divider_count, cycles | 0 | 0 | 0 | 0 | bench loop, three ten-cycle runs on transistors alone, started from the settled state |
+| correction_sign | 1 | 1 | 1 | 1 | bench loop, the same runs with the reference as settled, 1 ns early and 1 ns late |
 | divider_ratio_16 and divider_ratio_31, cycles | 0 | 0 | 0 | 0 | bench div, transistors at 3.8 GHz |
 | duty_accuracy, points | at most 4 | no figure | no figure | no figure | bench duty, transistors and the sequencer in Icarus: at every corner the restorer gave no output at the first case (30% input, code 5), so the bench stopped and printed no duty figure |
 
@@ -31,15 +32,23 @@ Figures without a row, from the same run:
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| oscillator gain at vmid over the locking bands, MHz/V | 175 to 183 | 192 to 202 | 158 to 163 | bench vco |
-| band reach from vmid, up and down, MHz | 45.6, 46.6 | 42.6, 40.6 | 52.4, 46.6 | bench vco |
-| oscillator and buffer current, mA | 6.92, 2.18 | 5.76, 1.71 | 8.14, 2.69 | bench vco |
-| pump current at vmid, up and down, uA | 99.8, 99.1 | 84.8, 84.3 | 117.1, 116.4 | bench pump |
+| oscillator gain at vmid over the locking bands, MHz/V | 161 to 188 | 158 to 182 | 160 to 198 | bench vco |
+| band reach from vmid over every band, up and down, MHz | 35.9, 40.0 | 28.7, 35.7 | 46.1, 46.2 | bench vco |
+| differential amplitude, V | 0.97 to 1.15 | 0.81 to 1.01 | 1.08 to 1.31 | bench vco |
+| oscillator and buffer current, mA | 6.85, 2.07 | 5.67, 1.64 | 8.30, 2.58 | bench vco |
+| start-up from a 10 mV imbalance, ns, and loop gain at band 15 | 1.65, 2.86 | 2.40, 2.12 | 1.30, 3.65 | bench vco |
 | Icp·R1, V | 1.094 | 1.037 | 1.153 | bench pump |
-| settling time to 20 ps, us | 0.875 | 0.75 | 1.25 | bench loop, settling run |
-| CPU of the loop bench, s | 1246 | 1062 | 1286 | bench loop |
+| settling time to 20 ps, us | 0.875 | 0.875 | 1.125 | bench loop, settling run |
+| vctrl drift over ten cycles with the reference as settled, mV | +69.1 | +55.1 | +11.9 | bench loop, run hold |
+| vctrl response to a 1 ns early and late reference, less the drift, mV | +143.9, -148.9 | +92.3, -107.7 | +112.9, -125.0 | bench loop, runs advance and retard |
+| oscillator against its fit at the settled vctrl, MHz | -3.8 | -4.9 | -0.7 | bench loop, run start |
+| CPU of the loop bench, s | 1645 | 1578 | 1669 | bench loop |
 
-The following rows are open and stand in `signoff/pending`: the model's rows (bandwidth, phase margin, lock time, jitter, power and the model's agreement with the closed loop), the duty rows, and the logic and flow rows. Icp·R1 at the slow corner is 5.7% under the plan's 1.1 V, because the supply alone takes 5% of it, and the oscillator gain at slow is 18.6% over 170 MHz/V against the plan's 15%. Both feed the bandwidth row, which the model will judge.
+The oscillator bench reads each frequency 4 to 5.5 ns after the tank starts, while the coupled varactor nodes and vctrl are still settling, and moves it to the set control voltage along the band's slope. Against runs read after 65 ns its frequencies read up to about 12 MHz high and its reach about 5 MHz large (doc/notes/vco-control-settling.md), so the gain at fast reads 198 MHz/V where the settled runs give 193. Hand runs of the settled oscillator give a reach on the locking bands of 41.3 MHz up and 39.8 MHz down at slow. The pump bench still loads vctrl with 0.2 pF in its spur run, where the oscillator's control input is about 2 pF, so the spur figures are conservative.
+
+The following rows are open and stand in `signoff/pending`: the model's rows (bandwidth, phase margin, lock time, jitter, power and the model's agreement with the closed loop), the duty rows, and the logic and flow rows. Icp·R1 at the slow corner is 5.7% under the plan's 1.1 V, because the supply alone takes 5% of it. Both it and the oscillator gain feed the bandwidth row, which the model will judge.
+
+The whole sign-off run took about 3.6 hours of CPU, summed over benches, corners and the fault run (bench loop 81 minutes, bench duty about 40, bench vco 32, benches div and pump 40, the fault's divider runs about 20), against the 3 hours allowed. The overrun stands in `signoff/pending`.
 
 ## Commands
 
