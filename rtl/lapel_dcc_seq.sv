@@ -12,6 +12,7 @@ module lapel_dcc_seq (
     input  logic [3:0] crs,
     input  logic       fine,
     input  logic       cal,
+    input  logic [1:0] count,
     output logic       det,
     output logic [3:0] line_en,
     output logic [3:0] mux1_sel,
@@ -21,6 +22,7 @@ module lapel_dcc_seq (
     output logic [1:0] trim,
     output logic       out_en,
     output logic       ready,
+    output logic       cal_fail,
     output logic [5:0] period,
     output logic [3:0] offset
 );
@@ -31,12 +33,14 @@ module lapel_dcc_seq (
     FINE_MID,
     FINE_LAST,
     CAL,
-    RUN
+    RUN,
+    FAIL
   } state_t;
 
   localparam logic signed [3:0] CalReach = 4'sd4;
 
   state_t            state;
+  logic              settle;
   logic   [1:0]      quarter;
   logic   [3:0]      bc;
   logic   [1:0]      bf;
@@ -47,25 +51,53 @@ module lapel_dcc_seq (
   logic   [3:0]      code_q;
   logic              lock_q;
   logic              redetect_q;
+  logic   [1:0]      count_held;
+  logic   [1:0]      run_age;
+  logic              toggled;
 
-  // The detectors settle within 6 ns of a control change, so they are sampled on the
-  // falling edge and the decision is taken at the next rising edge: one test a cycle.
+  // The first stage samples on the falling edge, 8 ns after the controls change, because the
+  // detectors settle within 6 ns. The decision waits for the second stage, so every test holds
+  // its controls for two cycles.
+  logic [3:0] cpi_m;
+  logic [3:0] crs_m;
+  logic       fine_m;
+  logic       cal_m;
+  logic [1:0] count_m;
   logic [3:0] cpi_s;
   logic [3:0] crs_s;
   logic       fine_s;
   logic       cal_s;
+  logic [1:0] count_s;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cpi_s  <= 4'b1111;
-      crs_s  <= 4'b1111;
-      fine_s <= 1'b1;
-      cal_s  <= 1'b0;
+      cpi_m   <= 4'b1111;
+      crs_m   <= 4'b1111;
+      fine_m  <= 1'b1;
+      cal_m   <= 1'b0;
+      count_m <= 2'd0;
     end else begin
-      cpi_s  <= cpi;
-      crs_s  <= crs;
-      fine_s <= fine;
-      cal_s  <= cal;
+      cpi_m   <= cpi;
+      crs_m   <= crs;
+      fine_m  <= fine;
+      cal_m   <= cal;
+      count_m <= count;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cpi_s   <= 4'b1111;
+      crs_s   <= 4'b1111;
+      fine_s  <= 1'b1;
+      cal_s   <= 1'b0;
+      count_s <= 2'd0;
+    end else begin
+      cpi_s   <= cpi_m;
+      crs_s   <= crs_m;
+      fine_s  <= fine_m;
+      cal_s   <= cal_m;
+      count_s <= count_m;
     end
   end
 
@@ -127,8 +159,9 @@ module lapel_dcc_seq (
   end
 
   assign det       = state == TRIM || state == COARSE || state == FINE_MID || state == FINE_LAST;
-  assign out_en    = state == RUN;
-  assign ready     = state == RUN;
+  assign out_en    = state == RUN && lock_q;
+  assign ready     = out_en && toggled;
+  assign cal_fail  = state == FAIL;
   assign half_step = (state == CAL || state == RUN) && half_steps[0];
   assign mux1_sel  = 4'b0001 << tap[3:2];
   assign mux2_sel  = 4'b0001 << tap[1:0];
@@ -138,10 +171,33 @@ module lapel_dcc_seq (
   assign period = {bc, bf};
   assign offset = corr;
 
+  // toggle check
+  // The output's own Gray counter is watched rather than the output, because at N = 26 the word
+  // clock is exactly 13 sequencer periods and a sample of the output reads one level every cycle.
+  // Two cycles are let pass in RUN so that both compared samples were taken with out_en high.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_held <= 2'd0;
+      run_age    <= 2'd0;
+      toggled    <= 1'b0;
+    end else begin
+      count_held <= count_s;
+      if (state != RUN || !lock_q) begin
+        run_age <= 2'd0;
+        toggled <= 1'b0;
+      end else if (run_age != 2'd2) begin
+        run_age <= run_age + 2'd1;
+      end else if (count_s != count_held) begin
+        toggled <= 1'b1;
+      end
+    end
+  end
+
   // sequence
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= TRIM;
+      settle     <= 1'b1;
       trim       <= 2'd0;
       quarter    <= 2'd0;
       bc         <= 4'd0;
@@ -159,9 +215,15 @@ module lapel_dcc_seq (
       code_q     <= code;
 
       if ((redetect && !redetect_q) || (lock && !lock_q)) begin
-        state <= TRIM;
-        trim  <= trim_force ? trim_value : 2'd0;
+        state  <= TRIM;
+        settle <= 1'b1;
+        trim   <= trim_force ? trim_value : 2'd0;
+      end else if (settle) begin
+        settle <= 1'b0;
       end else begin
+        // every decision below changes the controls and starts a new test
+        settle <= state != RUN && state != FAIL;
+
         case (state)
           TRIM: begin
             if (trim_force && trim != trim_value) begin
@@ -200,13 +262,19 @@ module lapel_dcc_seq (
             end else if (cal_up && (!cal_s || cal_step == CalReach)) begin
               corr  <= (cal_step >= 4'sd2) ? cal_step - 4'sd1 : 4'sd0;
               state <= RUN;
-            end else if (!cal_up && (cal_s || cal_step == -CalReach)) begin
+            end else if (!cal_up && cal_s) begin
               corr  <= cal_step + 4'sd1;
               state <= RUN;
+            end else if (!cal_up && cal_step == -CalReach) begin
+              // cal never read 1 on the way down, so no reset reached the output flop
+              corr  <= 4'sd0;
+              state <= FAIL;
             end else begin
               cal_step <= cal_up ? cal_step + 4'sd1 : cal_step - 4'sd1;
             end
           end
+
+          FAIL: state <= FAIL;
 
           default: state <= RUN;
         endcase
