@@ -12,59 +12,71 @@ LAPEL divider bench: mmd counts at 3.8 GHz, delay, high time, modulus loop and c
 .include ../circuits/mmd.sp
 .include sg13g2_stdcell.spice
 
-* supplies, one for each divider so that its current can be read
-vdd16 vdd16 0 {vdd}
-vdd31 vdd31 0 {vdd}
-vddalt vddalt 0 {vdd}
-vddaux vddaux 0 {vdd}
+* divider in this run
+* The three dividers share only ideal sources, so each runs alone and only until about 4 ns past
+* the last edge that its measures read at the slow corner. 16 and 31 select the fixed ratios, and
+* 21 the divider that alternates 21 and 26.
+.param ratio=16
 
-* bias_gen's 50 uA follows vdd and the rppd sheet resistance, and so do these
-ib16 vddaux ibias16 dc {50u * vdd / 1.2 * 260 / rsh_rppd}
-ib31 vddaux ibias31 dc {50u * vdd / 1.2 * 260 / rsh_rppd}
-ibalt vddaux ibiasalt dc {50u * vdd / 1.2 * 260 / rsh_rppd}
+* supply of the loads and bias sources
+vddaux vddaux 0 {vdd}
 
 * oscillator buffer pair at the top band, 0.85 V common mode, 250 mV a side, 50 ohm
 vclkp clkp_src 0 sin(0.85 0.25 {fin} 0 0 0)
 vclkn clkn_src 0 sin(0.85 -0.25 {fin} 0 0 0)
+
+* ratio 16 from the rails, its own supply so that its current can be read
+.if (ratio == 16)
+vdd16 vdd16 0 {vdd}
+* bias_gen's 50 uA follows vdd and the rppd sheet resistance
+ib16 vddaux ibias16 dc {50u * vdd / 1.2 * 260 / rsh_rppd}
 rs16p clkp_src clkp16 50
 rs16n clkn_src clkn16 50
+x16 clkp16 clkn16 ibias16 0 0 0 0 div16 vdd16 0 mmd
+* div_out loads: detector input, modulator clock cell and the route to them
+xfb16 fb16 div16 vddaux 0 sg13g2_inv_2
+xmod16 mc16 div16 vddaux 0 sg13g2_buf_1
+croute16 div16 0 10f
+.endif
+
+* ratio 31 from the rails
+.if (ratio == 31)
+vdd31 vdd31 0 {vdd}
+ib31 vddaux ibias31 dc {50u * vdd / 1.2 * 260 / rsh_rppd}
 rs31p clkp_src clkp31 50
 rs31n clkn_src clkn31 50
-rsaltp clkp_src clkpalt 50
-rsaltn clkn_src clknalt 50
-
-* ratio 16 and ratio 31 from the rails
-x16 clkp16 clkn16 ibias16 0 0 0 0 div16 vdd16 0 mmd
 x31 clkp31 clkn31 ibias31 vdd31 vdd31 vdd31 vdd31 div31 vdd31 0 mmd
+xfb31 fb31 div31 vddaux 0 sg13g2_inv_2
+xmod31 mc31 div31 vddaux 0 sg13g2_buf_1
+croute31 div31 0 10f
+.endif
 
 * ratio 21 and 26 in turn, set on each rising div_out edge through kit cells as the modulator does
+.if (ratio == 21)
+vddalt vddalt 0 {vdd}
+ibalt vddaux ibiasalt dc {50u * vdd / 1.2 * 260 / rsh_rppd}
+rsaltp clkp_src clkpalt 50
+rsaltn clkn_src clknalt 50
 xtoggle ptog ptogn divalt ptogn vddaux vddaux 0 sg13g2_dfrbp_1
 xdelay pdly ptog vddaux 0 sg13g2_dlygate4sd1_1
 xp02 palt02 pdly vddaux 0 sg13g2_buf_2
 xp13 palt13 pdly vddaux 0 sg13g2_inv_2
 xalt clkpalt clknalt ibiasalt palt02 palt13 palt02 palt13 divalt vddalt 0 mmd
-
-* div_out loads: detector input, modulator clock cell and the route to them
-xfb16 fb16 div16 vddaux 0 sg13g2_inv_2
-xmod16 mc16 div16 vddaux 0 sg13g2_buf_1
-croute16 div16 0 10f
-xfb31 fb31 div31 vddaux 0 sg13g2_inv_2
-xmod31 mc31 div31 vddaux 0 sg13g2_buf_1
-croute31 div31 0 10f
 xfbalt fbalt divalt vddaux 0 sg13g2_inv_2
 croutealt divalt 0 10f
+.endif
 
 .options method=trap
-.tran 5p 92n 0 5p
 
 .control
 set num_threads=1
-run
+
+* ratio 16, read up to its 11th rising edge (47.7 ns at slow)
+tran 5p 52n 0 5p
+set ratio16 = $curplot
 
 * counts over div_out cycles 2 to 10, as whole input periods between rising edges
 let err16 = 0
-let err31 = 0
-let erralt = 0
 let k = 2
 while k <= 10
   let kn = k + 1
@@ -75,39 +87,9 @@ while k <= 10
   if abs(floor((tb - ta) / tin + 0.5) - 16) > 0.5
     let err16 = err16 + 1
   end
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(div31)=vhalf rise=$&k
-  meas tran tb when v(div31)=vhalf rise=$&kn
-  if abs(floor((tb - ta) / tin + 0.5) - 31) > 0.5
-    let err31 = err31 + 1
-  end
-
-  * the toggle flop holds, until the next edge, the p set on this edge
-  let ta = -1
-  let tb = -1
-  let pset = -1
-  meas tran ta when v(divalt)=vhalf rise=$&k
-  meas tran tb when v(divalt)=vhalf rise=$&kn
-  let tread = tb - 50p
-  meas tran pset find v(ptog) at=$&tread
-  let want = 26 - 5 * floor(pset / vhalf / 2 + 0.5)
-  if abs(floor((tb - ta) / tin + 0.5) - want) > 0.5
-    let erralt = erralt + 1
-  end
   let k = k + 1
 end
 echo "count_err_16 = $&err16"
-echo "count_err_31 = $&err31"
-echo "count_err_alt = $&erralt"
-
-* p update after div_out rises, as set by the kit cells
-let ta = -1
-let tp = -1
-meas tran ta when v(divalt)=vhalf rise=6
-meas tran tp when v(palt02)=vhalf cross=1 from=$&ta
-let pdelay = (tp - ta) / 1n
-echo "p_update_ns = $&pdelay"
 
 * clock to div_out, traced back through each cell
 let qd = v(x16.xcell1.q_p) - v(x16.xcell1.q_n)
@@ -127,19 +109,52 @@ meas tran tc when cd=0 rise=last to=$&tq
 let tdiv = (t4 - tc) / 1p
 echo "clk_to_div_out_ps = $&tdiv"
 
-* div_out high time, the shorter of the two fixed ratios
+* div_out high time, compared with ratio 31's below
 let ta = -1
 let tb = -1
 meas tran ta when v(div16)=vhalf rise=6
 meas tran tb when v(div16)=vhalf fall=1 from=$&ta
 let hi16 = tb - ta
+
+* supply current over ten output cycles
+let ta = -1
+let tb = -1
+let idd = 0
+meas tran ta when v(div16)=vhalf rise=3
+meas tran tb when v(div16)=vhalf rise=11
+meas tran idd avg i(vdd16) from=$&ta to=$&tb
+let iddma = -idd / 1m
+echo "idd_ma = $&iddma"
+
+* ratio 31, read up to its 11th rising edge (87.7 ns at slow)
+alterparam ratio=31
+reset
+tran 5p 92n 0 5p
+
+* counts over div_out cycles 2 to 10
+let err31 = 0
+let k = 2
+while k <= 10
+  let kn = k + 1
+  let ta = -1
+  let tb = -1
+  meas tran ta when v(div31)=vhalf rise=$&k
+  meas tran tb when v(div31)=vhalf rise=$&kn
+  if abs(floor((tb - ta) / tin + 0.5) - 31) > 0.5
+    let err31 = err31 + 1
+  end
+  let k = k + 1
+end
+echo "count_err_31 = $&err31"
+
+* div_out high time, the shorter of the two fixed ratios
 let ta = -1
 let tb = -1
 meas tran ta when v(div31)=vhalf rise=6
 meas tran tb when v(div31)=vhalf fall=1 from=$&ta
 let hi31 = tb - ta
-let hival = hi16
-if hi31 < hi16
+let hival = {$ratio16}.hi16
+if hi31 < hival
   let hival = hi31
 end
 let hins = hival / 1n
@@ -159,15 +174,38 @@ meas tran tc when cd31=0 rise=last to=$&tq
 let loop = (tm - tc) / 1p
 echo "loop_ps = $&loop"
 
-* supply current of the ratio 16 divider over ten output cycles
+* ratio 21 and 26, read up to the 11th rising edge (67.4 ns at slow)
+alterparam ratio=21
+reset
+tran 5p 72n 0 5p
+
+* the toggle flop holds, until the next edge, the p set on this edge
+let erralt = 0
+let k = 2
+while k <= 10
+  let kn = k + 1
+  let ta = -1
+  let tb = -1
+  let pset = -1
+  meas tran ta when v(divalt)=vhalf rise=$&k
+  meas tran tb when v(divalt)=vhalf rise=$&kn
+  let tread = tb - 50p
+  meas tran pset find v(ptog) at=$&tread
+  let want = 26 - 5 * floor(pset / vhalf / 2 + 0.5)
+  if abs(floor((tb - ta) / tin + 0.5) - want) > 0.5
+    let erralt = erralt + 1
+  end
+  let k = k + 1
+end
+echo "count_err_alt = $&erralt"
+
+* p update after div_out rises, as set by the kit cells
 let ta = -1
-let tb = -1
-let idd = 0
-meas tran ta when v(div16)=vhalf rise=3
-meas tran tb when v(div16)=vhalf rise=11
-meas tran idd avg i(vdd16) from=$&ta to=$&tb
-let iddma = -idd / 1m
-echo "idd_ma = $&iddma"
+let tp = -1
+meas tran ta when v(divalt)=vhalf rise=6
+meas tran tp when v(palt02)=vhalf cross=1 from=$&ta
+let pdelay = (tp - ta) / 1n
+echo "p_update_ns = $&pdelay"
 .endc
 
 .end

@@ -3,6 +3,7 @@ LAPEL pump bench: currents over the control window, icp*r1 and the locked refere
 .param vdd=1.2
 .param dfb=1.1n
 .param atrip=0.6
+.param dc_sweeps=1
 .param vco_on=0 vtune={vdd/2} tank_cm=0
 .csparam supply={vdd}
 .csparam vhi={vdd-0.3}
@@ -24,6 +25,10 @@ ven en 0 {vdd}
 vhold hold 0 0
 
 * static currents, vcp held by the bench
+* The dc sweeps read only this copy and the reference buffer's input, and the copy meets the rest
+* at ideal sources alone. The first reset sets dc_sweeps to 0, which swaps the copy for the locked
+* loop and the oscillator.
+.if (dc_sweeps == 1)
 xbs en ips ivs ics vmids vdd 0 bias_gen
 xlvs ivs ivs 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 xlcs ics ics 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
@@ -52,11 +57,13 @@ xr1h r1g r1h 0 rppd w=2u l=7.47u
 xr1i r1h r1i 0 rppd w=2u l=7.47u
 xr1j r1i r1j 0 rppd w=2u l=7.47u
 xr1k r1j 0 0 rppd w=2u l=7.47u
+.endif
 
 * locked detector, pump and filter
 vref refsrc 0 pulse(0 {vdd} 2n 80p 80p 3.92n 8n)
 rref refsrc ref_in 50
 xrb ref_in ref vdd 0 ref_buf
+.if (dc_sweeps == 0)
 vfb fbsrc 0 pulse(0 {vdd} {2n+dfb} 80p 80p 3.92n 8n)
 rfb fbsrc fbin 50
 xfbd fb fbin vdd 0 sg13g2_buf_2
@@ -89,6 +96,7 @@ cclk clk 0 5f
 * powered, from a 10 mV imbalance about its operating common mode
 .ic v(vcp)={vdd/2} v(xlf.vz)={vdd/2} v(vctrl)={vdd/2} v(xrb.a)={atrip-vdd/2}
 .ic v(outp)={vco_on*(tank_cm + 5m)} v(outn)={vco_on*(tank_cm - 5m)}
+.endif
 
 .options method=trap
 .control
@@ -166,6 +174,7 @@ alterparam atrip=$trip
 let dguess = 8e-9*$ibl/$iup + 0.1e-9
 set dguess = $&dguess
 alterparam dfb=$dguess
+alterparam dc_sweeps=0
 reset
 tran 40p 160n
 meas tran va1 avg v(xlf.vz) from=80n to=112n
