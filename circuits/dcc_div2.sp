@@ -1,4 +1,4 @@
-.subckt dcc_div2 clk ref refb vdd vss
+.subckt dcc_div2 clk det ref refb vdd vss
 * toggle flop a
 xpa1 aa qa vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1      ; input stage, as dcc_tspc
 xpa2 na1 clk aa vdd sg13_lv_pmos w=0.8u l=0.13u ng=1     ; as xpa1, stacked
@@ -31,13 +31,19 @@ xnb5 cb clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1     ; as flop a
 xpl vdd qb vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1      ; dummy gate, matches the load that qa feeds back
 xnl vss qb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1      ; half of xpl
 
-* equal output buffers
-xpra r1 qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; first buffer inverter
-xnra r1 qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; half of xpra
+* equal output buffers, each gated by det
+* While det is low both outputs are held low, so that nothing toggles at the REF rate on the
+* line and matching line inputs during generation. Both gates are alike, so REF and REFB stay matched.
+xpra r1 qa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; first buffer stage, nand of qa and det
+xpga r1 det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; as xpra
+xnra r1 qa ga vss sg13_lv_nmos w=1u l=0.13u ng=1         ; 2x for the stack, edges as the inverter it replaced
+xnga ga det vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; as xnra, static input at the rail
 xprb ref r1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2       ; drives mux0 input and wire
 xnrb ref r1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1     ; half of xprb
 xpsa r2 qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; as xpra
-xnsa r2 qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; as xnra
+xpgb r2 det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; as xpga
+xnsa r2 qb gb vss sg13_lv_nmos w=1u l=0.13u ng=1         ; as xnra
+xngb gb det vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; as xnga
 xpsb refb r2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2      ; as xprb
 xnsb refb r2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    ; as xnrb
 

@@ -1,7 +1,7 @@
 .subckt dcc_oneshot clk t0 t0b t1 t1b pulse vdd vss
-* pulse = clk and not(clk delayed by two coarse cells)
-* The delay stages copy dcc_coarse with its trim loads, so the pulse stays two coarse delays
-* wide at every trim code and corner and outlasts the slowest fine cell.
+* pulse = clk and not(clk delayed by three coarse cells)
+* The delay stages copy dcc_coarse with its trim loads, so that the pulse stays three coarse
+* delays wide at every trim code and corner.
 xpe1 p1 vss vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=4     ; as dcc_coarse, always on
 xpi1 x1 clk p1 vdd sg13_lv_pmos w=4.4u l=0.13u ng=4      ; as dcc_coarse
 xni1 x1 clk n1 vss sg13_lv_nmos w=2.2u l=0.13u ng=2      ; as dcc_coarse
@@ -28,14 +28,27 @@ xs21n x2 t1 y21 vss sg13_lv_nmos w=2.4u l=0.13u ng=2     ; as the first stage
 xs21p x2 t1b y21 vdd sg13_lv_pmos w=4.8u l=0.13u ng=4    ; as the first stage
 xl21 vss y21 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=16   ; as the first stage
 
-xpd a2n a2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; turns the delayed clock over for the nand
-xnd a2n a2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; half of xpd
+xpe3 p3 vss vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=4     ; as the first stage
+xpi3 x3 a2 p3 vdd sg13_lv_pmos w=4.4u l=0.13u ng=4       ; as the first stage
+xni3 x3 a2 n3 vss sg13_lv_nmos w=2.2u l=0.13u ng=2       ; as the first stage
+xne3 n3 vdd vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2     ; as the first stage
+xpo3 a3 x3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3        ; as the first stage
+xno3 a3 x3 vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2     ; as the first stage
+xs30n x3 t0 y30 vss sg13_lv_nmos w=1.2u l=0.13u ng=1     ; as the first stage
+xs30p x3 t0b y30 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2    ; as the first stage
+xl30 vss y30 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=8    ; as the first stage
+xs31n x3 t1 y31 vss sg13_lv_nmos w=2.4u l=0.13u ng=2     ; as the first stage
+xs31p x3 t1b y31 vdd sg13_lv_pmos w=4.8u l=0.13u ng=4    ; as the first stage
+xl31 vss y31 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=16   ; as the first stage
+
+xpd a3n a3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; turns the delayed clock over for the nand
+xnd a3n a3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; half of xpd
 
 * nand and output inverter
 xpa pn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; nand pull-up
-xpb pn a2n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; as xpa
+xpb pn a3n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; as xpa
 xna pn clk e vss sg13_lv_nmos w=1u l=0.13u ng=1          ; stacked pull-down sets the rising edge
-xnb e a2n vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; as xna
+xnb e a3n vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; as xna
 xpo pulse pn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; drives both mux0 inputs
 xno pulse pn vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; half of xpo
 

@@ -1,19 +1,45 @@
 .subckt dcc_outff d clk rst out vdd vss
-* tspc flop, reset pulls qb high and cuts its pull-down
+* set flop, tspc on the set line
 xp1 a d vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1         ; as dcc_tspc
 xp2 n1 clk a vdd sg13_lv_pmos w=0.8u l=0.13u ng=1        ; as dcc_tspc
 xn1 n1 d vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1        ; as dcc_tspc
 xp3 n2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1      ; as dcc_tspc
 xn2 n2 n1 b vss sg13_lv_nmos w=0.8u l=0.13u ng=1         ; as dcc_tspc
-xn3 b clk vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1       ; as dcc_tspc
-xp4 qb n2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; holds qb high against no pull-down
-xn4 qb n2 c vss sg13_lv_nmos w=2u l=0.13u ng=2           ; set edge, 3-stack sized up to match reset
-xn5 c clk e vss sg13_lv_nmos w=2u l=0.13u ng=2           ; as xn4
-xn6 e rstb vss vss sg13_lv_nmos w=2u l=0.13u ng=2        ; cuts the pull-down during reset
-xpr qb rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2       ; reset edge, sized to match the set edge
+xn3 b clk vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1       ; as dcc_tspc, also carries the clear
+xp4 qb n2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; holds qb high once n2 is cleared
+xn4 qb n2 c vss sg13_lv_nmos w=1.5u l=0.13u ng=2         ; set edge, set to out 198 ps at tt against rst to out 199 ps
+xn5 c clk e vss sg13_lv_nmos w=1.5u l=0.13u ng=2         ; as xn4
+xn6 e rq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2        ; as xn4, cuts the pull-down while the reset fires
+xdm vss clk vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1     ; dummy gate, set line load equal to the reset line's
 
-xpri rstb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; drives xpr and xn6
-xnri rstb rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; half of xpri
+* reset of the set flop
+* The reset also discharges n2 while the set line is high, so that a set line still high cannot
+* set the flop again before its next rising edge.
+xpr qb rq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2         ; reset edge, with xrn4 sized to match the set edge
+xnc n2 r b vss sg13_lv_nmos w=0.8u l=0.13u ng=1          ; as xn2, in parallel with it
+xpi r rq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; clears n2 well inside the reset pulse
+xni r rq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; half of xpi
+
+* qb keeper while the set line is low
+* Without it qb floats after a reset with the set line low, and the end of the reset pulse lifts
+* it over vdd through xpr, which delays the next set edge.
+xpk qb q k vdd sg13_lv_pmos w=0.3u l=0.13u ng=1          ; keeper, on while the output is low
+xpkc k clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1      ; as xpk, off while the set line is high
+
+* reset flop, tspc on the reset line with its data high
+* With the data high the input stage would only hold the evaluate device off, so that device
+* takes the clear (qb high, the output low) instead. The flop stays cleared while the reset line
+* is high, so only the next rising edge fires it again.
+xrp3 m2 rst vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1     ; as xp3
+xrn2 m2 qb g vss sg13_lv_nmos w=0.8u l=0.13u ng=1        ; clear, as xn2
+xrn3 g rst vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1      ; as xn3
+xrp4 rq m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; as xp4
+xrn4 rq m2 h vss sg13_lv_nmos w=3.5u l=0.13u ng=2        ; reset edge, drives xpr, xn6 and the r inverter
+xrn5 h rst vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2      ; as xrn4
+
+* A reset line that falls before the clear would leave the reset flop set, so this device also
+* ends the pulse from the output state.
+xrpc rq q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       ; minimum, loses to xrn4 until m2 falls
 
 * output driver, 1:3:9
 xp6 q qb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1        ; first of the taper

@@ -1,10 +1,10 @@
 .subckt dcc_restorer clk_in det detb en0 en0b en1 en1b en2 en2b en3 en3b
 + q0 q0b q1 q1b q2 q2b q3 q3b m0 m0b m1 m1b m2 m2b m3 m3b f0 f0b f1 f1b f2 f2b h hb
-+ t0 t0b t1 t1b oen cpi0 cpi1 cpi2 cpi3 crs0 crs1 crs2 crs3 fine cal out vdd vss
++ t0 t0b t1 t1b oen cpi0 cpi1 cpi2 cpi3 crs0 crs1 crs2 crs3 fine cal count0 count1 out vdd vss
 
 * input, ref and pulse
 xbin clk_in ck vdd vss dcc_buf
-xdiv ck ref refb vdd vss dcc_div2
+xdiv ck det ref refb vdd vss dcc_div2
 xos ck t0 t0b t1 t1b pulse vdd vss dcc_oneshot
 
 * line input and its replica
@@ -54,8 +54,9 @@ xm2r r1 vss vss vss vdd vss vss vdd vss vdd vss vdd r2 vdd vss dcc_mux4
 xfdl v f0 f0b f1 f1b f2 f2b vss vdd t0 t0b t1 t1b rst vdd vss dcc_fdl
 xmdl r2 vss vdd vss vdd vss vdd h hb t0 t0b t1 t1b set vdd vss dcc_fdl
 
-* fine detector, offset sampler and output flop
+* fine detector, offset sampler, output flop and its toggle counter
 xfine set rst fine vdd vss dcc_tspc
 xcal rst set cal vdd vss dcc_tspc
 xout oen set rst out vdd vss dcc_outff
+xcnt out count0 count1 vdd vss dcc_count
 .ends

@@ -1,17 +1,26 @@
-# One-shot pulse too wide at the slow corner
+# One-shot pulse width
 
 ## What failed
 
-The first one-shot gave pulses of 342 ps at tt, 376 ps at slow and 248 ps at fast. At code 11 the reset pulse starts 0.6875 of a period after the set and must end before the next set, so it must be shorter than 390 ps, and the pulse widens a little on its way down the line.
+The pulse width was bounded on both sides while the output flop used the line levels. The first one-shot, three delay inverters each loaded with 3.9 fF of MIM capacitance, gave 342 ps at tt and 376 ps at slow, too close to the 390 ps at which the reset of code 11 overlaps the next set. One minimum MIM capacitor brought it to 212 ps at tt, which cannot follow the trim. A pulse of two coarse delays followed the trim but was 182 ps at tt, trim 0, and reached `rst` as a 1 ps runt behind two loaded fine cells. A pulse of four coarse delays would have kept both lines high across each other's edges at slow, trim 0, with a 50 % input.
 
 ## Cause
 
-Three delay inverters each loaded with 3.9 fF of MIM capacitance.
+A pulse carried down the line narrows or widens at every cell, and the old output flop read the line levels, so the width had to survive the narrowing and still end before the other line's next edge.
 
 ## Fix
 
-One minimum MIM capacitor (2.1 fF) on the last delay inverter. The pulse is now 212 ps at tt, 297 ps at slow and 148 ps at fast.
+The lines now carry the rising edge, and the output flop acts on rising edges only (dcc-outff-edge-reset.md), so the width only has to reach the flop at full swing and end before the next rising edge. The one-shot gives clk and not(clk delayed by three copies of dcc_coarse with their trim loads). The last copy drives only an inverter and is a little faster than a line cell, so the pulse stays under three coarse delays.
 
-## Run
+| Trim code | 0 | 1 | 2 | 3 |
+|---|---|---|---|---|
+| Pulse at tt | 260 ps | 310 ps | 357 ps | 405 ps |
+| Three line cells at tt | 265 ps | 321 ps | 371 ps | 425 ps |
+| Pulse at slow | 363 ps | 434 ps | 499 ps | 548 ps |
+| Pulse at fast | 190 ps | 229 ps | 265 ps | 304 ps |
 
-Hand runs of the deck os at tt, slow and fast, schematic.
+At tau_c of 124 ps (tt, trim 2) the pulse is 357 ps, under the 375 ps limit. At slow the trim search stops at trim 0 (363 ps). At tt and slow the pulse widens on its way to the output flop, by 16 to 34 ps on the shortest path. At fast it narrows, which is described in dcc-line-narrowing-fast.md.
+
+## Runs
+
+Hand runs of a five-cell coarse chain with the one-shot beside it at tt, and of benches/dcc/paths.sp at tt, slow and fast, schematic. The earlier figures are from the first landing and its review.
