@@ -38,5 +38,25 @@ test-rtl: $(RTL) $(RTL_TESTS)
 signoff: build
 	signoff run signoff/lapel.toml
 
+DUTY_CORNER ?= tt
+DUTY_JOBS ?= 2
+DUTY_SWEEP_DIR := $(BUILD)/duty-sweep/$(DUTY_CORNER)
+
+# The sweep takes longer than signoff allows the bench, so signoff only writes the corner's
+# header, netlist and .spiceinit, and the cases run beside it in the same environment. That
+# signoff run prints no figures and so always fails, which is why only the files are checked.
+.PHONY: duty-sweep
+duty-sweep: build
+	rm -rf $(DUTY_SWEEP_DIR)
+	mkdir -p $(DUTY_SWEEP_DIR)
+	DUTY_EXPORT=$(abspath $(DUTY_SWEEP_DIR))/corner signoff sim signoff/lapel.toml duty --corner $(DUTY_CORNER) \
+	  --out $(DUTY_SWEEP_DIR)/signoff > $(DUTY_SWEEP_DIR)/signoff.log 2>&1 \
+	  || test -r $(DUTY_SWEEP_DIR)/corner/header.spice \
+	  || { echo "signoff wrote no corner files, see $(DUTY_SWEEP_DIR)/signoff.log"; exit 1; }
+	SIGNOFF_DIR=$(DUTY_SWEEP_DIR)/runs SIGNOFF_HEADER=$(DUTY_SWEEP_DIR)/corner/header.spice \
+	  SIGNOFF_NETLIST=$(DUTY_SWEEP_DIR)/corner/cells.spice SPICE_USERINIT_DIR=$(abspath $(DUTY_SWEEP_DIR))/corner \
+	  DUTY_SWEEP=1 DUTY_JOBS=$(DUTY_JOBS) bash benches/duty/run.sh > $(DUTY_SWEEP_DIR)/figures.txt
+	cat $(DUTY_SWEEP_DIR)/figures.txt
+
 clean:
 	rm -rf $(BUILD)

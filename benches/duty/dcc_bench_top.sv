@@ -1,9 +1,6 @@
 `timescale 1ns / 1ps
 
-// The sequencer with the code stepper of the duty bench. Ports are listed inputs first, then
-// outputs, in the order of the d_cosim instance. Each control comes out in both polarities
-// for the standard-cell inverters that drive the restorer, and the detectors come in inverted
-// through their standard-cell loads.
+// Ports are listed inputs first, then outputs, in the order of the d_cosim instance.
 module dcc_bench_top (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,12 +9,14 @@ module dcc_bench_top (
     input  logic       trim_force,
     input  logic [1:0] trim_value,
     input  logic [3:0] code_first,
-    input  logic [1:0] code_stride,
+    input  logic [2:0] code_stride,
     input  logic [2:0] code_count,
+    input  logic       second_pass,
     input  logic [3:0] cpi_n,
     input  logic [3:0] crs_n,
     input  logic       fine_n,
     input  logic       cal_n,
+    input  logic [1:0] count_n,
     output logic       det,
     output logic       det_n,
     output logic [3:0] line_en,
@@ -34,6 +33,8 @@ module dcc_bench_top (
     output logic [1:0] trim_n,
     output logic       out_en_n,
     output logic       ready,
+    output logic       cal_fail,
+    output logic       swap,
     output logic       done,
     output logic [5:0] period,
     output logic [3:0] offset
@@ -46,23 +47,34 @@ module dcc_bench_top (
 
   lapel_dcc_seq sequencer (
       .clk, .rst_n, .redetect, .lock, .code, .trim_force, .trim_value,
-      .cpi(~cpi_n), .crs(~crs_n), .fine(~fine_n), .cal(~cal_n),
+      .cpi(~cpi_n), .crs(~crs_n), .fine(~fine_n), .cal(~cal_n), .count(~count_n),
       .det, .line_en, .mux1_sel, .mux2_sel, .fine_load, .half_step, .trim, .out_en, .ready,
-      .period, .offset
+      .cal_fail, .period, .offset
   );
 
-  // one code a cycle once ready, and done when the last has had its whole cycle
+  // code stepper
+  // The sequencer registers the code, so a code takes effect one cycle after it changes here.
+  // The swap to the second input waits until the last code of the first pass has had its cycle.
   assign code = code_first + 4'(index) * 4'(code_stride);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       index <= 3'd0;
       last  <= 1'b0;
+      swap  <= 1'b0;
       done  <= 1'b0;
-    end else if (ready) begin
-      if (index + 3'd1 < code_count) index <= index + 3'd1;
-      else if (!last) last <= 1'b1;
-      else done <= 1'b1;
+    end else if (ready && !done) begin
+      if (index + 3'd1 < code_count) begin
+        index <= index + 3'd1;
+      end else if (!last) begin
+        last <= 1'b1;
+      end else if (second_pass && !swap) begin
+        swap  <= 1'b1;
+        index <= 3'd0;
+        last  <= 1'b0;
+      end else begin
+        done <= 1'b1;
+      end
     end
   end
 

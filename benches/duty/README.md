@@ -4,9 +4,9 @@ The restorer rebuilds the 800 MHz word clock with a duty cycle set by a 4-bit co
 
 ## Signal path
 
-The word clock passes an input buffer (dcc_buf) to a TSPC divider (dcc_div2) and a one-shot (dcc_oneshot). The divider gives REF, high for exactly one input period, and REFB, which rises one period after REF through an identical flop and buffer. The one-shot gives a pulse two coarse delays wide on each rising input edge.
+The word clock passes an input buffer (dcc_buf) to a TSPC divider (dcc_div2) and a one-shot (dcc_oneshot). The divider gives REF, high for exactly one input period, and REFB, which rises one period after REF through an identical flop and buffer. Both are held low while det is low, so that nothing toggles at the REF rate on the paths during generation. The one-shot gives a pulse three coarse delays wide on each rising input edge.
 
-MUX0 (dcc_mux2) feeds the coarse line with REF while detecting and with the pulse while generating. Its replica feeds the matching line with REFB or the pulse. The coarse line (dcc_cdl) holds 16 coarse cells in enable groups of cells 1 to 3, 4 to 7, 8 to 11 and 12 to 16. MUX1 is four 4-to-1 muxes, one for each tap offset, so that MUX1 output k carries tap 4q + k for quarter q. MUX2 picks one MUX1 output into the fine line (dcc_fdl, three fine cells). The matching line is a MUX1 and a MUX2 replica with their first inputs selected and three fine cells, the first of which carries the half step. The fine line ends on the reset input of the output flop (dcc_outff) and the matching line on its clock.
+MUX0 (dcc_mux2) feeds the coarse line with REF while detecting and with the pulse while generating. Its replica feeds the matching line with REFB or the pulse. The coarse line (dcc_cdl) holds 16 coarse cells in enable groups of cells 1 to 3, 4 to 7, 8 to 11 and 12 to 16. MUX1 is four 4-to-1 muxes, one for each tap offset, so that MUX1 output k carries tap 4q + k for quarter q. MUX2 picks one MUX1 output into the fine line (dcc_fdl, three fine cells). The matching line is a MUX1 and a MUX2 replica with their first inputs selected and three fine cells, the first of which carries the half step. The fine line ends on the reset input of the output flop (dcc_outff) and the matching line on its clock. Both paths carry the pulse's rising edge. The output flop sets on the rising edge of `set`, and makes its own short reset from the rising edge of `rst`, ended by its own state. That reset also clears the set stage, so that a set line still high cannot set the flop again. A two-bit counter (dcc_count) clocked by the output lets the sequencer see the output toggle.
 
 Every detector is a TSPC flop (dcc_tspc) whose data is the REFB side and whose clock is the REF side, so that it reads 1 when the REF edge arrives after REFB rises, that is, when the path is longer than one period.
 
@@ -15,7 +15,7 @@ Every detector is a TSPC flop (dcc_tspc) whose data is the REFB side and whose c
 | cpi0 to cpi3 | taps 4, 8, 12 and 15, buffered | REFB after the MUX0 replica, buffered | the tap is later than one period |
 | crs0 to crs3 | MUX1 outputs 0 to 3, buffered | REFB after the MUX1 replica, buffered | tap 4q + k is later than one period |
 | fine | fine line end | matching line end | tap Bc plus the loaded fine cells is later than one period |
-| cal | matching line end | fine line end | the reset pulse is still high at the next set edge |
+| cal | matching line end | fine line end | the reset line is still high at the next set edge |
 
 ## Cells
 
@@ -24,16 +24,17 @@ Leaf cells are the sign-off cells. dcc_cdl, dcc_fdl and dcc_restorer are levels 
 | Cell | Function | Ports besides vdd, vss |
 |---|---|---|
 | dcc_buf | two-inverter buffer | in, out |
-| dcc_div2 | TSPC divide-by-2, REF and REFB | clk, ref, refb |
-| dcc_oneshot | rising-edge pulse two coarse delays wide | clk, t0, t0b, t1, t1b, pulse |
+| dcc_div2 | TSPC divide-by-2, REF and REFB, both held low while det is low | clk, det, ref, refb |
+| dcc_oneshot | rising-edge pulse three coarse delays wide | clk, t0, t0b, t1, t1b, pulse |
 | dcc_mux2 | one-hot 2-to-1 mux | i0, i1, s0, s0b, s1, s1b, out |
 | dcc_mux4 | one-hot 4-to-1 mux | i0 to i3, s0, s0b to s3, s3b, out |
 | dcc_coarse | tri-state coarse cell with 2-bit load trim | in, en, enb, t0, t0b, t1, t1b, out |
 | dcc_fine | fine cell with switched full and half step loads that follow the trim | in, full, fullb, half, halfb, t0, t0b, t1, t1b, out |
 | dcc_tspc | TSPC detector flop | d, clk, q |
-| dcc_outff | TSPC output flop with asynchronous reset and output driver | d, clk, rst, out |
+| dcc_outff | TSPC output flop, set on the rising clk edge and reset by a pulse made from the rising rst edge, with output driver | d, clk, rst, out |
+| dcc_count | two-bit Johnson counter (Gray sequence) clocked by the output | clk, count0, count1 |
 
-Each control of dcc_restorer comes in both polarities (x and xb). The groups are det (MUX0 on REF and REFB), en0 to en3 (coarse groups), q0 to q3 (MUX1 quarter, one-hot), m0 to m3 (MUX2, one-hot), f0 to f2 (fine loads), h (half step), t0 and t1 (trim), and oen (output flop data, true only). The outputs are cpi0 to cpi3, crs0 to crs3, fine, cal and out.
+Each control of dcc_restorer comes in both polarities (x and xb). The groups are det (MUX0 on REF and REFB, and the divider outputs), en0 to en3 (coarse groups), q0 to q3 (MUX1 quarter, one-hot), m0 to m3 (MUX2, one-hot), f0 to f2 (fine loads), h (half step), t0 and t1 (trim), and oen (output flop data, true only). The outputs are cpi0 to cpi3, crs0 to crs3, fine, cal, count0, count1 and out.
 
 | Quantity | Value |
 |---|---|
@@ -41,23 +42,25 @@ Each control of dcc_restorer comes in both polarities (x and xb). The groups are
 | Trim, per code at tt | 88, 107, 125 and 143 ps |
 | tau_c / tau_f | 3.99 to 4.25 over trim codes, tt, slow and fast |
 | Half step | half of the fine step, matching line only |
-| Pulse width | two coarse delays, at most 390 ps for code 11 |
+| Pulse width | three coarse delays, at most 375 ps |
 | Detector decision | within 6 ps of the clock edge for a rising data edge |
 
 ## Sequencer
 
-rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. It makes one test a cycle: controls change on the rising edge, the detectors are sampled on the falling edge, 8 ns later, and the result is used on the next rising edge. The output flop's data (out_en) is low until the setting is made.
+rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. Controls change on the rising edge. Every detector output and the output counter pass a two-flop synchroniser whose first flop samples on the falling edge, 8 ns after the change (the detectors settle within 6 ns), and whose second flop samples on the next rising edge. The decision is taken on the rising edge after that, so each test takes two cycles with its controls held. The output flop's data (out_en) stays low until the setting is made and the offset check has passed.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | 62.5 MHz clock, asynchronous active-low reset |
 | redetect | in | a rising edge starts detection again |
-| lock | in | a rising edge (the loop regaining lock) starts detection again |
+| lock | in | loop lock. While low, out_en and ready are held low, and a rising edge starts detection again |
 | code[3:0] | in | duty code, 5 to 11 for 31.25 to 68.75 % |
 | trim_force, trim_value[1:0] | in | use this trim code instead of the search |
 | cpi[3:0], crs[3:0], fine, cal | in | detector outputs |
+| count[1:0] | in | Gray count (00, 01, 11, 10) clocked by the restorer's output |
 | det, line_en[3:0], mux1_sel[3:0], mux2_sel[3:0], fine_load[2:0], half_step, trim[1:0], out_en | out | restorer controls, one polarity |
-| ready | out | the output carries the coded duty |
+| ready | out | the output carries the coded duty and has been seen to toggle |
+| cal_fail | out | the offset check never saw the reset, and the output is held low |
 | period[5:0], offset[3:0] | out | P = {Bc, Bf} and the correction in half steps, for status |
 
 | State | Test | Decision |
@@ -66,32 +69,74 @@ rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. It makes one test a cycle: cont
 | COARSE | MUX1 at quarter q | Bc = 4q + (early outputs) - 1 |
 | FINE_MID | tap Bc with two fine loads | test three loads if early, else one |
 | FINE_LAST | tap Bc with one or three loads | Bf |
-| CAL | generation with the output held low, D around one period in half steps | first setting whose reset pulse misses the next set edge |
-| RUN | generation | follows the code each cycle |
+| CAL | generation with the output held low, D around one period in half steps | first setting whose reset pulse misses the next set edge, or FAIL |
+| RUN | generation | follows the code each cycle, and raises ready once the count changes |
+| FAIL | generation with the output held low | none until a rising edge of redetect or lock |
 
 The period reads by truncation as P = {Bc[3:0], Bf[1:0]} fine steps, so it is taken as P + 1/2. The delay is set in half steps as D2 = round(code (2P + 1) / 16) + E, with the product formed by shifts and adds. D is D2 / 2 rounded up, and the half step on the matching line takes back half a step when D2 is odd.
 
-The CAL state steps D2 from 2P + 1, one half step a cycle for at most four steps, and finds E2, the first setting at which the reset pulse no longer overlaps the next set edge, less 2P + 1. The truth lies half a step below that, so E = E2 - 1 when E2 is 2 or more, E = E2 when E2 is -1 or less, and E = 0 otherwise. The output is thus corrected only for offsets of more than half a fine step.
+The CAL state steps D2 from 2P + 1, one half step a test for at most four steps, and finds E2, the first setting at which the reset pulse no longer overlaps the next set edge, less 2P + 1. The truth lies half a step below that, so E = E2 - 1 when E2 is 2 or more, E = E2 when E2 is -1 or less, and E = 0 otherwise. The output is thus corrected only for offsets of more than half a fine step. A walk downwards that reaches -4 half steps without cal ever reading 1 means that no reset reached the output flop (or that it is later than the walk can reach). The sequencer then enters FAIL and raises cal_fail instead of RUN. A reset first seen at the last step still calibrates, with E = -3.
 
-tests/rtl/lapel_dcc_seq_tb.sv checks the setting against code/16 of the period for tau_c from 83.3 to 124.8 ps in 0.5 ps steps and all seven codes, within 23 ps, with ideal detectors. It also covers reset and set path skews of 18 and 30 ps either way, the trim search, a forced trim, re-detection on command and on lock, and the reset values.
+RUN raises out_en at once and ready only after the synchronised count differs from its value one cycle before. Both compared samples are taken at least 8 ns after out_en rises, so the first comparison comes three cycles into RUN. A counter is used rather than a sample of the output, because at N = 26 the word clock is exactly 13 sequencer periods and a synchronised sample of the output reads one level every cycle. The count advances N/2 steps a sequencer period, so it is blind only when N is a multiple of 8, which is outside the channel range of 24.96 to 26.24. A stuck output never raises ready.
+
+With a forced trim, detection takes four tests and CAL two to five, so RUN starts 12 to 18 cycles after reset release. Ready follows 3 to 5 cycles later for N from 24.96 to 26.24 (3 or 4 from N = 25). Each step of the trim search adds two cycles. The typical case (trim 0, P = 55, matched paths) is in RUN after 12 cycles and ready after 15 to 16 (240 to 256 ns).
+
+A rising edge of redetect or lock starts detection again at TRIM, which clears ready, out_en and cal_fail. The lock input is registered, so out_en and ready fall at the first rising edge of clk after lock falls.
+
+tests/rtl/lapel_dcc_seq_tb.sv checks the setting against code/16 of the period for tau_c from 83.3 to 124.8 ps in 0.5 ps steps and all seven codes, within 23 ps, with ideal detectors that read unknown for 6 ns after each change. It also covers reset and set path skews of 18 and 30 ps either way, a reset seen only at the last CAL step, the trim search, a forced trim, re-detection on command and on lock, loss of lock after ready and during detection, a stuck output, a missing reset, the output at N = 26, 25 and 24.96 from eight starting phases each, and known outputs after reset with every input unknown.
 
 ## Bench
 
-benches/duty/run.sh is a command bench. It compiles the sequencer with benches/duty/dcc_bench_top.sv, which adds a code stepper and both polarities of each control, and runs benches/duty/duty.sp once for each case in a folder of its own. Each control reaches the restorer through a kit inverter (sg13g2_inv_1), each detector output drives one, and the output drives a sg13g2_buf_4. The word clock is a clipped sine with 60 ps edges behind 50 ohm and 20 fF. Both supplies ramp from 0 V in 0.5 ns. The stepper gives each code one sequencer cycle once ready is high, and the duty is read by `lapel_measure duty` from 4 ns after the code takes effect to 0.3 ns before the next.
+benches/duty/run.sh is a command bench. It compiles the sequencer with benches/duty/dcc_bench_top.sv, which adds a code stepper, the input swap and both polarities of each control, and runs benches/duty/duty.sp once for each case in a folder of its own. Each control reaches the restorer through a kit inverter (sg13g2_inv_1), each detector output and count bit drives one, and the output drives a sg13g2_buf_4. The word clock is a clipped sine with 60 ps edges behind 50 ohm and 20 fF. Both supplies ramp from 0 V in 0.5 ns, and the word clock counts as started at 0.5 ns.
 
-| Case | Input duty | Trim | Codes |
-|---|---|---|---|
-| in30 | 30 % | searched | 5 to 11 |
-| in70 | 70 % | searched | 5 to 11 |
-| trim0 to trim3 | 30 % | forced to 0 to 3 | 5, 8 and 11 |
+Once ready is high, the stepper gives each code one sequencer cycle (16 ns). The sequencer registers the code, so code k of a pass holds from k + 1 to k + 2 cycles after the cycle in which ready rose. The duty at `wclk` and the pulse widths at the output flop's `set` and `rst` inputs are read by `lapel_measure duty` at vdd/2, from 4 ns after the code takes effect to 0.3 ns before the next. A width is each period's share of the window's mean period.
+
+The sign-off case has two passes. After the first, the stepper raises swap, a dac_bridge ramps duty_ctl over 5 ns behind a 1 ns RC, and the word clock's clipping level and edge shape follow it from 30 % to 70 %. The duty thus moves over about four word cycles, and every cycle keeps one rising and one falling edge. The second pass starts one cycle after the swap and makes no new detection. This is sound because detection reads the period from REF, whose high time is one input period whatever the input duty, so the 70 % codes of the sign-off case reuse the detection made at 30 %. Detection at a 70 % input runs only in the sweep (case in70_detect).
+
+| Case | Run by | Input duty | Trim | Codes |
+|---|---|---|---|---|
+| in30_in70 | sign-off | 30 %, then 70 % | searched at 30 % | 5 to 11 at each input |
+| in70_detect | sweep | 70 % | searched | 5 to 11 |
+| trim0 to trim3 | sweep | 30 % | forced to 0 to 3 | 5, 8 and 11 |
+| in50 | sweep | 50 % | forced to 0 | 5 and 11 |
+
+Case in50 checks the pulse widths on the set and reset lines, where the window is tightest: at code 5 the set line must be low again by the reset edge, and at code 11 the reset line must be low again by the next set edge. A 30 % input cuts the one-shot's pulse to its own 375 ps high time and can hide a pulse that is too wide. The case matters most at slow, where tau_c is largest.
+
+## Figures
+
+The sign-off run prints these figures.
 
 | Figure | Meaning |
 |---|---|
-| duty_error_pts | worst of abs(duty - code * 6.25) over in30 and in70, in percentage points |
-| duty_error_trim0_pts to duty_error_trim3_pts | the same for each forced trim case |
-| ready_ns | the later of in30 and in70, from the word clock's start (0.5 ns, supplies up) to ready |
-| supply_ma, power_mw | restorer supply, averaged over the code-8 cycle of in30 |
-| trim_code, period_steps, offset_half_steps | what the sequencer found in in30 |
+| duty_error_pts | worst of abs(duty - code * 6.25) over both inputs and the seven codes, in percentage points |
+| duty_error_in30_pts, duty_error_in70_pts | the same for each input |
+| ready_ns | from the word clock's start to the rising edge of ready |
+| set_width_min_ps, set_width_max_ps | least and largest pulse width at `set` over every code window |
+| reset_width_min_ps, reset_width_max_ps | the same at `rst` |
+| cal_fail | 1 when the sequencer ended in FAIL |
+| trim_code, period_steps, offset_half_steps | trim, P and E as the sequencer found them |
+| supply_ma, power_mw | restorer supply, averaged over the code-8 cycle at 30 % |
+| cpu_s | CPU time of the cases, ngspice and Icarus together |
 | run_s | wall time of the bench |
 
-For a hand run, set SIGNOFF_DIR to a run folder, SIGNOFF_HEADER to a corner header (the kit's .lib lines, `.temp` and `.param vdd`), SIGNOFF_NETLIST to the leaf cells concatenated, and SPICE_USERINIT_DIR to a folder with the kit's .spiceinit, then run `bash benches/duty/run.sh` from the project root. DUTY_CASES picks cases by name, DUTY_JOBS runs that many cases side by side, and DUTY_STEP sets the largest time step (20 ps).
+The sweep prints, for each case, duty_error_CASE_pts, ready_CASE_ns, set_width_min_CASE_ps, set_width_max_CASE_ps, reset_width_min_CASE_ps, reset_width_max_CASE_ps, cal_fail_CASE, trim_code_CASE, period_steps_CASE and offset_half_steps_CASE, then cpu_s and run_s. The figures of in50 at slow stand for the pulse-width check.
+
+The bench fails with a message, and prints nothing, when a case ends in FAIL, when ready has not risen by 1 us, when a code window holds fewer than two whole periods at `wclk`, `set` or `rst`, when the input shows a runt or an extra edge during the swap (a mean period under 1212 ps, or a share outside 20 to 80 %), and when ngspice reports an error.
+
+## Time step
+
+The largest time step is 10 ps, with `set xtrtol=7` in the deck. It does not meet the convergence criterion of 1 ps on the detector decisions: against 5 ps at tt, tap 14 and `rst` arrive about 4 ps late, and each detector's clock gains 2 to 3 ps on its data. The 5 ps step would take about 1.7 times the CPU, which the sign-off run cannot afford, so a decision with less than about 3 ps of margin may read differently here than in a converged run. doc/notes/duty-step-convergence.md records the runs.
+
+## Running
+
+Sign-off runs the sign-off case alone (`signoff sim signoff/lapel.toml duty --corner tt` for one corner). It simulates about 580 ns and takes about 56 minutes of CPU at tt. `make duty-sweep DUTY_CORNER=slow` runs the sweep at one corner, two cases at a time (DUTY_JOBS). Its cases take 35 to 55 minutes of CPU each at tt. It takes longer than sign-off allows the bench, so signoff only writes the corner's header, netlist and .spiceinit to build/duty-sweep/CORNER/corner, and the cases run beside it in the same environment. The figures are left in build/duty-sweep/CORNER/figures.txt, to be recorded in doc/notes/duty-sweep.md.
+
+For a hand run, set SIGNOFF_DIR to a run folder, SIGNOFF_HEADER to a corner header (the kit's .lib lines, `.temp` and `.param vdd`), SIGNOFF_NETLIST to the leaf cells concatenated, and SPICE_USERINIT_DIR to a folder with the kit's .spiceinit, then run `bash benches/duty/run.sh` from the project root.
+
+| Variable | Effect |
+|---|---|
+| DUTY_SWEEP | any value runs the sweep cases instead of the sign-off case |
+| DUTY_CASES | runs only the named cases |
+| DUTY_JOBS | runs that many cases side by side, one ngspice thread each (1) |
+| DUTY_STEP | largest time step (10p) |
+| DUTY_EXPORT | copies the corner's header, netlist and .spiceinit to this folder and runs nothing |

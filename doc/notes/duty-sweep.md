@@ -1,0 +1,20 @@
+# Duty sweep results
+
+`make duty-sweep` runs the cases that sign-off leaves out (benches/duty/README.md). Each run is recorded here with its corner, its cases and the state of the circuits.
+
+## tt, case in50 only
+
+One run of `DUTY_CASES=in50 make duty-sweep DUTY_CORNER=tt` on the schematic, with the edge-carried restorer (one-shot of three coarse delays, local reset in dcc_outff, REF and REFB held low in generation) and the sequencer with two-flop synchronisers and the toggle counter. The case asks for slow, which the sweep has not yet run.
+
+| Figure | Value |
+|---|---|
+| duty_error_in50_pts | 1.924 |
+| duty at code 5 and code 11, % | 29.33 and 67.02 |
+| ready_in50_ns | 336.07 |
+| set_width_min_in50_ps, set_width_max_in50_ps | 288.5, 290.7 |
+| reset_width_min_in50_ps, reset_width_max_in50_ps | 285.6, 287.7 |
+| trim_code_in50, period_steps_in50, offset_half_steps_in50 | 0, 56, -3 |
+| cal_fail_in50 | 0 |
+| cpu_s | 2225.8 |
+
+At code 5 the set line fell 78 ps before the reset edge, and at code 11 the reset line fell 112 ps before the next set edge, so neither line overlapped the other's next edge at tt. Both codes read about 2 points low. The offset check ended at E = -3, the end of its reach, which takes 1.5 fine steps (about 33 ps, 2.7 points) off every code, while the reset path measured only about 12 ps longer than its setting at code 5. Its five steps put the reset edge 28, 19 and 8 ps after the next set edge, then 11 ps and 22 ps before it. The cal flop read 0 with the reset 11 ps ahead. The sign-off case (30 % input, same corner, the same edges within 0.3 ps) read 1 there and ended at E = -2, so the check's result turns on a margin of about 11 ps, and half a step (about 0.9 points) of every code with it.
