@@ -33,7 +33,7 @@ First review
    * - The load trim loaded only the coarse cells, so the fine step stayed fixed while tau_c moved, and at trim code 3 the duty error reached 71 to 78 ps.
      - misses the duty row
      - Each fine cell carries a quarter of the coarse trim load on the same code.
-     - The duty bench's case at each trim code.
+     - The duty bench's case at each trim code, which runs in make duty-sweep outside sign-off: at tt the four codes gave 1.10 to 2.55 points (doc/notes/duty-sweep.md). Slow and fast are not run.
    * - The lock detector declared lock on four equal 64-cycle windows, so a loop pinned 10 MHz off read as locked, and a missing reference froze the status.
      - false status
      - A running reference-minus-divider count, lock after 256 cycles within one count, loss at two, and loss at once when the reference stops.
@@ -69,7 +69,7 @@ Second review
    * - At the 50% code the output falls at kT + L + T/2, where REF has no edge, so a flop that compares the output with REF reads a level set by the insertion delay and answers alike for 48% and 52%.
      - misses the duty row
      - With the output held low, the sequencer steps D around one period and compares the reset pulse with the next set pulse at the output flop, correcting only offsets above half a fine step.
-     - Built into the first-cut sequencer (its calibration state) and run by the duty bench, whose rows are not met yet. The case stands in the pending list until the duty rows pass.
+     - The sequencer's calibration state, run by bench duty at every corner, where duty_accuracy is met on the schematic. The correction is measured at one period and applied to every code, so short codes are over-corrected at tt, and this stands in the pending list.
    * - At tau_c 122 ps, mismatch splits the period reads between 40 and 41 fine steps, so D jumps by one fine step (30 ps) at the 50% code and the sigma reaches about 1.2 points.
      - misses the sigma row
      - A switched load of half a fine step on the matching line, with D computed in half steps.
@@ -91,19 +91,19 @@ The landed netlists, benches and notes were read against the specification, with
    * - The reset path of the restorer swallows the one-shot pulse. At tt, trim 0, code 5 with two fine loads, the pulse narrows from 182 ps at the one-shot to a 1 ps runt at the output flop's reset, so the output is set once and never reset.
      - blocks the duty rows
      - Carry an edge, not a pulse, down the set and reset paths, and make the reset pulse locally at the output flop, self-timed and ended by the flop's own state.
-     - None yet. The restorer is still the first cut, and the case stands in the pending list.
+     - Done: dcc_outff fires a small reset flop on the reset line's rising edge and clears it from its own output. benches/dcc/paths.sp carries an edge to set and rst at the shortest and longest setting at each trim code (run at tt, slow and fast). At fast, trim 3, the longest setting loses its reset edge, a setting that the trim search does not reach there, and this stands in the pending list. The other taps, load counts and half-step settings are not run as a table. Bench duty at every corner.
    * - The calibration state cannot tell a missing reset from a late one, so with no reset it walks to its lower end and raises ready on a stuck output.
      - false ready
      - Detect that the reset was seen, and raise ready only after the output has been seen to toggle at the coded setting.
-     - None yet, listed in the pending list.
+     - Done in the sequencer: a walk that reaches its lower end without seeing the reset raises cal_fail, and ready waits for the output's counter to change. The sequencer test has a stuck output and a reset path stuck low, and bench duty fails on cal_fail.
    * - REF and REFB keep toggling at the unselected mux inputs during generation, which moved the set pulse width between 59 and 117 ps.
      - duty error
      - Hold REF and REFB low while the restorer generates.
-     - None yet, listed in the pending list.
+     - Done in dcc_div2. Bench duty prints the least and largest pulse widths at the output flop's set and reset inputs over every code window (at tt 287.9 to 293.2 ps and 286.4 to 297.9 ps).
    * - The duty bench's 20 ps maximum step moved a tap by 13.8 ps and the reset by 19 ps against a 10 ps run.
      - false figures
      - A convergence run at each corner, and the bench run at the step that passes it.
-     - None yet, listed in the pending list.
+     - A run at tt only (doc/notes/duty-step-convergence.md): 10 ps misses the 1 ps criterion against 5 ps by about 3 ps on tap 14 and rst, and 5 ps costs more CPU than sign-off allows, so the bench runs at 10 ps and the miss stands in the pending list.
    * - The varactors' control node has no RF ground, so vctrl carries 178 mV peak to peak at twice the oscillator frequency behind R3, and the oscillator ran 19 to 26 MHz faster in the loop than on its bench with an ideal control source.
      - wrong gain and range
      - C3 is a cap_cmim of about 1 pF inside the oscillator at its control input, R3 is 10 kohm, and bench vco drives vctrl through the loop filter with the bias from bias_gen and the buffer loaded by dividing div23_cml and div2_tspc.
@@ -143,8 +143,8 @@ Review of the revised plan
    * - The restorer keeps a pulse-width window even with edge-carried paths, because the output flop's data is tied high and a reset formed from the reset line's level fires again at the next set. A 50% input at slow, trim 0, shows it at codes 5 and 11.
      - misses the duty row at codes 5 and 11
      - A one-shot of exactly three coarse delays, a local reset armed on the rising edge of the reset line, and a reset that also clears the flop's second stage.
-     - None yet, listed in the pending list.
+     - benches/dcc/outff.sp holds each line high across the other's edge at code 5 and code 11 spacings at tt. The 50% case at codes 5 and 11 is in make duty-sweep and has run at tt only (1.92 points), not yet at slow, which stands in the pending list.
    * - Ready can never rise at N = 26, where the word clock is exactly 13 sequencer periods and a synchronised sample of the output reads the same level every cycle.
      - blocks requirement 4
      - A two-bit counter clocked by the output, synchronised, and a change of its state required.
-     - None yet, listed in the pending list.
+     - dcc_count and the sequencer. The sequencer test raises ready with the output at exactly 13 sequencer periods (N = 26), at N = 25 and at N = 24.96, from several phases. The retune run at N = 26 is not built yet.

@@ -13,7 +13,7 @@ The loop's bandwidth is untrimmed. The pump current is a fixed fraction of the s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lapel.toml` on a clean clone (the run of `.ci/run` of 2026-12-21), on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet, so no figure comes from the model. The closed loop takes the two-run path at every corner, because a settling run on transistors alone would take over three hours a corner (doc/notes/loop-timing.md).
+Every figure below comes from `signoff run signoff/lapel.toml` on a clean clone (the run of `.ci/run` at commit 1f92956, 2026-12-21), on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet, so no figure comes from the model. The closed loop takes the two-run path at every corner, because a settling run on transistors alone would take over three hours a corner (doc/notes/loop-timing.md).
 
 | Row | Limit | tt | slow | fast | Run that made it |
 |---|---|---|---|---|---|
@@ -26,7 +26,8 @@ Every figure below comes from `signoff run signoff/lapel.toml` on a clean clone 
 | divider_count, cycles | 0 | 0 | 0 | 0 | bench loop, three ten-cycle runs on transistors alone, started from the settled state |
 | correction_sign | 1 | 1 | 1 | 1 | bench loop, the same runs with the reference as settled, 1 ns early and 1 ns late |
 | divider_ratio_16 and divider_ratio_31, cycles | 0 | 0 | 0 | 0 | bench div, transistors at 3.8 GHz |
-| duty_accuracy, points | at most 4 | 1.11 (run of 2026-12-21 before CI, see below) | | | bench duty, transistors with the sequencer in Icarus: one run from reset at a 30% input, the seven codes, then the seven codes at a 70% input with the same detection |
+| duty_accuracy, points | at most 4 | 1.11 | 3.39 | 0.90 | bench duty, transistors with the sequencer in Icarus: one run a corner from reset at a 30% input, the seven codes, then the seven codes at a 70% input with the same detection |
+| duty_ready (stretch), ns | at most 200 | 320 | 304 | 304 | bench duty, the same run, from the word clock's start to ready; missed, as the synchronisers take about 130 to 190 ns |
 
 Figures without a row, from the same run:
 
@@ -42,13 +43,20 @@ Figures without a row, from the same run:
 | vctrl drift over ten cycles with the reference as settled, mV | +69.1 | +55.1 | +11.9 | bench loop, run hold |
 | vctrl response to a 1 ns early and late reference, less the drift, mV | +143.9, -148.9 | +92.3, -107.7 | +112.9, -125.0 | bench loop, runs advance and retard |
 | oscillator against its fit at the settled vctrl, MHz | -3.8 | -4.9 | -0.7 | bench loop, run start |
-| CPU of the loop bench, s | 1645 | 1578 | 1669 | bench loop |
+| CPU of the loop bench, s | 1896 | 1789 | 1954 | bench loop |
+| duty error at a 30% and a 70% input, points | 1.10, 1.11 | 3.19, 3.39 | 0.84, 0.90 | bench duty |
+| pulse width at the output flop's set and reset inputs, least to largest, ps | 288 to 293, 286 to 298 | 320 to 381, 310 to 386 | 250 to 254, 205 to 229 | bench duty |
+| trim code, period in fine steps, path correction in half steps | 0, 56, -2 | 0, 40, -2 | 2, 52, 0 | bench duty |
+| restorer supply power, mW | 1.97 | 1.72 | 2.69 | bench duty, averaged over one code's cycle |
+| CPU of the duty bench, s | 3156 | 3012 | 3162 | bench duty |
 
 The oscillator bench reads each frequency 4 to 5.5 ns after the tank starts, while the coupled varactor nodes and vctrl are still settling, and moves it to the set control voltage along the band's slope. Against runs read after 65 ns its frequencies read up to about 12 MHz high and its reach about 5 MHz large (doc/notes/vco-control-settling.md), so the gain at fast reads 198 MHz/V where the settled runs give 193. Hand runs of the settled oscillator give a reach on the locking bands of 41.3 MHz up and 39.8 MHz down at slow. The pump bench still loads vctrl with 0.2 pF in its spur run, where the oscillator's control input is about 2 pF, so the spur figures are conservative.
 
-The following rows are open and stand in `signoff/pending`: the model's rows (bandwidth, phase margin, lock time, jitter, power and the model's agreement with the closed loop), the duty rows, and the logic and flow rows. Icp·R1 at the slow corner is 5.7% under the plan's 1.1 V, because the supply alone takes 5% of it. Both it and the oscillator gain feed the bandwidth row, which the model will judge.
+The following rows are open and stand in `signoff/pending`: the model's rows (bandwidth, phase margin, lock time, jitter, power and the model's agreement with the closed loop), duty_sigma, and the logic and flow rows. duty_accuracy is met on the schematic at every corner, and will be judged again on the extracted timing core once that is drawn. Icp·R1 at the slow corner is 5.7% under the plan's 1.1 V, because the supply alone takes 5% of it. Both it and the oscillator gain feed the bandwidth row, which the model will judge.
 
-The whole sign-off run took about 3.6 hours of CPU, summed over benches, corners and the fault run (bench loop 81 minutes, bench duty about 40, bench vco 32, benches div and pump 40, the fault's divider runs about 20), against the 3 hours allowed. The overrun stands in `signoff/pending`.
+The whole sign-off run took about 5.4 hours of CPU, summed over benches, corners and the fault run (bench duty 156 minutes, bench loop 94, bench vco about 35, benches div and pump about 26, the fault's divider runs about 14), against the 3 hours allowed, and 81 minutes of wall time on 8 cores. The duty bench's one case a corner runs about 580 ns of the restorer at a 10 ps step, and its 600 devices cost about 5 s of CPU a simulated ns. The overrun stands in `signoff/pending`.
+
+The duty bench judges both inputs on one detection made at the 30% input, because REF's high time is one input period whatever the input duty. Detection at a 70% input, the four forced trim codes and a 50% input at codes 5 and 11 run in `make duty-sweep` (doc/notes/duty-sweep.md). Every code reads 0.4 to 1.1 points low at tt, because the set and reset path correction is measured at one period and applied to every code.
 
 ## Commands
 
@@ -58,6 +66,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 |---|---|
 | `make signoff` | builds the measurement tool and runs `signoff run signoff/lapel.toml`, every bench at the tt, slow and fast corners; this is the main job |
 | `make test` | the tests of the measurement code (signals with known answers, and garbled or truncated files that must fail) and the self-checking Icarus tests of the modulator and the duty-cycle sequencer |
+| `make duty-sweep DUTY_CORNER=tt` | the duty bench's longer cases outside sign-off: detection at a 70% input, the four forced trim codes, and a 50% input at codes 5 and 11; results in doc/notes/duty-sweep.md |
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met and every part of the specification not built yet.
 

@@ -18,3 +18,16 @@ One run of `DUTY_CASES=in50 make duty-sweep DUTY_CORNER=tt` on the schematic, wi
 | cpu_s | 2225.8 |
 
 At code 5 the set line fell 78 ps before the reset edge, and at code 11 the reset line fell 112 ps before the next set edge, so neither line overlapped the other's next edge at tt. Both codes read about 2 points low. The offset check ended at E = -3, the end of its reach, which takes 1.5 fine steps (about 33 ps, 2.7 points) off every code, while the reset path measured only about 12 ps longer than its setting at code 5. Its five steps put the reset edge 28, 19 and 8 ps after the next set edge, then 11 ps and 22 ps before it. The cal flop read 0 with the reset 11 ps ahead. The sign-off case (30 % input, same corner, the same edges within 0.3 ps) read 1 there and ended at E = -2, so the check's result turns on a margin of about 11 ps, and half a step (about 0.9 points) of every code with it.
+
+## tt, the four forced trim codes
+
+One run of `DUTY_CASES="trim0 trim1 trim2 trim3" make duty-sweep DUTY_CORNER=tt DUTY_JOBS=2` at commit 1f92956, on the schematic, 30 % input, codes 5, 8 and 11. It ran beside the CI run of the same commit, so its CPU figures are those of a loaded machine.
+
+| Trim | Period, fine steps | Correction, half steps | Code 5, % | Code 8, % | Code 11, % | Worst error, points | Ready, ns | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 56 | -2 | 30.15 | 49.56 | 67.87 | 1.10 | 320 | 2206 |
+| 1 | 46 | -1 | 29.88 | 50.14 | 68.03 | 1.37 | 320 | 2205 |
+| 2 | 40 | -2 | 28.70 | 49.25 | 66.62 | 2.55 | 336 | about 2200 |
+| 3 | 34 | 0 | 31.74 | 50.07 | 66.47 | 2.28 | 272 | 1810 |
+
+Every trim code holds the 4-point row at tt. The error grows with the trim, since the fine step grows with it (a period of 34 fine steps at trim 3 against 56 at trim 0), so the half step of the correction weighs more. Detection at a 70 % input (in70_detect) has not run yet.
