@@ -42,7 +42,7 @@ Each control of dcc_restorer comes in both polarities (x and xb). The groups are
 | Trim, per code at tt | 88, 107, 125 and 143 ps |
 | tau_c / tau_f | 3.99 to 4.25 over trim codes, tt, slow and fast |
 | Half step | half of the fine step, matching line only |
-| Pulse width | three coarse delays, at most 375 ps |
+| Pulse width | three coarse delays: 260, 310, 357 and 405 ps at trim codes 0 to 3 at tt, under 375 ps wherever tau_c is at most 125 ps |
 | Detector decision | within 6 ps of the clock edge for a rising data edge |
 
 ## Sequencer
