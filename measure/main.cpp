@@ -26,7 +26,8 @@ const char* const usage =
     "  step   FILE A B --level V --at T [--from T] [--to T]\n"
     "  delta  FILE SIG --from T0 --to T1 --span S\n"
     "  tone   FILE SIG --freq F --from T0 --to T1\n"
-    "  stress FILE... --cells CELL_FILE,... --instance LINE [--instance LINE]...\n";
+    "  stress FILE... --cells CELL_FILE,... --instance LINE [--instance LINE]...\n"
+    "  agreement FILE PHASE REF --ratio N --level V --from T [--to T] --model FILE --step S [--settled 64]\n";
 
 using Figures = std::vector<std::pair<std::string, double>>;
 
@@ -211,6 +212,21 @@ Figures tone(const std::vector<std::string>& words) {
     return {{"tone_v", measureTone(wave, args.signal(0), frequency, args.window(wave))}};
 }
 
+Figures agreement(const std::vector<std::string>& words) {
+    const Arguments args(words, 2, {"--ratio", "--level", "--from", "--to", "--model", "--step", "--settled"});
+    const double ratio = args.number("--ratio");
+    const double level = args.number("--level");
+    const double step = args.number("--step");
+    const int settled = args.integer("--settled", 64);
+    args.number("--from");
+    const std::vector<PhasePoint> model = readTrajectory(args.text("--model"));
+    const Waveform wave = readWaveform(args.file());
+    const std::vector<PhasePoint> reference =
+        phaseTrajectory(wave, args.signal(0), args.signal(1), ratio, level, args.window(wave));
+    const AgreementResult result = measureAgreement(reference, model, step, settled);
+    return {{"model_error_pct", result.errorPct}, {"worst_at_s", result.worstTime}, {"points", result.points}};
+}
+
 Report stress(const std::vector<std::string>& words) {
     std::vector<std::string> files;
     std::vector<std::string> cellFiles;
@@ -274,7 +290,7 @@ int main(int argc, char** argv) {
     const std::map<std::string, Command> commands = {
         {"duty", figuresOnly<duty>}, {"period", figuresOnly<period>}, {"lock", figuresOnly<lock>},
         {"counts", figuresOnly<counts>}, {"step", figuresOnly<step>}, {"delta", figuresOnly<delta>},
-        {"tone", figuresOnly<tone>}, {"stress", stress}};
+        {"tone", figuresOnly<tone>}, {"stress", stress}, {"agreement", figuresOnly<agreement>}};
 
     if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
         std::fputs(usage, stdout);

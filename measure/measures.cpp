@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <sstream>
 
 namespace lapel {
@@ -292,6 +293,103 @@ double measureTone(const Waveform& wave, const std::string& signal, double frequ
         quadrature += weight * samples.value[index] * std::sin(angle);
     }
     return 2 * std::hypot(inPhase, quadrature) / (whole.to - whole.from);
+}
+
+std::vector<PhasePoint> phaseTrajectory(const Waveform& wave, const std::string& phase, const std::string& ref,
+                                        double ratio, double level, Window window) {
+    window = checkWindow(wave, window);
+    if (!(ratio > 0))
+        throw MeasureError("ratio " + format(ratio) + " must be positive");
+    const std::vector<double> refEdges = enoughRising(wave, ref, level, window, 2, "trajectory");
+    const double refPeriod = meanPeriod(refEdges);
+    const double oscPeriod = refPeriod / ratio;
+    const double start = valueAt(wave, phase, refEdges.front());
+
+    std::vector<PhasePoint> points;
+    for (std::size_t index = 0; index < refEdges.size(); ++index) {
+        const double cycles = valueAt(wave, phase, refEdges[index]) - start - ratio * static_cast<double>(index);
+        points.push_back({refEdges[index] - window.from, cycles * oscPeriod});
+    }
+    return points;
+}
+
+std::vector<PhasePoint> parseTrajectory(std::istream& in, const std::string& source) {
+    std::vector<PhasePoint> points;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::size_t hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream fields(line);
+        std::string first;
+        if (!(fields >> first))
+            continue;
+        fields.clear();
+        fields.seekg(0);
+        double time = 0;
+        double error = 0;
+        std::string extra;
+        if (!(fields >> time >> error) || (fields >> extra) || !std::isfinite(time) || !std::isfinite(error))
+            throw MeasureError(source + ":" + std::to_string(number) + ": expected two numbers, time and error");
+        if (!points.empty() && !(time > points.back().time))
+            throw MeasureError(source + ":" + std::to_string(number) + ": time " + format(time) +
+                               " s does not follow " + format(points.back().time) + " s");
+        points.push_back({time, error});
+    }
+    if (points.size() < 2)
+        throw MeasureError(source + " holds " + std::to_string(points.size()) + " points, a trajectory needs 2");
+    return points;
+}
+
+std::vector<PhasePoint> readTrajectory(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw MeasureError("cannot read " + path);
+    return parseTrajectory(in, path);
+}
+
+AgreementResult measureAgreement(const std::vector<PhasePoint>& reference, const std::vector<PhasePoint>& model,
+                                 double step, int settled) {
+    if (!(step > 0))
+        throw MeasureError("step " + format(step) + " s must be positive");
+    if (settled < 1)
+        throw MeasureError("settled needs at least one point");
+    auto settledMean = [&](const std::vector<PhasePoint>& points, const std::string& name) {
+        if (points.size() < static_cast<std::size_t>(settled) + 2)
+            throw MeasureError(name + " has " + std::to_string(points.size()) + " points, fewer than " +
+                               std::to_string(settled + 2));
+        double sum = 0;
+        for (std::size_t index = points.size() - settled; index < points.size(); ++index)
+            sum += points[index].error;
+        return sum / settled;
+    };
+    const double referenceMean = settledMean(reference, "the reference trajectory");
+    const double modelMean = settledMean(model, "the model trajectory");
+
+    AgreementResult result{0, 0, 0};
+    for (const PhasePoint& point : reference) {
+        if (point.time < model.front().time || point.time > model.back().time)
+            continue;
+        auto upper = std::lower_bound(model.begin(), model.end(), point.time,
+                                      [](const PhasePoint& item, double t) { return item.time < t; });
+        double value = upper->error;
+        if (upper != model.begin() && upper->time > point.time) {
+            const PhasePoint& lower = *(upper - 1);
+            value = lower.error + (point.time - lower.time) / (upper->time - lower.time) * (upper->error - lower.error);
+        }
+        const double difference = std::fabs((point.error - referenceMean) - (value - modelMean));
+        if (difference / step * 100 > result.errorPct || result.points == 0) {
+            result.errorPct = difference / step * 100;
+            result.worstTime = point.time;
+        }
+        ++result.points;
+    }
+    if (result.points < settled)
+        throw MeasureError("the trajectories overlap in " + std::to_string(result.points) + " points, fewer than " +
+                           std::to_string(settled));
+    return result;
 }
 
 }  // namespace lapel

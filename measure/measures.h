@@ -74,4 +74,29 @@ double measureDelta(const Waveform& wave, const std::string& signal, Window wind
 
 double measureTone(const Waveform& wave, const std::string& signal, double frequency, Window window);
 
+struct PhasePoint {
+    double time;
+    double error;
+};
+
+// output phase error in seconds at each rising REF edge in the window, the oscillator phase in cycles
+// less RATIO cycles a reference period since the first edge, with time counted from the window's start
+std::vector<PhasePoint> phaseTrajectory(const Waveform& wave, const std::string& phase, const std::string& ref,
+                                        double ratio, double level, Window window);
+
+// lines of "time error" in seconds, as lapel_model step prints them
+std::vector<PhasePoint> readTrajectory(const std::string& path);
+std::vector<PhasePoint> parseTrajectory(std::istream& in, const std::string& source);
+
+struct AgreementResult {
+    double errorPct;
+    double worstTime;
+    int points;
+};
+
+// each trajectory less its mean over its last SETTLED points, then the largest difference over the
+// reference's points inside the model's span, as a share of STEP
+AgreementResult measureAgreement(const std::vector<PhasePoint>& reference, const std::vector<PhasePoint>& model,
+                                 double step, int settled);
+
 }  // namespace lapel

@@ -25,6 +25,7 @@ lapel_measure COMMAND FILE SIGNAL... OPTIONS
 | `step` | A B | `--level V` `--at T` `[--from T]` `[--to T]` | `step_ps`, `step_sign`, `phase_before_ps`, `phase_after_ps` |
 | `delta` | SIG | `--from T0` `--to T1` `--span S` | `delta_v` |
 | `tone` | SIG | `--freq F` `--from T0` `--to T1` | `tone_v` |
+| `agreement` | PHASE REF | `--ratio N` `--level V` `--from T` `[--to T]` `--model FILE` `--step S` `[--settled 64]` | `model_error_pct`, `worst_at_s`, `points` |
 | `stress` | none, and FILE may be repeated | `--cells FILE,...` `--instance LINE`, repeated for each instance | `stress_v` |
 
 Option values are plain numbers in seconds, volts and hertz (`200e-9`, not `200n`). `--osc-phase` takes no value. A window left out is the whole record. Figures are printed as `name = number`, one a line, in the units that the name gives, and the exit status is 0. `stress` then prints one more line, which holds no `=`, naming the device, the terminal pair, the time and the file of its figure (`stress_v set by xvco.xm1 (sg13_lv_nmos) from d to b at 3.1e-09 s in stress_b15_p2.data`).
@@ -49,6 +50,10 @@ Option values are plain numbers in seconds, volts and hertz (`200e-9`, not `200n
 | `step_ps`, `step_sign` | `phase_after_ps` minus `phase_before_ps`, and its sign (1 or -1). |
 | `delta_v` | Mean of SIG over [T1 - S, T1] minus its mean over [T0, T0 + S], both by trapezoidal integration. |
 | `tone_v` | Amplitude of SIG's component at F, by a single-bin Fourier sum with trapezoidal weights after the window is cut to the largest whole number of periods of F from T0. |
+| trajectory of `agreement` | At each rising crossing k of REF in the window, the phase PHASE (in cycles) less its value at the first crossing and less N k cycles, times Tref / N. Time is counted from `--from`. A leading oscillator reads positive. |
+| model file of `agreement` | Lines of two numbers, time from the loop's release and output phase error, both in seconds, as `lapel_model step` prints them. `#` starts a comment. |
+| `model_error_pct` | Each trajectory less its mean over its last `--settled` points, then the largest magnitude of their difference over REF's crossings inside the model's time span (the model interpolated linearly), as a share of `--step`. Fewer overlapping points than `--settled` is an error. |
+| `worst_at_s`, `points` | Time of that difference, and the number of points compared. |
 | `stress_v` | Largest magnitude of the voltage between any two terminals of any device of the instances, over every sample of every file. |
 
 Note that `step` pairs edges by nearest time, so a phase that passes half a period of A changes sign. Phase steps of less than 1 fs count as no step and are an error, since wrdata's nine digits resolve no finer. Offset and slow drift in SIG are not removed before the `tone` sum, so a ramp of R volts across n periods adds R / (pi n) at F.
