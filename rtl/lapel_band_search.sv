@@ -1,0 +1,183 @@
+`timescale 1ps / 1ps
+
+module lapel_band_search (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        div_clk,
+    input  logic        div_rst_n,
+    input  logic        enable,
+    input  logic [12:0] target,
+    output logic [3:0]  band,
+    output logic        done,
+    output logic        fail
+);
+
+  // The oscillator's control node settles with a time constant of about 27 ns after a band
+  // change, and reads within 0.3 MHz after 100 ns. Each count waits 32 reference cycles
+  // (256 ns) so that the settling error stays far below one count (7.8 MHz).
+  localparam int SettleCycles = 32;
+  localparam int WindowCycles = 256;
+
+  // Residuals are in sixteenths of a count. One band step is taken as 1.2% of 3.2 GHz
+  // (38 MHz, 4.875 counts).
+  localparam logic signed [15:0] BandStep = 16'sd78;
+  localparam logic signed [15:0] HalfStep = 16'sd39;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SETTLE,
+    COUNT,
+    COLLECT,
+    DECIDE,
+    DONE
+  } state_t;
+
+  state_t             state;
+  logic [8:0]         timer;
+  logic [1:0]         bit_index;
+  logic               window;
+  logic               window_seen;
+  logic [9:0]         measured;
+  logic               edge_check;
+  logic signed [15:0] upper_residual;
+
+  // divider domain count
+  logic [1:0] window_sync;
+  logic       window_last;
+  logic [9:0] count;
+
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      window_sync <= 2'b00;
+      window_last <= 1'b0;
+      count       <= 10'd0;
+    end else begin
+      window_sync <= {window_sync[0], window};
+      window_last <= window_sync[1];
+      if (window_sync[1] && !window_last) count <= 10'd1;
+      else if (window_sync[1] && count != 10'h3ff) count <= count + 10'd1;
+    end
+  end
+
+  // window acknowledge
+  // The count is held once the acknowledge has fallen, so it is read as a settled value.
+  logic [1:0] ack_sync;
+  logic       ack;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ack_sync <= 2'b00;
+    else ack_sync <= {ack_sync[0], window_sync[1]};
+  end
+
+  assign ack = ack_sync[1];
+
+  // residual of the last count
+  logic signed [15:0] residual;
+  logic               above;
+
+  assign residual = $signed({2'b00, measured, 4'b0000}) - $signed({3'b000, target});
+  assign above    = residual > 16'sd0;
+
+  // search on a frequency rank
+  // Each bank bit switches capacitance in, so band 0 is the fastest. The search counts up in
+  // frequency, and the bank takes the inverted rank.
+  logic [3:0] rank;
+
+  assign band = ~rank;
+
+  // search
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= IDLE;
+      timer          <= 9'd0;
+      bit_index      <= 2'd3;
+      rank           <= 4'd8;
+      window         <= 1'b0;
+      window_seen    <= 1'b0;
+      measured       <= 10'd0;
+      edge_check     <= 1'b0;
+      upper_residual <= 16'sd0;
+      done           <= 1'b0;
+      fail           <= 1'b0;
+    end else if (!enable) begin
+      state  <= IDLE;
+      window <= 1'b0;
+      done   <= 1'b0;
+      fail   <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          rank       <= 4'd8;
+          bit_index  <= 2'd3;
+          edge_check <= 1'b0;
+          fail       <= 1'b0;
+          timer      <= 9'd0;
+          state      <= SETTLE;
+        end
+
+        // a new window starts only once the last one has been acknowledged down
+        SETTLE: begin
+          if (timer != 9'(SettleCycles - 1)) begin
+            timer <= timer + 9'd1;
+          end else if (!ack) begin
+            timer       <= 9'd0;
+            window      <= 1'b1;
+            window_seen <= 1'b0;
+            state       <= COUNT;
+          end
+        end
+
+        COUNT: begin
+          timer <= timer + 9'd1;
+          if (ack) window_seen <= 1'b1;
+          if (timer == 9'(WindowCycles - 1)) begin
+            window <= 1'b0;
+            state  <= COLLECT;
+          end
+        end
+
+        // a divider that never acknowledged the window counts as no cycles
+        COLLECT: begin
+          if (ack) begin
+            window_seen <= 1'b1;
+          end else begin
+            measured <= window_seen ? count : 10'd0;
+            state    <= DECIDE;
+          end
+        end
+
+        DECIDE: begin
+          timer <= 9'd0;
+          state <= DONE;
+          if (edge_check) begin
+            // rank 0 measured after rank 1 came out more than half a step fast
+            if (above) fail <= residual > BandStep;
+            else if (-residual > upper_residual) rank <= 4'd1;
+          end else if (bit_index != 2'd0) begin
+            if (above) rank[bit_index] <= 1'b0;
+            rank[bit_index - 2'd1] <= 1'b1;
+            bit_index <= bit_index - 2'd1;
+            state     <= SETTLE;
+          end else if (above && residual >= HalfStep) begin
+            if (rank == 4'd1) begin
+              upper_residual <= residual;
+              edge_check     <= 1'b1;
+              rank           <= 4'd0;
+              state          <= SETTLE;
+            end else begin
+              rank <= rank - 4'd1;
+            end
+          end else if (!above && -residual > HalfStep) begin
+            if (rank == 4'd15) fail <= -residual > BandStep;
+            else rank <= rank + 4'd1;
+          end
+        end
+
+        DONE: done <= 1'b1;
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
