@@ -8,11 +8,19 @@ MEASURE_TESTS := $(wildcard tests/measure/*.cpp)
 RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/rtl/*_tb.sv)
 
-.PHONY: all build test test-measure test-rtl signoff clean
+MODEL_LIB := $(filter-out model/main.cpp model/verilated_logic.cpp,$(wildcard model/*.cpp))
+MODEL_HDR := $(wildcard model/*.h)
+MODEL_OBJ := $(patsubst model/%.cpp,$(BUILD)/model/%.o,$(MODEL_LIB))
+MODEL_TESTS := $(wildcard tests/model/*.cpp)
+VERILATOR ?= verilator
+VERILATED := $(BUILD)/verilated
+VERILATED_LIBS := $(VERILATED)/libVlapel_top.a $(VERILATED)/libverilated.a
+
+.PHONY: all build test test-measure test-rtl test-model signoff clean
 
 all: build
 
-build: $(BUILD)/bin/lapel_measure
+build: $(BUILD)/bin/lapel_measure $(BUILD)/bin/lapel_model
 
 $(BUILD)/bin/lapel_measure: measure/main.cpp $(MEASURE_LIB) $(MEASURE_HDR)
 	@mkdir -p $(dir $@)
@@ -22,7 +30,7 @@ $(BUILD)/bin/measure_tests: $(MEASURE_TESTS) $(MEASURE_LIB) $(MEASURE_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure -o $@ $(MEASURE_TESTS) $(MEASURE_LIB)
 
-test: test-measure test-rtl
+test: test-measure test-rtl test-model
 
 test-measure: $(BUILD)/bin/measure_tests $(BUILD)/bin/lapel_measure
 	$(BUILD)/bin/measure_tests tests/cases
@@ -34,6 +42,34 @@ test-rtl: $(RTL) $(RTL_TESTS)
 	  iverilog -g2012 -Wall -o $(BUILD)/rtl/$$name.vvp $$bench $(RTL); \
 	  vvp -n $(BUILD)/rtl/$$name.vvp; \
 	done
+
+# the logic as one single-threaded Verilated model, built with the generated makefile's own flags
+# libverilated.a comes from the same run
+$(VERILATED)/libVlapel_top.a: $(RTL)
+	@mkdir -p $(VERILATED)
+	$(VERILATOR) --cc --build -j 1 --Mdir $(VERILATED) --top-module lapel_top --no-timing $(RTL)
+
+$(VERILATED)/libverilated.a: $(VERILATED)/libVlapel_top.a
+
+$(BUILD)/model/%.o: model/%.cpp $(MODEL_HDR)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -c -o $@ $<
+
+$(BUILD)/model/verilated_logic.o: model/verilated_logic.cpp $(MODEL_HDR) $(VERILATED)/libVlapel_top.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -I$(VERILATED) -isystem $$($(VERILATOR) --getenv VERILATOR_ROOT)/include \
+	  -isystem $$($(VERILATOR) --getenv VERILATOR_ROOT)/include/vltstd -DVM_TRACE=0 -DVM_COVERAGE=0 -c -o $@ $<
+
+$(BUILD)/bin/lapel_model: $(MODEL_OBJ) $(BUILD)/model/main.o $(BUILD)/model/verilated_logic.o $(VERILATED_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
+
+$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(wildcard tests/model/*.h) $(MODEL_OBJ)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ $(MODEL_TESTS) $(MODEL_OBJ)
+
+test-model: $(BUILD)/bin/model_tests $(BUILD)/bin/lapel_model
+	$(BUILD)/bin/model_tests tests/cases
 
 signoff: build
 	signoff run signoff/lapel.toml

@@ -1,0 +1,95 @@
+#pragma once
+
+#include "loop.h"
+#include "parameters.h"
+#include "simulator.h"
+
+#include <functional>
+#include <memory>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace lapel {
+
+using LogicFactory = std::function<std::unique_ptr<Logic>()>;
+
+struct LockRun {
+    Channel channel;
+    bool locked;
+    double lockTime;   // from the release of reset
+    double loopStart;  // pump released after the band search, from the release of reset
+    int band;
+    bool calFail;
+    double vctrl;
+};
+
+// reset to lock with the band search, stopped at the limit
+LockRun lockRun(const Parameters& parameters, Logic& logic, const Channel& channel, double limit);
+
+struct ChannelLoop {
+    Channel channel;
+    int band;
+    double vlock;
+    bool reaches;
+    LinearLoop loop;
+    double crossoverHz;
+    double bandwidthHz;
+    double phaseMarginDeg;
+};
+
+ChannelLoop channelLoop(const Parameters& parameters, const Channel& channel, int band);
+
+struct LockedRun {
+    std::vector<PhaseSample> samples;
+    double onFraction;
+    double vctrlMean;
+};
+
+// a run that starts locked at the fitted lock voltage with the band forced, settles, then records
+LockedRun lockedRun(const Parameters& parameters, Logic& logic, const Channel& channel, int band, double settle,
+                    double length);
+
+struct StepPoint {
+    double time;
+    double error;
+};
+
+// output phase lead over an ideal N times reference clock at each reference edge after the
+// reference is advanced by the step, timed from that first edge. The ideal clock's phase is set
+// by the last 64 edges, so an advanced reference reads negative at first.
+std::vector<StepPoint> stepResponse(const Parameters& parameters, Logic& logic, const Channel& channel, int band,
+                                    double vctrl, double step, double stop);
+
+struct JitterShares {
+    double modulator;
+    double pump;
+    double resistors;
+    double reference;
+    double oscillator;
+
+    double total() const { return modulator + pump + resistors + reference + oscillator; }
+};
+
+// shares in s^2 over 10 kHz to 50 MHz, the modulator's from the run's output phase
+JitterShares jitterShares(const Parameters& parameters, const LinearLoop& loop, const LockedRun& run);
+
+// sideband of a phase tone at the frequency in the run's output phase, 20 log10(beta / 2) dBc
+double spurDbc(const std::vector<PhaseSample>& samples, const Channel& channel, double referenceHz, double hz);
+
+// oscillator phase noise L(df) in dBc/Hz, free running
+double oscillatorPhaseNoise(const Parameters& parameters, double offsetHz);
+
+// the worst of a channel's values: the one farthest from a centre, the least, or the largest
+std::size_t farthestFrom(const std::vector<double>& values, double centre);
+std::size_t least(const std::vector<double>& values);
+std::size_t largest(const std::vector<double>& values);
+
+// the slowest lock, where a run that never locked is slower than any that did
+std::size_t slowestLock(const std::vector<LockRun>& runs);
+
+// every figure, with detail lines
+void printFigures(const Parameters& parameters, const LogicFactory& factory, const std::vector<double>& channels,
+                  std::ostream& out);
+
+}  // namespace lapel

@@ -1,0 +1,83 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace lapel {
+
+class ModelError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int bandCount = 16;
+
+struct BandPoints {
+    double lowHz;
+    double midHz;
+    double highHz;
+    double gainHzV;
+};
+
+struct PumpPoints {
+    double low;
+    double mid;
+    double high;
+};
+
+struct FilterValues {
+    double r1;
+    double c1;
+    double c2;
+    double r3;
+    double c3;
+};
+
+struct PowerEntry {
+    std::string block;
+    double watts;
+};
+
+struct Parameters {
+    std::string source;
+    std::string corner;
+    double vdd;
+    double temperatureC;
+    double referenceHz;
+
+    double vcoLow;
+    double vcoMid;
+    double vcoHigh;
+    BandPoints bands[bandCount];
+
+    PumpPoints pumpUp;
+    PumpPoints pumpDown;
+    double pumpBleed;
+    double pfdReset;
+    FilterValues filter;
+    double dividerDelay;
+    double referenceDelay;
+
+    double noisePumpOn;
+    double noisePumpOn10k;
+    double noisePumpOff;
+    double noisePumpOff10k;
+    double noiseReference;
+    double isfRms;
+    double isfDc;
+    double vcoNoise;
+    double vcoFlickerCorner;
+    double vcoChargeMax;
+
+    std::vector<PowerEntry> power;
+};
+
+Parameters readParameters(const std::string& path);
+Parameters parseParameters(const std::string& text, const std::string& source);
+
+// up and down magnitudes at vcp, linear between the three measured points and beyond them
+double pumpCurrent(const Parameters& parameters, const PumpPoints& points, double vcp);
+
+}  // namespace lapel

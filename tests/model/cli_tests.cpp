@@ -1,0 +1,212 @@
+#include "harness.h"
+
+#include "loop.h"
+#include "spectrum.h"
+#include "oscillator.h"
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+using namespace harness;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+struct Run {
+    int status;
+    std::vector<std::string> out;
+    std::vector<std::string> err;
+};
+
+std::vector<std::string> lines(const std::string& path) {
+    std::vector<std::string> result;
+    std::ifstream in(path);
+    std::string line;
+    while (std::getline(in, line))
+        result.push_back(line);
+    return result;
+}
+
+std::string quote(const std::string& text) {
+    return "'" + text + "'";
+}
+
+Run run(const std::string& arguments) {
+    expect(std::filesystem::exists(paths().binary), "no lapel_model at " + paths().binary);
+    const std::string out = scratchFile("stdout.txt");
+    const std::string err = scratchFile("stderr.txt");
+    const std::string command = quote(paths().binary) + " " + arguments + " >" + quote(out) + " 2>" + quote(err);
+    const int raw = std::system(command.c_str());
+    return {WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, lines(out), lines(err)};
+}
+
+std::string describe(const Run& result) {
+    std::string text = "exit " + std::to_string(result.status);
+    for (const std::string& line : result.err)
+        text += ", stderr '" + line + "'";
+    return text;
+}
+
+void expectFailure(const std::string& arguments, const std::string& fragment) {
+    const Run result = run(arguments);
+    expect(result.status == 2, "'" + arguments + "' gave " + describe(result) + ", expected exit 2");
+    expect(result.out.empty(), "'" + arguments + "' printed '" + (result.out.empty() ? "" : result.out.front()) + "'");
+    expect(result.err.size() == 1,
+           "'" + arguments + "' wrote " + std::to_string(result.err.size()) + " lines on stderr");
+    expect(result.err.front().find(fragment) != std::string::npos,
+           "'" + arguments + "' said '" + result.err.front() + "', expected '" + fragment + "'");
+}
+
+// "name = number" lines, and "name number" lines when the separator is a space
+std::map<std::string, double> values(const Run& result, const std::string& separator) {
+    expect(result.status == 0 && result.err.empty(), "run failed: " + describe(result));
+    std::map<std::string, double> found;
+    for (const std::string& line : result.out) {
+        const std::size_t at = line.find(separator);
+        if (at == std::string::npos || line.find(' ') < at)
+            continue;
+        const std::string number = line.substr(at + separator.size());
+        char* end = nullptr;
+        const double value = std::strtod(number.c_str(), &end);
+        if (!number.empty() && *end == '\0')
+            found[line.substr(0, at)] = value;
+    }
+    return found;
+}
+
+double number(const std::map<std::string, double>& found, const std::string& name) {
+    auto it = found.find(name);
+    expect(it != found.end(), "no line for " + name);
+    return it->second;
+}
+
+std::string text(double value) {
+    std::ostringstream out;
+    out.precision(12);
+    out << value;
+    return out.str();
+}
+
+std::string typical() {
+    return quote(caseFile("typical.params"));
+}
+
+}  // namespace
+
+MODEL_TEST(cli_missing_file_fails) {
+    expectFailure("figures " + quote(caseFile("no_such.params")), "cannot read the parameter file");
+    expectFailure("fit " + quote(caseFile("no_such.params")) + " --band 3 --vctrl 0.6",
+                  "cannot read the parameter file");
+}
+
+MODEL_TEST(cli_garbled_file_fails_with_key_and_line) {
+    expectFailure("figures " + quote(caseFile("garbled.params")),
+                  "garbled.params line 48: key vco_b9_mid_hz needs a number, got '3.2O229e9'");
+    expectFailure("step " + quote(caseFile("garbled.params")) +
+                      " --channel 25.6 --band 9 --vctrl 0.6 --phase-error 1e-9 --stop 1e-6",
+                  "line 48: key vco_b9_mid_hz");
+}
+
+MODEL_TEST(cli_truncated_file_fails_with_key) {
+    expectFailure("figures " + quote(caseFile("truncated.params")), "truncated.params: missing key vco_b5_mid_hz");
+}
+
+MODEL_TEST(cli_bad_commands_fail) {
+    expectFailure("", "no command given");
+    expectFailure("settle " + typical(), "unknown command 'settle'");
+    expectFailure("fit " + typical() + " --band 3", "option --vctrl is required");
+    expectFailure("fit " + typical() + " --band 16 --vctrl 0.6", "band 16 is outside 0 to 15");
+    expectFailure("fit " + typical() + " --band 3 --vctrl 0.6V", "option --vctrl needs a number, got '0.6V'");
+    expectFailure("fit " + typical() + " --target 5e9", "band 0 does not reach the target");
+}
+
+MODEL_TEST(cli_fit_at_a_voltage) {
+    const lapel::BandFit fit = lapel::fitBand(lapel::readParameters(caseFile("typical.params")), 7);
+    for (double v : {0.2, 0.45, 0.6, 0.95}) {
+        const auto found = values(run("fit " + typical() + " --band 7 --vctrl " + text(v)), " = ");
+        expectNear(number(found, "frequency_hz"), fit.frequency(v), 10, "frequency_hz at " + std::to_string(v));
+        expectNear(number(found, "gain_hz_v"), fit.gain(v), 10, "gain_hz_v at " + std::to_string(v));
+    }
+}
+
+MODEL_TEST(cli_fit_at_a_target) {
+    const double target = 25.352 * 125e6;
+    const auto found = values(run("fit " + typical() + " --target 3.169e9"), " ");
+    expectNear(number(found, "band"), 10, 0, "band nearest 3.169 GHz");
+    const lapel::BandFit fit = lapel::fitBand(lapel::readParameters(caseFile("typical.params")), 10);
+    expectNear(fit.frequency(number(found, "vlock_v")), target, 1, "fit at vlock_v");
+    expectNear(number(found, "gain_hz_v"), fit.gain(number(found, "vlock_v")), 10, "gain_hz_v");
+    for (const auto& [name, value] : std::map<std::string, double>{{"f0", fit.f0}, {"k1", fit.k1}, {"k2", fit.k2},
+                                                                   {"k3", fit.k3}, {"vm", fit.vm}, {"vlo", fit.vlo},
+                                                                   {"vhi", fit.vhi}, {"flo", fit.flo}, {"slo", fit.slo},
+                                                                   {"fhi", fit.fhi}, {"shi", fit.shi}})
+        expectNear(number(found, name), value, 1e-8 * std::abs(value), name);
+}
+
+// the product path, with the Verilated logic
+MODEL_TEST(cli_step_of_known_sign) {
+    const lapel::Parameters parameters = lapel::readParameters(caseFile("typical.params"));
+    const double vlock = lapel::fitBand(parameters, 10).voltageAt(25.352 * 125e6);
+    for (double step : {1e-9, -1e-9}) {
+        const Run result = run("step " + typical() + " --channel 25.352 --band 10 --vctrl " + text(vlock) +
+                               " --phase-error " + text(step) + " --stop 3e-6");
+        expect(result.status == 0 && result.err.empty(), "step failed: " + describe(result));
+        expect(result.out.size() == 376, std::to_string(result.out.size()) + " edges in 3 us");
+        std::vector<std::pair<double, double>> points;
+        for (const std::string& line : result.out) {
+            std::istringstream in(line);
+            double time = 0;
+            double error = 0;
+            expect(bool(in >> time >> error), "line '" + line + "'");
+            points.emplace_back(time, error);
+        }
+        expectNear(points[0].first, 0, 0, "first edge time");
+        expectNear(points[10].first, 80e-9, 1e-15, "eleventh edge time");
+        // the modulator moves the divider edge by a fraction of a cycle against the ideal clock
+        expectNear(points[0].second, -step, 0.4e-9, "error at the first edge");
+        expect(points[0].second * step < 0, "an advanced reference leaves the oscillator behind");
+        expectNear(points.back().second, 0, 0.1e-9, "error after 3 us");
+    }
+}
+
+// the figures on the test file, and the modulator's share against the linear MASH 1-1-1 formula:
+// phase at the divider (1/12) (2 sin(pi f / fref))^4 / fref cycles^2/Hz two-sided, through |H/N|^2
+MODEL_TEST(cli_figures_of_the_test_file) {
+    const Run result = run("figures " + typical());
+    const auto found = values(result, " = ");
+    for (const char* name : {"bandwidth_mhz", "phase_margin_deg", "lock_time_us", "jitter_ps", "frac_spur_dbc"})
+        number(found, name);
+    expectNear(number(found, "power_mw"), 30, 1e-9, "power_mw");
+    expect(number(found, "lock_time_us") < 40, "no lock");
+    expect(number(found, "phase_margin_deg") > 40 && number(found, "phase_margin_deg") < 70, "phase margin");
+
+    double modulator = -1;
+    double worstChannel = 0;
+    int worstBand = -1;
+    for (const std::string& line : result.out) {
+        std::sscanf(line.c_str(), "jitter share modulator: %lf", &modulator);
+        std::sscanf(line.c_str(), "jitter_ps estimate: 10 kHz to 50 MHz at channel %lf, band %d", &worstChannel,
+                    &worstBand);
+    }
+    expect(modulator > 0 && worstBand >= 0, "no modulator share or worst channel printed");
+
+    const lapel::Parameters parameters = lapel::readParameters(caseFile("typical.params"));
+    const lapel::BandFit fit = lapel::fitBand(parameters, worstBand);
+    const double vlock = fit.voltageAt(worstChannel * 125e6);
+    const lapel::LinearLoop loop = lapel::linearLoop(parameters, worstChannel, fit.gain(vlock), vlock);
+    const double cycle = 1 / (worstChannel * 125e6);
+    const double squared = lapel::integrateLog(
+        [&](double hz) {
+            const double shaped = std::pow(2 * std::sin(pi * hz / 125e6), 4);
+            return 2 * shaped / 12 / 125e6 * std::norm(loop.closedLoop(hz)) * cycle * cycle;
+        },
+        10e3, 50e6);
+    expectNear(modulator, std::sqrt(squared) * 1e12, 0.15 * std::sqrt(squared) * 1e12, "modulator share, ps");
+}
