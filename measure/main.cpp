@@ -27,7 +27,7 @@ const char* const usage =
     "  delta  FILE SIG --from T0 --to T1 --span S\n"
     "  tone   FILE SIG --freq F --from T0 --to T1\n"
     "  stress FILE... --cells CELL_FILE,... --instance LINE [--instance LINE]...\n"
-    "  agreement FILE PHASE REF --ratio N --level V --from T [--to T] --model FILE --step S [--settled 64]\n";
+    "  agreement FILE PHASE REF --ratio N --level V --from T [--to T] --model FILE [--settled 64]\n";
 
 using Figures = std::vector<std::pair<std::string, double>>;
 
@@ -213,18 +213,18 @@ Figures tone(const std::vector<std::string>& words) {
 }
 
 Figures agreement(const std::vector<std::string>& words) {
-    const Arguments args(words, 2, {"--ratio", "--level", "--from", "--to", "--model", "--step", "--settled"});
+    const Arguments args(words, 2, {"--ratio", "--level", "--from", "--to", "--model", "--settled"});
     const double ratio = args.number("--ratio");
     const double level = args.number("--level");
-    const double step = args.number("--step");
     const int settled = args.integer("--settled", 64);
     args.number("--from");
     const std::vector<PhasePoint> model = readTrajectory(args.text("--model"));
     const Waveform wave = readWaveform(args.file());
     const std::vector<PhasePoint> reference =
         phaseTrajectory(wave, args.signal(0), args.signal(1), ratio, level, args.window(wave));
-    const AgreementResult result = measureAgreement(reference, model, step, settled);
-    return {{"model_error_pct", result.errorPct}, {"worst_at_s", result.worstTime}, {"points", result.points}};
+    const AgreementResult result = measureAgreement(reference, model, settled);
+    return {{"model_error_pct", result.errorPct}, {"worst_at_s", result.worstTime}, {"points", result.points},
+            {"run_step_s", result.referenceStep}, {"model_step_s", result.modelStep}};
 }
 
 Report stress(const std::vector<std::string>& words) {

@@ -351,9 +351,7 @@ std::vector<PhasePoint> readTrajectory(const std::string& path) {
 }
 
 AgreementResult measureAgreement(const std::vector<PhasePoint>& reference, const std::vector<PhasePoint>& model,
-                                 double step, int settled) {
-    if (!(step > 0))
-        throw MeasureError("step " + format(step) + " s must be positive");
+                                 int settled) {
     if (settled < 1)
         throw MeasureError("settled needs at least one point");
     auto settledMean = [&](const std::vector<PhasePoint>& points, const std::string& name) {
@@ -368,7 +366,15 @@ AgreementResult measureAgreement(const std::vector<PhasePoint>& reference, const
     const double referenceMean = settledMean(reference, "the reference trajectory");
     const double modelMean = settledMean(model, "the model trajectory");
 
-    AgreementResult result{0, 0, 0};
+    AgreementResult result{0, 0, 0, reference.front().error - referenceMean, model.front().error - modelMean};
+    // below a femtosecond a step is lost in the nine digits that wrdata prints
+    if (std::fabs(result.referenceStep) < 1e-15 || std::fabs(result.modelStep) < 1e-15)
+        throw MeasureError("no step at the start of a trajectory (" + format(result.referenceStep) + " s and " +
+                           format(result.modelStep) + " s)");
+    if ((result.referenceStep > 0) != (result.modelStep > 0))
+        throw MeasureError("the steps have opposite signs, " + format(result.referenceStep) + " s in the run and " +
+                           format(result.modelStep) + " s in the model");
+
     for (const PhasePoint& point : reference) {
         if (point.time < model.front().time || point.time > model.back().time)
             continue;
@@ -379,9 +385,10 @@ AgreementResult measureAgreement(const std::vector<PhasePoint>& reference, const
             const PhasePoint& lower = *(upper - 1);
             value = lower.error + (point.time - lower.time) / (upper->time - lower.time) * (upper->error - lower.error);
         }
-        const double difference = std::fabs((point.error - referenceMean) - (value - modelMean));
-        if (difference / step * 100 > result.errorPct || result.points == 0) {
-            result.errorPct = difference / step * 100;
+        const double difference = std::fabs((point.error - referenceMean) / result.referenceStep -
+                                            (value - modelMean) / result.modelStep);
+        if (difference * 100 > result.errorPct || result.points == 0) {
+            result.errorPct = difference * 100;
             result.worstTime = point.time;
         }
         ++result.points;

@@ -92,11 +92,14 @@ struct AgreementResult {
     double errorPct;
     double worstTime;
     int points;
+    double referenceStep;
+    double modelStep;
 };
 
-// each trajectory less its mean over its last SETTLED points, then the largest difference over the
-// reference's points inside the model's span, as a share of STEP
+// each trajectory less its mean over its last SETTLED points and divided by its own first point,
+// so that each is a response to a unit step; then the largest difference over the reference's
+// points inside the model's span, in percent of the step
 AgreementResult measureAgreement(const std::vector<PhasePoint>& reference, const std::vector<PhasePoint>& model,
-                                 double step, int settled);
+                                 int settled);
 
 }  // namespace lapel

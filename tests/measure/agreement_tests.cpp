@@ -26,14 +26,24 @@ lapel::Waveform decayingPhase(double amplitude) {
     return signals::sample(signals::uniformGrid(0, 3.2e-6, 20e-12), {{"v(phase)", phase}, {"v(ref)", ref}});
 }
 
-std::vector<PhasePoint> exactDecay(double amplitude, double scale, double delay) {
+std::vector<PhasePoint> exactDecay(double amplitude, double decay, double delay) {
     std::vector<PhasePoint> points;
     for (int index = 0; index < 390; ++index) {
         const double t = index * refPeriod;
         const double shifted = std::max(0.0, t - delay);
-        points.push_back({t, scale * amplitude * std::exp(-shifted / tau) - scale * amplitude});
+        points.push_back({t, amplitude * std::exp(-shifted / decay) - amplitude});
     }
     return points;
+}
+
+// largest difference of two unit step responses that decay with different time constants
+double decayDifferencePct(double first, double second) {
+    double worst = 0;
+    for (int index = 0; index < 390; ++index) {
+        const double t = index * refPeriod;
+        worst = std::max(worst, std::fabs(std::exp(-t / first) - std::exp(-t / second)));
+    }
+    return worst * 100;
 }
 
 std::vector<PhasePoint> parsed(const std::string& text) {
@@ -57,37 +67,48 @@ MEASURE_TEST(trajectory_follows_a_decaying_phase_error) {
 }
 
 MEASURE_TEST(agreement_of_equal_trajectories_is_zero) {
-    const lapel::AgreementResult result = lapel::measureAgreement(exactDecay(step, 1, 0), exactDecay(step, 1, 0), step, 64);
+    const lapel::AgreementResult result = lapel::measureAgreement(exactDecay(step, tau, 0), exactDecay(step, tau, 0), 64);
     expectNear(result.errorPct, 0, 1e-9, "model_error_pct");
     expect(result.points == 390, std::to_string(result.points) + " points compared");
+    expectNear(result.referenceStep, step, 1e-14, "run_step_s");
 }
 
-MEASURE_TEST(agreement_of_a_scaled_response) {
-    // 20% less response at the step, so the largest difference is at the first point
-    const lapel::AgreementResult low = lapel::measureAgreement(exactDecay(step, 1, 0), exactDecay(step, 0.8, 0), step, 64);
-    expectNear(low.errorPct, 20, 0.01, "model_error_pct, model low");
-    expectNear(low.worstTime, 0, 1e-15, "worst_at_s, model low");
-    const lapel::AgreementResult high = lapel::measureAgreement(exactDecay(step, 0.8, 0), exactDecay(step, 1, 0), step, 64);
-    expectNear(high.errorPct, 20, 0.01, "model_error_pct, model high");
+MEASURE_TEST(agreement_reads_each_run_against_its_own_step) {
+    // the model starts 20% short of the run's step and settles alike, so the responses agree
+    const lapel::AgreementResult result =
+        lapel::measureAgreement(exactDecay(step, tau, 0), exactDecay(0.8 * step, tau, 0), 64);
+    expectNear(result.errorPct, 0, 1e-6, "model_error_pct of a smaller step");
+    expectNear(result.modelStep, 0.8 * step, 1e-14, "model_step_s");
 }
 
-MEASURE_TEST(agreement_of_an_opposite_response) {
-    const lapel::AgreementResult result = lapel::measureAgreement(exactDecay(step, 1, 0), exactDecay(step, -1, 0), step, 64);
-    expectNear(result.errorPct, 200, 0.01, "model_error_pct of a response of the wrong sign");
+MEASURE_TEST(agreement_of_a_slower_and_a_faster_loop) {
+    const double expected = decayDifferencePct(tau, 1.25 * tau);
+    expect(expected > 5 && expected < 15, "the case's own difference is " + std::to_string(expected));
+    const lapel::AgreementResult slow = lapel::measureAgreement(exactDecay(step, tau, 0), exactDecay(step, 1.25 * tau, 0), 64);
+    expectNear(slow.errorPct, expected, 0.01, "model_error_pct, model slower");
+    const lapel::AgreementResult fast = lapel::measureAgreement(exactDecay(step, 1.25 * tau, 0), exactDecay(step, tau, 0), 64);
+    expectNear(fast.errorPct, expected, 0.01, "model_error_pct, model faster");
+    expect(slow.worstTime > 0 && slow.worstTime < 4 * tau, "worst_at_s " + std::to_string(slow.worstTime));
+}
+
+MEASURE_TEST(agreement_refuses_steps_of_opposite_sign) {
+    expectThrows([] { lapel::measureAgreement(exactDecay(step, tau, 0), exactDecay(-step, tau, 0), 64); }, "opposite signs",
+                 "a model stepped the other way");
+    expectThrows([] { lapel::measureAgreement(exactDecay(step, tau, 0), exactDecay(0, tau, 0), 64); }, "no step",
+                 "a model with no step");
 }
 
 MEASURE_TEST(agreement_picks_the_worst_in_either_order) {
-    // a late model and an early model, with the worst point away from the start
-    std::vector<PhasePoint> reference = exactDecay(step, 1, 0);
+    std::vector<PhasePoint> reference = exactDecay(step, tau, 0);
     std::vector<PhasePoint> bumped = reference;
     bumped[10].error += 0.05e-9;
     bumped[200].error -= 0.12e-9;
-    const lapel::AgreementResult first = lapel::measureAgreement(reference, bumped, step, 64);
-    expectNear(first.errorPct, 12, 1e-6, "model_error_pct, bump late");
+    const lapel::AgreementResult first = lapel::measureAgreement(reference, bumped, 64);
+    expectNear(first.errorPct, 12, 1e-4, "model_error_pct, bump late");
     expectNear(first.worstTime, 200 * refPeriod, 1e-15, "worst_at_s, bump late");
     bumped[10].error += 0.1e-9;
-    const lapel::AgreementResult second = lapel::measureAgreement(reference, bumped, step, 64);
-    expectNear(second.errorPct, 15, 1e-6, "model_error_pct, bump early");
+    const lapel::AgreementResult second = lapel::measureAgreement(reference, bumped, 64);
+    expectNear(second.errorPct, 15, 1e-4, "model_error_pct, bump early");
     expectNear(second.worstTime, 10 * refPeriod, 1e-15, "worst_at_s, bump early");
 }
 
@@ -97,7 +118,7 @@ MEASURE_TEST(agreement_interpolates_a_model_on_its_own_grid) {
         const double t = index * 1e-9;
         model.push_back({t, step * std::exp(-t / tau) - step});
     }
-    const lapel::AgreementResult result = lapel::measureAgreement(exactDecay(step, 1, 0), model, step, 64);
+    const lapel::AgreementResult result = lapel::measureAgreement(exactDecay(step, tau, 0), model, 64);
     expect(result.errorPct < 0.1, "model_error_pct " + std::to_string(result.errorPct) + " for the same decay");
 }
 
@@ -114,10 +135,8 @@ MEASURE_TEST(trajectory_file_must_be_whole) {
 }
 
 MEASURE_TEST(agreement_needs_enough_overlap) {
-    const std::vector<PhasePoint> whole = exactDecay(step, 1, 0);
+    const std::vector<PhasePoint> whole = exactDecay(step, tau, 0);
     const std::vector<PhasePoint> shortModel(whole.begin(), whole.begin() + 40);
-    expectThrows([&] { lapel::measureAgreement(whole, shortModel, step, 64); },
-                 "fewer than 66", "a model shorter than its settled window");
-    expectThrows([&] { lapel::measureAgreement(exactDecay(step, 1, 0), exactDecay(step, 1, 0), 0, 64); }, "must be positive",
-                 "a zero step");
+    expectThrows([&] { lapel::measureAgreement(whole, shortModel, 64); }, "fewer than 66",
+                 "a model shorter than its settled window");
 }

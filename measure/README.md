@@ -25,7 +25,7 @@ lapel_measure COMMAND FILE SIGNAL... OPTIONS
 | `step` | A B | `--level V` `--at T` `[--from T]` `[--to T]` | `step_ps`, `step_sign`, `phase_before_ps`, `phase_after_ps` |
 | `delta` | SIG | `--from T0` `--to T1` `--span S` | `delta_v` |
 | `tone` | SIG | `--freq F` `--from T0` `--to T1` | `tone_v` |
-| `agreement` | PHASE REF | `--ratio N` `--level V` `--from T` `[--to T]` `--model FILE` `--step S` `[--settled 64]` | `model_error_pct`, `worst_at_s`, `points` |
+| `agreement` | PHASE REF | `--ratio N` `--level V` `--from T` `[--to T]` `--model FILE` `[--settled 64]` | `model_error_pct`, `worst_at_s`, `points`, `run_step_s`, `model_step_s` |
 | `stress` | none, and FILE may be repeated | `--cells FILE,...` `--instance LINE`, repeated for each instance | `stress_v` |
 
 Option values are plain numbers in seconds, volts and hertz (`200e-9`, not `200n`). `--osc-phase` takes no value. A window left out is the whole record. Figures are printed as `name = number`, one a line, in the units that the name gives, and the exit status is 0. `stress` then prints one more line, which holds no `=`, naming the device, the terminal pair, the time and the file of its figure (`stress_v set by xvco.xm1 (sg13_lv_nmos) from d to b at 3.1e-09 s in stress_b15_p2.data`).
@@ -52,7 +52,8 @@ Option values are plain numbers in seconds, volts and hertz (`200e-9`, not `200n
 | `tone_v` | Amplitude of SIG's component at F, by a single-bin Fourier sum with trapezoidal weights after the window is cut to the largest whole number of periods of F from T0. |
 | trajectory of `agreement` | At each rising crossing k of REF in the window, the phase PHASE (in cycles) less its value at the first crossing and less N k cycles, times Tref / N. Time is counted from `--from`. A leading oscillator reads positive. |
 | model file of `agreement` | Lines of two numbers, time from the loop's release and output phase error, both in seconds, as `lapel_model step` prints them. `#` starts a comment. |
-| `model_error_pct` | Each trajectory less its mean over its last `--settled` points, then the largest magnitude of their difference over REF's crossings inside the model's time span (the model interpolated linearly), as a share of `--step`. Fewer overlapping points than `--settled` is an error. |
+| `run_step_s`, `model_step_s` | Each trajectory's first point less its mean over its last `--settled` points, the step that it settles from. A step under 1 fs, or steps of opposite sign, are an error. |
+| `model_error_pct` | Each trajectory less that mean and divided by its own step, then the largest magnitude of their difference over REF's crossings inside the model's time span (the model interpolated linearly), in percent. Each run is thus read as its response to a unit step, because the two start from the modulator at different states and their steps differ by up to a few hundred ps. Fewer overlapping points than `--settled` is an error. |
 | `worst_at_s`, `points` | Time of that difference, and the number of points compared. |
 | `stress_v` | Largest magnitude of the voltage between any two terminals of any device of the instances, over every sample of every file. |
 
