@@ -97,7 +97,7 @@ void figures(const std::vector<std::string>& words) {
 
 void fit(const std::vector<std::string>& words) {
     const Arguments args(words, {"--band", "--vctrl", "--target"});
-    const Parameters parameters = readParameters(args.file());
+    const Parameters parameters = readParameters(args.file(), Needed::Loop);
     if (args.has("--target")) {
         if (args.has("--band") || args.has("--vctrl"))
             throw ModelError("--target takes neither --band nor --vctrl");
@@ -120,7 +120,7 @@ void fit(const std::vector<std::string>& words) {
 
 void step(const std::vector<std::string>& words) {
     const Arguments args(words, {"--channel", "--band", "--vctrl", "--phase-error", "--stop"});
-    const Parameters parameters = readParameters(args.file());
+    const Parameters parameters = readParameters(args.file(), Needed::Loop);
     const Channel channel = Channel::nearest(args.number("--channel"));
     const int band = args.integer("--band");
     fitBand(parameters, band);

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <sstream>
 
 namespace lapel {
@@ -96,7 +97,7 @@ private:
 
 }  // namespace
 
-Parameters parseParameters(const std::string& text, const std::string& source) {
+Parameters parseParameters(const std::string& text, const std::string& source, Needed needed) {
     const Table table(text, source);
     Parameters result;
     result.source = source;
@@ -137,6 +138,19 @@ Parameters parseParameters(const std::string& text, const std::string& source) {
     result.referenceDelay = table.nonNegative("reference_delay_s");
 
     // noise
+    if (needed == Needed::Loop) {
+        // any noise key present must still read as a number
+        for (const char* key : {"noise_pump_on_a2_hz", "noise_pump_on_10k_a2_hz", "noise_pump_off_a2_hz",
+                                "noise_pump_off_10k_a2_hz", "noise_reference_s2_hz", "vco_isf_rms", "vco_isf_dc",
+                                "vco_noise_a2_hz", "vco_flicker_corner_hz", "vco_qmax_c"})
+            if (table.entries().count(key) != 0)
+                table.number(key);
+        const double none = std::numeric_limits<double>::quiet_NaN();
+        result.noisePumpOn = result.noisePumpOn10k = result.noisePumpOff = result.noisePumpOff10k = none;
+        result.noiseReference = result.isfRms = result.isfDc = result.vcoNoise = result.vcoFlickerCorner = none;
+        result.vcoChargeMax = none;
+        return result;
+    }
     result.noisePumpOn = table.nonNegative("noise_pump_on_a2_hz");
     result.noisePumpOn10k = table.nonNegative("noise_pump_on_10k_a2_hz");
     result.noisePumpOff = table.nonNegative("noise_pump_off_a2_hz");
@@ -161,13 +175,13 @@ Parameters parseParameters(const std::string& text, const std::string& source) {
     return result;
 }
 
-Parameters readParameters(const std::string& path) {
+Parameters readParameters(const std::string& path, Needed needed) {
     std::ifstream in(path);
     if (!in)
         throw ModelError("cannot read the parameter file " + path);
     std::ostringstream text;
     text << in.rdbuf();
-    return parseParameters(text.str(), path);
+    return parseParameters(text.str(), path, needed);
 }
 
 double pumpCurrent(const Parameters& parameters, const PumpPoints& points, double vcp) {

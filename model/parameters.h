@@ -60,6 +60,7 @@ struct Parameters {
     double dividerDelay;
     double referenceDelay;
 
+    // not a number where the file was read for the loop alone
     double noisePumpOn;
     double noisePumpOn10k;
     double noisePumpOff;
@@ -74,8 +75,11 @@ struct Parameters {
     std::vector<PowerEntry> power;
 };
 
-Parameters readParameters(const std::string& path);
-Parameters parseParameters(const std::string& text, const std::string& source);
+// the loop's keys alone serve fit and step, which read no noise
+enum class Needed { Everything, Loop };
+
+Parameters readParameters(const std::string& path, Needed needed = Needed::Everything);
+Parameters parseParameters(const std::string& text, const std::string& source, Needed needed = Needed::Everything);
 
 // up and down magnitudes at vcp, linear between the three measured points and beyond them
 double pumpCurrent(const Parameters& parameters, const PumpPoints& points, double vcp);

@@ -2,6 +2,7 @@
 
 #include "parameters.h"
 
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -108,4 +109,16 @@ MODEL_TEST(parameters_unknown_keys_and_comments_pass) {
 MODEL_TEST(parameters_unreadable_file) {
     expectThrows([] { lapel::readParameters(caseFile("no_such.params")); }, "cannot read the parameter file",
                  "a missing file");
+}
+
+MODEL_TEST(parameters_for_the_loop_alone) {
+    const Parameters loop = lapel::parseParameters(replaced("vco_isf_rms", ""), "case", lapel::Needed::Loop);
+    expectNear(loop.filter.c3, 2.06e-12, 1e-24, "filter_c3_f");
+    expect(std::isnan(loop.isfRms) && std::isnan(loop.noisePumpOn), "noise read for the loop alone");
+    expectThrows([] { lapel::parseParameters(replaced("vco_isf_rms", ""), "case"); }, "vco_isf_rms",
+                 "the whole file without vco_isf_rms");
+    expectThrows([] { lapel::parseParameters(replaced("filter_r3_ohm", ""), "case", lapel::Needed::Loop); },
+                 "filter_r3_ohm", "the loop's keys without filter_r3_ohm");
+    expectThrows([] { lapel::parseParameters(replaced("vco_isf_rms", "vco_isf_rms garbled"), "case", lapel::Needed::Loop); },
+                 "vco_isf_rms", "a garbled noise line read for the loop alone");
 }

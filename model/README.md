@@ -33,7 +33,7 @@ The file holds one `key value` pair a line, and `#` starts a comment. Values are
 | `vco_isf_rms`, `vco_isf_dc`, `vco_noise_a2_hz`, `vco_flicker_corner_hz`, `vco_qmax_c` | Oscillator impulse sensitivity, tank node noise, its 1/f corner and the node charge swing |
 | `power_<block>_w` | Supply power of one block, any number of keys |
 
-Every key but `power_<block>_w` is required, and `figures` needs at least one of those. A missing key, a line that is not exactly two words, a key given twice, a value that is not a number or is not finite (`nan`, `inf`), a negative capacitance, resistance, current magnitude, delay or noise density, and a window whose voltages do not rise are errors. The message names the file and the key, and the line where there is one.
+Every key but `power_<block>_w` is required by `figures`, which also needs at least one of those. `fit` and `step` read no noise, so they need only the keys above the noise keys in this table, and a noise key that is present must still be a number. A missing key, a line that is not exactly two words, a key given twice, a value that is not a number or is not finite (`nan`, `inf`), a negative capacitance, resistance, current magnitude, delay or noise density, and a window whose voltages do not rise are errors. The message names the file and the key, and the line where there is one.
 
 The pump's up and down currents are linear in vcp between the three points and continue along the end segments beyond them, clamped at zero.
 
