@@ -71,6 +71,23 @@ $(BUILD)/bin/model_tests: $(MODEL_TESTS) $(wildcard tests/model/*.h) $(MODEL_OBJ
 test-model: $(BUILD)/bin/model_tests $(BUILD)/bin/lapel_model
 	$(BUILD)/bin/model_tests tests/cases
 
+# logic bench, the scenarios closed around the loop model
+$(BUILD)/bin/lapel_logic_bench: benches/logic/logic_bench.cpp $(MODEL_HDR) $(MODEL_OBJ) $(BUILD)/model/verilated_logic.o \
+  $(VERILATED_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ benches/logic/logic_bench.cpp $(MODEL_OBJ) $(BUILD)/model/verilated_logic.o \
+	  $(VERILATED_LIBS) -pthread
+
+build: $(BUILD)/bin/lapel_logic_bench
+
+.PHONY: logic
+logic: $(BUILD)/bin/lapel_logic_bench
+	rm -rf $(BUILD)/logic
+	mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(BUILD)/logic bash benches/logic/run.sh > $(BUILD)/logic/figures.txt \
+	  || { cat $(BUILD)/logic/figures.txt; exit 1; }
+	cat $(BUILD)/logic/figures.txt
+
 signoff: build
 	signoff run signoff/lapel.toml
 

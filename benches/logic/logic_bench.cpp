@@ -1,0 +1,421 @@
+#include "oscillator.h"
+#include "parameters.h"
+#include "simulator.h"
+#include "verilated_logic.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <deque>
+#include <functional>
+#include <limits>
+#include <memory>
+#include <string>
+#include <vector>
+
+using namespace lapel;
+
+namespace {
+
+constexpr double never = std::numeric_limits<double>::infinity();
+constexpr double lockLimit = 20e-6;
+constexpr double runLimit = 40e-6;
+constexpr int registerChannel = 0;
+constexpr int stopBoundCycles = 8;
+
+// The logic as the bench sees it. Reference-domain inputs (clock and register port) can be
+// delayed by a skew or stopped, the divider's modulus can be offset, and lock is watched on
+// every input change.
+class BenchLogic : public Logic {
+public:
+    explicit BenchLogic(std::unique_ptr<Logic> inner) : inner_(std::move(inner)) {}
+
+    void attach(const Simulator& simulator) { simulator_ = &simulator; }
+
+    double skew = 0;
+    double referenceStop = never;
+    std::function<double(double)> modulusOffset;
+
+    long dividerEdges = 0;
+    long lockRises = 0;
+    long lockFalls = 0;
+    double lastLockRise = -1;
+    long dividerEdgesAtFall = 0;
+    long dividerEdgesAtReference = 0;
+    double lastChannelWrite = -1;
+
+    void setReset(bool asserted) override {
+        deliver();
+        inner_->setReset(asserted);
+        watch();
+    }
+
+    void setReference(bool level) override {
+        deliver();
+        if (level && now() >= referenceStop)
+            return;
+        pending_.push_back({now() + skew, false, level, 0, 0});
+        deliver();
+    }
+
+    void setDivider(bool level) override {
+        deliver();
+        inner_->setDivider(level);
+        if (level) {
+            ++dividerEdges;
+            stepModulus();
+        }
+        watch();
+    }
+
+    void setWrite(bool write, int address, int data) override {
+        deliver();
+        if (now() >= referenceStop)
+            return;
+        pending_.push_back({now() + skew, true, write, address, data});
+        deliver();
+    }
+
+    int readRegister(int address) override { return inner_->readRegister(address); }
+
+    LogicOutputs outputs() const override {
+        LogicOutputs result = inner_->outputs();
+        result.p += extraCycles_;
+        return result;
+    }
+
+private:
+    struct Pending {
+        double due;
+        bool write;
+        bool level;
+        int address;
+        int data;
+    };
+
+    double now() const { return simulator_ ? simulator_->time() : 0; }
+
+    // a delayed edge is applied at the first input change after it falls due, which keeps its
+    // order against the divider edges
+    void deliver() {
+        while (!pending_.empty() && pending_.front().due <= now()) {
+            const Pending item = pending_.front();
+            pending_.pop_front();
+            if (item.write) {
+                if (item.level && item.address == registerChannel)
+                    lastChannelWrite = now();
+                inner_->setWrite(item.level, item.address, item.data);
+            } else {
+                if (item.level)
+                    dividerEdgesAtReference = dividerEdges;
+                inner_->setReference(item.level);
+            }
+            watch();
+        }
+    }
+
+    // first-order modulation of a fractional modulus offset onto whole cycles
+    void stepModulus() {
+        extraCycles_ = 0;
+        if (!modulusOffset)
+            return;
+        const int modulus = 16 + inner_->outputs().p;
+        residue_ += modulus * modulusOffset(now());
+        extraCycles_ = int(std::floor(residue_));
+        residue_ -= extraCycles_;
+        const int p = inner_->outputs().p + extraCycles_;
+        if (p < 0 || p > 15)
+            throw ModelError("the modulus offset takes p to " + std::to_string(p));
+    }
+
+    void watch() {
+        const bool lock = inner_->outputs().lock;
+        if (lock && !lock_) {
+            ++lockRises;
+            lastLockRise = now();
+        } else if (!lock && lock_) {
+            ++lockFalls;
+            dividerEdgesAtFall = dividerEdges;
+        }
+        lock_ = lock;
+    }
+
+    std::unique_ptr<Logic> inner_;
+    const Simulator* simulator_ = nullptr;
+    std::deque<Pending> pending_;
+    bool lock_ = false;
+    double residue_ = 0;
+    int extraCycles_ = 0;
+};
+
+// one loop from reset, on its own copy of the parameters
+struct Run {
+    explicit Run(const Parameters& values)
+        : parameters(values), logic(makeVerilatedLogic()), simulator(parameters, logic) {
+        logic.attach(simulator);
+    }
+
+    Parameters parameters;
+    BenchLogic logic;
+    Simulator simulator;
+
+    double period() const { return 1 / parameters.referenceHz; }
+    const LogicOutputs& outputs() const { return simulator.outputs(); }
+
+    // runs until the condition holds or the end time, one reference period at a time
+    template <typename Condition>
+    bool runUntil(double end, Condition condition) {
+        while (!condition()) {
+            if (simulator.time() >= end)
+                return false;
+            simulator.run(simulator.time() + period());
+        }
+        return true;
+    }
+
+    void runFor(double duration) { simulator.run(simulator.time() + duration); }
+
+    bool lockFromReset(double channel) {
+        simulator.writeChannel(Channel::nearest(channel));
+        return runUntil(simulator.resetRelease() + runLimit, [&] { return logic.lockRises > 0; });
+    }
+};
+
+int failures = 0;
+
+void check(bool condition, const std::string& text) {
+    std::printf("%s %s\n", condition ? "pass" : "FAIL", text.c_str());
+    if (!condition)
+        ++failures;
+}
+
+void figure(const std::string& name, double value) {
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+std::string label(double channel) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f", channel);
+    std::string name = text;
+    std::replace(name.begin(), name.end(), '.', 'p');
+    return name;
+}
+
+std::string number(double value, const char* format = "%.2f") {
+    char text[32];
+    std::snprintf(text, sizeof text, format, value);
+    return text;
+}
+
+// every band's curve moved by the same frequency
+Parameters shifted(const Parameters& parameters, double hz) {
+    Parameters result = parameters;
+    for (BandPoints& band : result.bands) {
+        band.lowHz += hz;
+        band.midHz += hz;
+        band.highHz += hz;
+    }
+    return result;
+}
+
+// Every band runs at one frequency. The fit needs a rising curve, so each band keeps a slope of
+// 1 Hz/V, which is negligible against the offsets tested.
+Parameters pinned(const Parameters& parameters, double hz) {
+    Parameters result = parameters;
+    const double below = parameters.vcoMid - parameters.vcoLow;
+    const double above = parameters.vcoHigh - parameters.vcoMid;
+    for (BandPoints& band : result.bands)
+        band = {hz - below, hz, hz + above, 1.0};
+    return result;
+}
+
+// how much further the band is from the target at vmid than the nearest band
+double bandMiss(const Parameters& parameters, int band, double channel) {
+    const double target = channel * parameters.referenceHz;
+    const int nearest = nearestBand(parameters, target);
+    return std::abs(parameters.bands[band].midHz - target) - std::abs(parameters.bands[nearest].midHz - target);
+}
+
+void resetToLock(const Parameters& parameters, double channel) {
+    Run run(parameters);
+    const std::string name = label(channel);
+    const bool locked = run.lockFromReset(channel);
+    const double lockUs = (run.logic.lastLockRise - run.simulator.resetRelease()) * 1e6;
+    const int band = run.outputs().band;
+    run.runFor(5e-6);
+
+    // the search resolves a count (7.8 MHz), so a band within a count of the nearest passes
+    const double count = parameters.referenceHz / 16;
+    const int nearest = nearestBand(parameters, channel * parameters.referenceHz);
+    const double miss = bandMiss(parameters, band, channel);
+
+    check(locked && run.logic.lockFalls == 0 && run.outputs().lock, "lock from reset at N " + name + " and held 5 us");
+    check(!run.outputs().calFail, "cal_fail low at N " + name);
+    check(locked && lockUs <= lockLimit * 1e6, "lock within 20 us of reset at N " + name + " (" + number(lockUs) + " us)");
+    check(miss <= count, "band " + std::to_string(band) + " at N " + name + ", nearest " + std::to_string(nearest) + " (" +
+                             number(miss / 1e6) + " MHz further)");
+    figure("lock_time_us_" + name, locked ? lockUs : -1);
+    figure("band_" + name, band);
+}
+
+void unreachable(const Parameters& parameters, double channel) {
+    Run run(parameters);
+    const std::string name = label(channel);
+    run.simulator.writeChannel(Channel::nearest(channel));
+    const bool failed = run.runUntil(run.simulator.resetRelease() + runLimit, [&] { return run.outputs().calFail; });
+    run.simulator.run(run.simulator.resetRelease() + 240e-6);
+    check(failed && run.outputs().calFail, "cal_fail asserted and held at N " + name + ", band " + std::to_string(run.outputs().band));
+    check(run.logic.lockRises == 0, "no lock in 240 us of reset at N " + name);
+    figure("unreachable_lock_reports_" + name, run.logic.lockRises);
+}
+
+void pinnedOff(const Parameters& parameters) {
+    const double channel = 25.6;
+    Run run(pinned(parameters, channel * parameters.referenceHz + 10e6));
+    run.simulator.writeChannel(Channel::nearest(channel));
+    run.runFor(240e-6);
+    check(run.logic.lockRises == 0, "no lock in 240 us with the oscillator pinned 10 MHz above N 25p60");
+    figure("pinned_lock_reports", run.logic.lockRises);
+}
+
+// The model has no hook that stops its reference, so the logic's reference clock and register
+// port stop while the detector still sees the reference. The divider keeps its locked rate,
+// which a stopped reference would only lower slowly over the few cycles counted here.
+void referenceStops(const Parameters& parameters) {
+    Run run(parameters);
+    const bool locked = run.lockFromReset(25.6);
+    run.runFor(2e-6);
+    check(locked && run.outputs().lock, "lock at N 25p60 before the reference stops");
+
+    run.logic.referenceStop = run.simulator.time();
+    const bool lost = run.runUntil(run.simulator.time() + 2e-6, [&] { return !run.outputs().lock; });
+    const long cycles = lost ? run.logic.dividerEdgesAtFall - run.logic.dividerEdgesAtReference : -1;
+    check(lost && cycles <= stopBoundCycles,
+          "loss of lock within 8 divider cycles of the last reference edge (" + std::to_string(cycles) + ")");
+    figure("reference_stop_divider_cycles", cycles);
+}
+
+void retune(const Parameters& parameters) {
+    Run run(parameters);
+    const bool locked = run.lockFromReset(24.96);
+    run.runFor(2e-6);
+    check(locked && run.outputs().lock, "lock at N 24p96 before the retune");
+
+    double worst = 0;
+    for (double channel : {26.24, 24.96}) {
+        const std::string name = label(channel);
+        const long rises = run.logic.lockRises;
+        run.simulator.writeChannel(Channel::nearest(channel));
+        const bool relocked = run.runUntil(run.simulator.time() + runLimit, [&] { return run.logic.lockRises > rises; });
+        const double relockUs = (run.logic.lastLockRise - run.logic.lastChannelWrite) * 1e6;
+        check(relocked && relockUs <= lockLimit * 1e6,
+              "relock within 20 us of a CHANNEL write to N " + name + " (" + number(relockUs) + " us)");
+        check(relocked && bandMiss(parameters, run.outputs().band, channel) <= parameters.referenceHz / 16,
+              "band " + std::to_string(run.outputs().band) + " after the retune to N " + name);
+        figure("retune_relock_us_" + name, relocked ? relockUs : -1);
+        worst = relocked ? std::max(worst, relockUs) : never;
+    }
+    figure("retune_relock_us", std::isinf(worst) ? -1 : worst);
+}
+
+void skewSweep(const Parameters& parameters) {
+    const int steps = 16;
+    const double hold = 2048 / parameters.referenceHz;
+    long falseLosses = 0;
+    int unlocked = 0;
+    int wrongBand = 0;
+    for (int step = 0; step < steps; ++step) {
+        Run run(parameters);
+        run.logic.skew = step / parameters.referenceHz / steps;
+        if (!run.lockFromReset(25.6)) {
+            ++unlocked;
+            continue;
+        }
+        if (bandMiss(parameters, run.outputs().band, 25.6) > parameters.referenceHz / 16)
+            ++wrongBand;
+        const long falls = run.logic.lockFalls;
+        run.runFor(hold);
+        falseLosses += run.logic.lockFalls - falls;
+    }
+    check(unlocked == 0 && wrongBand == 0, "lock on the band for N 25p60 at each of 16 skews over one reference period");
+    check(falseLosses == 0, "no loss of lock in 2048 reference cycles at each skew");
+    figure("skew_false_losses", falseLosses);
+}
+
+// The oscillator's drift is taken as a shift of every fitted curve by -8.8 MHz from -40 to
+// 125 C, the fall at vmid measured at tt on the earlier tank-on-vdd oscillator. The model has
+// no frequency hook, so the drift during the ramp goes in as the equivalent offset of the
+// divider's modulus, which moves vctrl along the same path.
+double temperatureRamp(const Parameters& parameters, double channel, double from, double to) {
+    const double driftPerC = -8.8e6 / 165;
+    const double ramp = 1e-3;
+    const std::string name = label(channel);
+    const std::string span = number(from, "%.0f") + " to " + number(to, "%.0f") + " C";
+
+    Run run(shifted(parameters, driftPerC * (from - parameters.temperatureC)));
+    const bool locked = run.lockFromReset(channel);
+    check(locked, "lock at " + number(from, "%.0f") + " C at N " + name);
+    const int band = run.outputs().band;
+    const BandFit fit = fitBand(run.parameters, band);
+    const double target = channel * parameters.referenceHz;
+
+    const double start = run.simulator.time();
+    auto drift = [&](double t) { return driftPerC * (to - from) * std::clamp((t - start) / ramp, 0.0, 1.0); };
+    run.logic.modulusOffset = [&](double t) { return -drift(t) / target; };
+
+    const long falls = run.logic.lockFalls;
+    const double startVctrl = run.simulator.state().vctrl;
+    double reachUp = never;
+    double reachDown = never;
+    while (run.simulator.time() < start + ramp + 10e-6) {
+        run.runFor(64 * run.period());
+        const double frequency = fit.frequency(run.simulator.state().vctrl);
+        reachUp = std::min(reachUp, fit.fhi - frequency);
+        reachDown = std::min(reachDown, frequency - fit.flo);
+    }
+    std::printf("ramp %s on band %d: vctrl %.4f V to %.4f V, reach left %.2f MHz up and %.2f MHz down\n", span.c_str(),
+                band, startVctrl, run.simulator.state().vctrl, reachUp / 1e6, reachDown / 1e6);
+    check(locked && run.logic.lockFalls == falls && run.outputs().lock,
+          "lock held over a ramp from " + span + " in 1 ms at N " + name);
+    check(std::min(reachUp, reachDown) > 0, "vctrl inside its window over the ramp from " + span);
+    return std::min(reachUp, reachDown) / 1e6;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: lapel_logic_bench PARAMS\n");
+        return 2;
+    }
+    try {
+        const Parameters parameters = readParameters(argv[1]);
+        std::printf("parameters %s, corner %s\n", parameters.source.c_str(), parameters.corner.c_str());
+
+        // channel midway between the two bands around N 25.6
+        const double reference = parameters.referenceHz;
+        const int middle = nearestBand(parameters, 25.6 * reference);
+        const int other = parameters.bands[middle].midHz > 25.6 * reference ? middle + 1 : middle - 1;
+        const double midway = Channel::nearest((parameters.bands[middle].midHz + parameters.bands[other].midHz) / 2 / reference).ratio();
+        std::printf("midway channel N %.6f between bands %d and %d\n", midway, middle, other);
+
+        for (double channel : {24.96, 25.6, 26.24, midway})
+            resetToLock(parameters, channel);
+        for (double channel : {22.0, 30.0})
+            unreachable(parameters, channel);
+        pinnedOff(parameters);
+        referenceStops(parameters);
+        retune(parameters);
+        skewSweep(parameters);
+        const double heating = temperatureRamp(parameters, midway, -40, 125);
+        const double cooling = temperatureRamp(parameters, midway, 125, -40);
+        figure("temperature_reach_heating_mhz", heating);
+        figure("temperature_reach_cooling_mhz", cooling);
+        figure("temperature_reach_mhz", std::min(heating, cooling));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "lapel_logic_bench: %s\n", error.what());
+        return 1;
+    }
+    std::printf("failures = %d\n", failures);
+    return 0;
+}
