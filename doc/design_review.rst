@@ -17,11 +17,11 @@ First review
    * - The first-cut loop (Icp 100 uA, R1 11 kohm, C1 80 pF, C2 3 pF, 150 MHz/V) gives 1.6 MHz of closed-loop bandwidth at typical and 1.2 MHz at the slow corner with the gain 20% low at N 26.24, below the 1.3 MHz floor. Raising the gain alone drops the phase margin to 48 to 50 degrees at fast, and the 8 MHz third pole needed C3 below the varactor load.
      - misses the bandwidth row
      - Gain 170 MHz/V within 15%, C2 2 pF, R3 40 kohm, C3 0.5 pF counting the varactor gates. Bandwidth is the closed-loop -3 dB bandwidth of output phase against reference phase.
-     - Rows loop_bandwidth and phase_margin of the model. The loop model is not built yet, so these rows are pending. The closed loop in ngspice uses the fixed values.
+     - Rows loop_bandwidth and phase_margin of bench model at every corner, from the block benches at that corner, at N 24.96, 25.6 and 26.24 with the band that the Verilated search chooses.
    * - The band search counted at ratio 16 over 128 reference cycles (15.6 MHz a count) and ended one-sided, leaving up to 54 MHz to the target at vmid against 45 MHz of reach at typical and 29 MHz upward at slow, so the control voltage rails on some channels (N 25.25).
      - blocks lock
      - Counts over 256 cycles (7.8 MHz), the band nearest the target chosen from the last residual, vmid at vdd/2, and a varactor that reaches 39 MHz each way at slow against 27 MHz needed.
-     - The oscillator bench prints reach_up_mhz and reach_down_mhz at every corner. The band search logic and the lock-time row are not built yet.
+     - The oscillator bench prints reach_up_mhz and reach_down_mhz at every corner. tests/rtl/lapel_band_search_tb.sv checks the band nearest the target at every band centre and 10 MHz either side, at the channel ends and midway between bands. The logic bench locks the Verilated search through the loop model at N 24.96, 25.6, 26.24 and midway between two bands, and the model bench's lock_time row covers the same channels at every corner.
    * - The CML first divider cell had the TSPC cell's single-ended ports, so the buffer's differential output and the CML bias went nowhere, and a CML output can't clock the TSPC second cell.
      - blocks lock
      - div23_cml has a differential clock, a bias input, CMOS-level control inputs and CML-to-CMOS outputs. The loop from cell 1 through cell 2 and back is timed at slow against one input period (263 ps at 3.8 GHz).
@@ -37,11 +37,11 @@ First review
    * - The lock detector declared lock on four equal 64-cycle windows, so a loop pinned 10 MHz off read as locked, and a missing reference froze the status.
      - false status
      - A running reference-minus-divider count, lock after 256 cycles within one count, loss at two, and loss at once when the reference stops.
-     - None yet. The lock detector is not built, and its cases stand in the pending list.
+     - The logic bench (loop pinned 10 MHz off, two unreachable channels with cal_fail, a stopped reference) and tests/rtl/lapel_lock_detect_tb.sv. The plan's 256-cycle window still read the pinned loop as locked, so the window is 768 cycles (doc/notes/logic-lock-window.md).
    * - The start-up sequencer searched only after reset, so a retune across the channel range lost lock for good.
      - blocks requirement 4
      - Return to the band search on a channel write and on loss of lock, and re-detect the duty after the loop regains lock.
-     - None yet. The start-up sequencer is not built. The duty sequencer's re-detection on a rising lock input is in its own test.
+     - The logic bench's retune from N 24.96 to 26.24 and back (relock in 15.6 us each way at tt) and tests/rtl/lapel_top_tb.sv. The duty sequencer's re-detection on a rising lock input is in its own test. The duty-code retune run is not built yet.
    * - The closed transistor loop runs 2.5 to 3.5 us at 50 steps a cycle, so the per-corner limit and the 30-minute aim of CI had no margin.
      - CI time
      - Time a 20 ns slice first, keep the settling run on transistors only where it takes under 20 minutes a corner, and plan the two-run path for slow and fast.
@@ -61,11 +61,11 @@ Second review
    * - The band is chosen at one temperature and the loop must hold lock as the chip heats or cools over -40 to 125 C. The plan left 12 MHz of reach beyond the 27 MHz that half a band step and one count need.
      - may lose lock
      - The oscillator's drift was measured before any fix: at tt, the band chosen at -40 C falls 8.8 MHz at vmid at 125 C, and the band chosen at 125 C rises 8.6 MHz at -40 C. The worst case needs 35.8 MHz from vmid, and the reach left beyond it is at least 14 MHz at tt. The band search must still budget the drift.
-     - Hand runs of the oscillator bench at tt with the temperature set to -40 and 125 C. The bench that selects the band at one extreme and checks reach at the other comes with the band search logic, which is not built yet, and the case stands in the pending list.
+     - Hand runs of the oscillator bench at tt with the temperature set to -40 and 125 C. The logic bench locks at one end of the range, ramps the oscillator's drift to the other in 1 ms and holds lock with 21.8 MHz of reach left. It takes the drift measured on the earlier tank-on-vdd oscillator, because the present oscillator's drift has not been run, and that stands in the pending list.
    * - In lock at a fractional channel, divider edges move by up to 0.64 ns around a static offset of 0.96 ns. A skew of about 1 ns between the reference and divider clock paths puts the detector's sampling instant in that span, so a divider cycle sees no reference edge and a later one sees two, and the count drifts until loss of lock is declared.
      - false loss of lock
      - The reference edges are to be counted in a Gray counter on the reference clock, synchronised to the divider clock and subtracted there, and tested with the skew between the clocks swept.
-     - None yet. The lock detector is not built, and the case stands in the pending list.
+     - The logic bench sweeps the skew between the logic's reference clock and the divider clock over one reference period in 16 steps, with lock on the right band and no false loss at every step, and tests/rtl/lapel_lock_detect_tb.sv sweeps it in 250 ps steps.
    * - At the 50% code the output falls at kT + L + T/2, where REF has no edge, so a flop that compares the output with REF reads a level set by the insertion delay and answers alike for 48% and 52%.
      - misses the duty row
      - With the output held low, the sequencer steps D around one period and compares the reset pulse with the next set pulse at the output flop, correcting only offsets above half a fine step.

@@ -7,6 +7,7 @@ header=$(realpath -m "${SIGNOFF_HEADER:?SIGNOFF_HEADER must name the corner head
 netlist=$(realpath -m "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST must name the block netlist}")
 corner=${SIGNOFF_CORNER:-tt}
 measure=$root/build/bin/lapel_measure
+model=$root/build/bin/lapel_model
 cells="bias_gen ref_buf pfd pump loop_filter vco vco_buf div23_cml div23 div2_tspc"
 
 # channel 25 + 370005/2^20, every accumulator bit active
@@ -128,70 +129,42 @@ pick() {
   echo "$value"
 }
 
-# oscillator bench at this corner, with the corner's header and netlist in place of its own
-# models and cells; the header goes last, so that its supply wins
-mkdir -p oscillator
-{
-  sed -e '/^\.lib[[:space:]]/d' -e '/^\.include[[:space:]]/d' -e '/^\.end$/d' "$root/benches/vco.sp"
-  echo ".param loop_target_ghz = $(calc "$target / 1e9")"
-  echo ".include $netlist"
-  echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-  echo ".include $header"
-  echo ".end"
-} > oscillator/deck.sp
-echo "run oscillator: benches/vco.sp, every band at vdd/2 and the band nearest the target at every control voltage"
-run_deck oscillator
+# block measurements of the model bench at this corner, in their own folder
+# The loop's keys alone are measured, and the model reads its oscillator fit from them.
+[[ -x $model ]] || fail "$model is missing; run make build first"
+echo "run model: benches/model/run.sh, the loop's keys alone"
+MODEL_LOOP_ONLY=1 SIGNOFF_DIR="$run_dir/model" bash "$root/benches/model/run.sh" > model.log 2>&1 \
+  || { tail -5 model.log >&2; fail "benches/model/run.sh failed, see $run_dir/model.log"; }
+[[ -r model/params.txt ]] || fail "benches/model/run.sh wrote no model/params.txt"
+model_cpu=$(awk '$1 == "cpu_s" && $2 == "=" { print $3 }' model.log | tail -1)
+[[ $model_cpu =~ ^[0-9.]+$ ]] || fail "benches/model/run.sh printed no cpu_s"
+total_cpu=$(calc "$total_cpu + $model_cpu")
+echo "run model: $model_cpu s of CPU"
 
-# band nearest the target at vdd/2, chosen by the oscillator run, and its fit
+# band nearest the target at vdd/2, and its fit
 # a cubic through the band's frequencies at 0.3 V, vdd/2 and vdd - 0.3 V and its gain at vdd/2,
 # continued by straight lines outside that window
-awk -v target="$target" -v vdd="$vdd" '
-  function cubic(v,   x) { x = v - vm; return f0 + x * (k1 + x * (k2 + x * k3)) }
-  function slope(v,   x) { x = v - vm; return k1 + x * (2 * k2 + 3 * x * k3) }
-  $2 == "=" && $1 ~ /^f_b[0-9]+_(lo|mid|hi)_ghz$/ {
-    split($1, part, "_"); band = substr(part[2], 2) + 0; value[band, part[3]] = $3 * 1e9; found[band]++
-  }
-  $2 == "=" && $1 ~ /^kvco_b[0-9]+_mhz_v$/ {
-    split($1, part, "_"); band = substr(part[2], 2) + 0; value[band, "gain"] = $3 * 1e6; found[band]++
-  }
-  $2 == "=" && $1 == "loop_band" { chosen = $3 + 0; named = 1 }
-  END {
-    if (!named) { print "error no band was chosen"; exit 1 }
-    if (found[chosen] != 4) { print "error band " chosen " lacks a figure"; exit 1 }
-    vm = vdd / 2; vlo = 0.3; vhi = vdd - 0.3
-    f0 = value[chosen, "mid"]; k1 = value[chosen, "gain"]
-    flo = value[chosen, "lo"]; fhi = value[chosen, "hi"]
-    if (!(flo < f0 && f0 < fhi && k1 > 0)) { print "error band " chosen " does not rise with vctrl"; exit 1 }
-    a = vlo - vm; b = vhi - vm
-    ra = flo - f0 - k1 * a; rb = fhi - f0 - k1 * b
-    det = a * a * b * b * (b - a)
-    k2 = (ra * b * b * b - rb * a * a * a) / det
-    k3 = (rb * a * a - ra * b * b) / det
-    for (i = 0; i <= 100; i++)
-      if (slope(vlo + i * (vhi - vlo) / 100) <= 0) { print "error the fit of band " chosen " falls"; exit 1 }
-    if (target < flo || target > fhi) { print "error band " chosen " does not reach the target"; exit 1 }
-    low = vlo; high = vhi
-    for (i = 0; i < 60; i++) { mid = (low + high) / 2; if (cubic(mid) < target) low = mid; else high = mid }
-    vlock = (low + high) / 2
-    printf "band %d\nvlock %.9g\ngain %.9g\nf0 %.9g\nk1 %.9g\nk2 %.9g\nk3 %.9g\n", chosen, vlock, slope(vlock), f0, k1, k2, k3
-    printf "vm %.9g\nvlo %.9g\nvhi %.9g\nflo %.9g\nslo %.9g\nfhi %.9g\nshi %.9g\n", vm, vlo, vhi, flo, slope(vlo), fhi, slope(vhi)
-  }' oscillator/ngspice.log > fit.txt || fail "no fit from run oscillator: $(grep '^error' fit.txt | sed 's/^error //')"
+"$model" fit model/params.txt --target "$target" > fit.txt 2> fit.err \
+  || fail "no fit from the model bench's oscillator run: $(cat fit.err)"
 fitted() {
-  awk -v name="$1" '$1 == name { print $2 }' fit.txt
+  local value
+  value=$(awk -v name="$1" '$1 == name { print $2 }' fit.txt)
+  [[ -n $value ]] || fail "lapel_model fit printed no $1"
+  echo "$value"
 }
 band=$(fitted band)
-tank_cm=$(meas_value oscillator tank_cm_v)
-vlock_fit=$(fitted vlock)
-gain_fit=$(fitted gain)
+tank_cm=$(meas_value model/oscillator tank_cm_v)
+vlock_fit=$(fitted vlock_v)
+gain_fit=$(fitted gain_hz_v)
 {
-  echo "* oscillator fit of band $band at corner $corner, from run oscillator"
+  echo "* oscillator fit of band $band at corner $corner, from the model bench's oscillator run"
   echo ".param band = $band"
   echo ".param vlock = $vlock_fit"
   for name in vm f0 k1 k2 k3 vlo vhi flo slo fhi shi; do
     echo ".param fit_$name = $(fitted $name)"
   done
 } > fit.sp
-echo "run oscillator: band $band is nearest the target at vdd/2; the fit puts the target at vctrl $vlock_fit V, gain $gain_fit Hz/V"
+echo "run model: band $band is nearest the target at vdd/2; the fit puts the target at vctrl $vlock_fit V, gain $gain_fit Hz/V"
 
 # varactor load on vctrl at the preset
 simulate oscillator_load oscillator_load.sp
@@ -249,6 +222,17 @@ else
   echo "run settle: not within 20 ps over its last 64 reference cycles"
 fi
 
+# the model's response to the same step, from the same preset, against the settling run
+# The run's trajectory starts at its second reference edge, the first one that the step moved.
+step_from=$(calc "$(meas_value settle ref_second) - 1e-12")
+"$model" step model/params.txt --channel "$ratio" --band "$band" --vctrl "$vlock_fit" --phase-error "$phase_error" \
+  --stop "$(calc "$settle_stop - $step_from")" > model_step.txt 2> model_step.err \
+  || fail "lapel_model step failed: $(cat model_step.err)"
+agreement_report=$("$measure" agreement settle/loop.data 'v(phase)' 'v(ref)' --ratio "$ratio" --level "$half" \
+  --from "$step_from" --model model_step.txt) || fail "lapel_measure agreement failed on run settle"
+model_error_pct=$(pick model_error_pct <<< "$agreement_report")
+echo "run settle against lapel_model step: largest difference $model_error_pct% of the step at $(pick worst_at_s <<< "$agreement_report") s, steps $(pick run_step_s <<< "$agreement_report") s in the run and $(pick model_step_s <<< "$agreement_report") s in the model"
+
 # ten cycles on transistors from the settled state
 preset() {
   {
@@ -258,7 +242,7 @@ preset() {
     echo ".param tank_cm = $tank_cm"
   } > preset.sp
 }
-preset "$vctrl_settled" "band from run oscillator, vctrl from run settle"
+preset "$vctrl_settled" "band from run model, vctrl from run settle"
 simulate start loop.sp tstop=20e-9 tref=2e-9 tenable=1
 fb_first=$(meas_value start fb_first)
 fb_second=$(meas_value start fb_second)
@@ -267,14 +251,8 @@ enable=$(calc "$fb_first + 1e-9")
 start_report=$("$measure" period start/loop.data 'v(clk)' --level "$half" --from "$enable" --to 20e-9) \
   || fail "lapel_measure period failed on run start"
 frequency_start=$(calc "$(pick freq_ghz <<< "$start_report") * 1e9")
-fit_start=$(awk -v v="$vctrl_settled" '
-  { fit[$1] = $2 }
-  END {
-    if (v < fit["vlo"]) f = fit["flo"] + fit["slo"] * (v - fit["vlo"])
-    else if (v > fit["vhi"]) f = fit["fhi"] + fit["shi"] * (v - fit["vhi"])
-    else { x = v - fit["vm"]; f = fit["f0"] + x * (fit["k1"] + x * (fit["k2"] + x * fit["k3"])) }
-    printf "%.9g", f
-  }' fit.txt)
+fit_start=$("$model" fit model/params.txt --band "$band" --vctrl "$vctrl_settled" | pick frequency_hz) \
+  || fail "lapel_model fit failed at the settled vctrl"
 echo "run start: div_out edges at $fb_first s and $fb_second s; at the settled vctrl the oscillator runs at $frequency_start Hz, the fit gives $fit_start Hz"
 
 echo "runs hold, advance and retard: vctrl $vctrl_settled V as settled, reference lead $lead s, then plus and minus $correction_offset s"
@@ -318,7 +296,7 @@ if awk "BEGIN { exit !($response_advance > 0 && $response_retard < 0) }"; then c
 
 # figures
 echo "from run settle, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the oscillator and"
-echo "dividers as behavioural stand-ins fitted at corner $corner to run oscillator:"
+echo "dividers as behavioural stand-ins fitted at corner $corner to run model:"
 echo "lock_error_ps = $lock_error_ps"
 echo "lock_rms_ps = $lock_rms_ps"
 [[ -z $settled ]] || echo "settle_time_us = $(calc "$settled * 1e6")"
@@ -330,7 +308,9 @@ echo "correction_sign = $correction_sign"
 echo "drift_mv = $(calc "$delta_hold * 1e3")"
 echo "response_advance_mv = $(calc "$response_advance * 1e3")"
 echo "response_retard_mv = $(calc "$response_retard * 1e3")"
-echo "from run oscillator, the oscillator bench at corner $corner:"
+echo "from run settle and lapel_model step with the model bench's block measurements at corner $corner:"
+echo "model_error_pct = $model_error_pct"
+echo "from run model, the oscillator bench at corner $corner:"
 echo "band = $band"
 echo "vctrl_fit_v = $vlock_fit"
 echo "gain_fit_mhz_v = $(calc "$gain_fit / 1e6")"
