@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loop model around the Verilated `lapel_top` and checks the start-up sequencer, the band search and the lock detector against the loop they control. Each case starts from reset with its own copy of the logic and of the model, so no case depends on another. The model is event-driven and the logic has no analog timing, so the bench runs once, at tt, from the parameter file `tests/cases/logic/params_tt.txt`. Before the cases, `tests/rtl/lapel_top_reset_tb.sv` runs in Icarus with every file in `rtl/` and reports the outputs that are still unknown after reset.
+The logic bench closes the loop model around the Verilated `lapel_top` and checks the start-up sequencer, the band search and the lock detector against the loop they control. Each case starts from reset with its own copy of the logic and of the model, so no case depends on another. The model is event-driven and the logic has no analog timing, so the bench runs once, at tt, from the parameter file `tests/cases/logic/params_tt.txt`, which is a copy of the file that bench model wrote at tt (its header names the run). Before the cases, `tests/rtl/lapel_top_reset_tb.sv` runs in Icarus with every file in `rtl/` and reports the outputs that are still unknown after reset.
 
 `make logic` builds the bench and runs it into `build/logic`. Sign-off runs `benches/logic/run.sh` as a command bench with no corners, from the project root, in the run folder that `SIGNOFF_DIR` names. The script fails when the reset test does not compile, stops with an error or prints no count, and when the bench cannot read its parameters or stops with an error. Every case ends at a fixed simulated time.
 
