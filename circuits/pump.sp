@@ -47,13 +47,15 @@ xusw vcp upb vup vdd sg13_lv_pmos w=8u l=0.13u ng=2        ; twice the nmos swit
 xusd vd up vup vdd sg13_lv_pmos w=8u l=0.13u ng=2          ; matches xusw
 xpoff pcp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; off switch, wins over the amplifier's 8 uA
 
-* replica, a fifth of the output branch
-xrup vrp pcp vdd vdd sg13_lv_pmos w=6u l=1u ng=5           ; 5 units, 20 uA
-xrusw vr vss vrp vdd sg13_lv_pmos w=1.6u l=0.13u ng=1      ; a fifth of xusw, held on
-xrdsw vr vdd vrn vss sg13_lv_nmos w=0.8u l=0.13u ng=1      ; a fifth of xdsw, held on
-xcrn vrn vbc krn vss sg13_lv_nmos w=4u l=1u ng=1           ; 5 uA per um like xcin
-xrdn krn nbo vss vss sg13_lv_nmos w=5u l=1u ng=5           ; 5 units, 20 uA
-xcc pcp vzc cap_cmim w=25.8u l=25.8u                       ; 1 pF miller cap across the replica stage
+* replica, a full copy of the output branch
+* A fifth-size replica put its own noise on pcp, where the five times larger up source carried it at
+* 25 times its power, three quarters of the pump's output noise. A full copy cuts that share fivefold.
+xrup vrp pcp vdd vdd sg13_lv_pmos w=30u l=1u ng=25         ; 25 units, 100 uA, as xup
+xrusw vr vss vrp vdd sg13_lv_pmos w=8u l=0.13u ng=2        ; as xusw, held on
+xrdsw vr vdd vrn vss sg13_lv_nmos w=4u l=0.13u ng=2        ; as xdsw, held on
+xcrn vrn vbc krn vss sg13_lv_nmos w=20u l=1u ng=10         ; 5 uA per um like xcin
+xrdn krn nbo vss vss sg13_lv_nmos w=25u l=1u ng=25         ; 25 units, 100 uA, as xdn
+xcc pcp vzc cap_cmim w=57.7u l=57.7u                       ; 5 pF miller cap, for the replica stage's five times larger gm
 xrz vzc vr vss rppd w=1u l=38.65u                          ; 10k moves the miller zero into the left half plane
 
 * replica amplifier, vr forced to vcp, output pcp
