@@ -111,5 +111,14 @@ duty-sweep: build
 	  DUTY_SWEEP=1 DUTY_JOBS=$(DUTY_JOBS) bash benches/duty/run.sh > $(DUTY_SWEEP_DIR)/figures.txt
 	cat $(DUTY_SWEEP_DIR)/figures.txt
 
+# plots of the model fed by the model bench's parameter files, gnuplot installed when missing
+.PHONY: plots
+plots: $(BUILD)/bin/lapel_model
+	@test -n "$(PARAMS_TT)" && test -n "$(PARAMS_SLOW)" && test -n "$(PARAMS_FAST)" \
+	  || { echo "usage: make plots PARAMS_TT=... PARAMS_SLOW=... PARAMS_FAST=..."; exit 1; }
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox \
+	  || { apt-get update && apt-get install -y gnuplot-nox; }
+	LAPEL_MODEL=$(abspath $(BUILD)/bin/lapel_model) bash doc/plots/plot.sh "$(PARAMS_TT)" "$(PARAMS_SLOW)" "$(PARAMS_FAST)"
+
 clean:
 	rm -rf $(BUILD)

@@ -26,6 +26,7 @@ constexpr double spurSettle = 8e-6;
 constexpr double spurLength = 40e-6;
 constexpr double releaseLimit = 10e-6;
 constexpr std::size_t alignEdges = 64;
+constexpr int logPointsPerDecade = 200;
 
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 
@@ -53,6 +54,14 @@ void releaseFrozen(Simulator& simulator) {
         until += 0.5e-6;
         simulator.run(until);
     }
+}
+
+void checkChannel(Logic& logic, const Channel& channel) {
+    const int integer = logic.readRegister(0) & 0x1f;
+    const int fraction = (logic.readRegister(1) & 0xffff) | ((logic.readRegister(2) & 0xf) << 16);
+    if (integer != channel.integer || fraction != channel.fraction)
+        throw ModelError(format("the logic holds channel %d + %d/2^20 after writing %d + %d/2^20", integer, fraction,
+                                channel.integer, channel.fraction));
 }
 
 }  // namespace
@@ -87,12 +96,7 @@ LockRun lockRun(const Parameters& parameters, Logic& logic, const Channel& chann
     Simulator simulator(parameters, logic);
     simulator.writeChannel(channel);
     simulator.runUntilLock(simulator.resetRelease() + limit);
-
-    const int integer = logic.readRegister(0) & 0x1f;
-    const int fraction = (logic.readRegister(1) & 0xffff) | ((logic.readRegister(2) & 0xf) << 16);
-    if (integer != channel.integer || fraction != channel.fraction)
-        throw ModelError(format("the logic holds channel %d + %d/2^20 after writing %d + %d/2^20", integer, fraction,
-                                channel.integer, channel.fraction));
+    checkChannel(logic, channel);
 
     LockRun result;
     result.channel = channel;
@@ -102,6 +106,23 @@ LockRun lockRun(const Parameters& parameters, Logic& logic, const Channel& chann
     result.band = simulator.band();
     result.calFail = simulator.outputs().calFail;
     result.vctrl = simulator.state().vctrl;
+    return result;
+}
+
+std::vector<TransientPoint> lockTransient(const Parameters& parameters, Logic& logic, const Channel& channel,
+                                          double stop) {
+    Simulator simulator(parameters, logic);
+    simulator.writeChannel(channel);
+    const double period = 1 / parameters.referenceHz;
+    const long long periods = std::llround(std::floor(stop / period + 1e-9));
+    std::vector<TransientPoint> result;
+    for (long long k = 0; k <= periods; ++k) {
+        const double time = double(k) * period;
+        simulator.run(simulator.resetRelease() + time);
+        const LogicOutputs& outputs = simulator.outputs();
+        result.push_back({time, simulator.state().vctrl, outputs.band, outputs.lock});
+    }
+    checkChannel(logic, channel);
     return result;
 }
 
@@ -193,48 +214,101 @@ double oscillatorPhaseNoise(const Parameters& parameters, double offsetHz) {
     return 10 * std::log10(white * (1 + corner / offsetHz));
 }
 
-JitterShares jitterShares(const Parameters& parameters, const LinearLoop& loop, const LockedRun& run) {
-    JitterShares shares{};
-    const double cycle = 1 / (loop.ratio * parameters.referenceHz);
-    const double kelvin = parameters.temperatureC + 273.15;
-
-    // modulator, from the run's output phase against the ideal clock
+JitterDensities::JitterDensities(const Parameters& parameters, const LinearLoop& loop, const LockedRun& run)
+    : parameters_(parameters),
+      loop_(loop),
+      onFraction_(run.onFraction),
+      cycle_(1 / (loop.ratio * parameters.referenceHz)),
+      kelvin_(parameters.temperatureC + 273.15) {
     const Channel channel = Channel::nearest(loop.ratio);
     const std::vector<double> lead = phaseError(run.samples, channel, parameters.referenceHz, 0, run.samples.size());
-    const std::vector<double> density = welchDensity(lead, parameters.referenceHz, welchLength);
-    shares.modulator = integrateBins(density, parameters.referenceHz, welchLength, jitterFrom, jitterTo);
+    bins_ = welchDensity(lead, parameters.referenceHz, welchLength);
+}
 
-    // pump, on for the detector's share of the time
-    const double on = run.onFraction;
-    shares.pump = integrateLog(
-        [&](double hz) {
-            const double current = on * pumpDensity(parameters.noisePumpOn, parameters.noisePumpOn10k, hz) +
-                                   (1 - on) * pumpDensity(parameters.noisePumpOff, parameters.noisePumpOff10k, hz);
-            return current * std::norm(loop.pumpToControl(hz) * loop.controlToPhase(hz)) * cycle * cycle;
-        },
-        jitterFrom, jitterTo);
+double JitterDensities::modulatorShare(double from, double to) const {
+    return integrateBins(bins_, parameters_.referenceHz, welchLength, from, to);
+}
 
-    // filter resistors
-    shares.resistors = integrateLog(
-        [&](double hz) {
-            const double r1 = 4 * boltzmann * kelvin * loop.filter.r1 * std::norm(loop.r1ToControl(hz));
-            const double r3 = 4 * boltzmann * kelvin * loop.filter.r3 * std::norm(loop.r3ToControl(hz));
-            return (r1 + r3) * std::norm(loop.controlToPhase(hz)) * cycle * cycle;
-        },
-        jitterFrom, jitterTo);
+double JitterDensities::modulator(double hz, double from, double to) const {
+    const double width = parameters_.referenceHz / double(welchLength);
+    const std::size_t first = std::size_t(std::max(1.0, std::ceil(from / width)));
+    const std::size_t last = std::min(bins_.size() - 1, std::size_t(std::floor(to / width)));
+    if (first <= last) {
+        double sum = 0;
+        for (std::size_t k = first; k <= last; ++k)
+            sum += bins_[k];
+        return sum / double(last - first + 1);
+    }
+    // Only bins inside the band are used, because the lowest bins hold the window's leakage.
+    const double lowest = std::max(1.0, std::ceil(jitterFrom / width));
+    const double highest = std::min(double(bins_.size() - 1), std::floor(jitterTo / width));
+    const double position = std::clamp(hz / width, lowest, highest);
+    const std::size_t below = std::min(std::size_t(highest) - 1, std::size_t(position));
+    const double share = position - double(below);
+    return bins_[below] * (1 - share) + bins_[below + 1] * share;
+}
 
-    // reference edge timing, low-passed
-    shares.reference = integrateLog(
-        [&](double hz) { return parameters.noiseReference * std::norm(loop.closedLoop(hz)); }, jitterFrom, jitterTo);
+// pump on for the detector's share of the time
+double JitterDensities::pump(double hz) const {
+    const double on = onFraction_;
+    const double current = on * pumpDensity(parameters_.noisePumpOn, parameters_.noisePumpOn10k, hz) +
+                           (1 - on) * pumpDensity(parameters_.noisePumpOff, parameters_.noisePumpOff10k, hz);
+    return current * std::norm(loop_.pumpToControl(hz) * loop_.controlToPhase(hz)) * cycle_ * cycle_;
+}
 
-    // oscillator, high-passed, with S_phi = 2 L
-    shares.oscillator = integrateLog(
-        [&](double hz) {
-            const double phase = 2 * std::pow(10.0, oscillatorPhaseNoise(parameters, hz) / 10);
-            return phase * std::norm(loop.errorTransfer(hz)) * cycle * cycle / (4 * pi * pi);
-        },
-        jitterFrom, jitterTo);
+double JitterDensities::resistors(double hz) const {
+    const double r1 = 4 * boltzmann * kelvin_ * loop_.filter.r1 * std::norm(loop_.r1ToControl(hz));
+    const double r3 = 4 * boltzmann * kelvin_ * loop_.filter.r3 * std::norm(loop_.r3ToControl(hz));
+    return (r1 + r3) * std::norm(loop_.controlToPhase(hz)) * cycle_ * cycle_;
+}
+
+// reference edge timing, low-passed
+double JitterDensities::reference(double hz) const {
+    return parameters_.noiseReference * std::norm(loop_.closedLoop(hz));
+}
+
+// oscillator, high-passed, with S_phi = 2 L
+double JitterDensities::oscillator(double hz) const {
+    const double phase = 2 * std::pow(10.0, oscillatorPhaseNoise(parameters_, hz) / 10);
+    return phase * std::norm(loop_.errorTransfer(hz)) * cycle_ * cycle_ / (4 * pi * pi);
+}
+
+JitterShares jitterShares(const Parameters& parameters, const LinearLoop& loop, const LockedRun& run) {
+    const JitterDensities densities(parameters, loop, run);
+    JitterShares shares{};
+    shares.modulator = densities.modulatorShare(jitterFrom, jitterTo);
+    shares.pump = integrateLog([&](double hz) { return densities.pump(hz); }, jitterFrom, jitterTo);
+    shares.resistors = integrateLog([&](double hz) { return densities.resistors(hz); }, jitterFrom, jitterTo);
+    shares.reference = integrateLog([&](double hz) { return densities.reference(hz); }, jitterFrom, jitterTo);
+    shares.oscillator = integrateLog([&](double hz) { return densities.oscillator(hz); }, jitterFrom, jitterTo);
     return shares;
+}
+
+NoiseSpectrum noiseSpectrum(const Parameters& parameters, const LogicFactory& factory, const Channel& channel) {
+    std::unique_ptr<Logic> searching = factory();
+    const LockRun lock = lockRun(parameters, *searching, channel, lockLimit);
+    NoiseSpectrum result;
+    result.loop = channelLoop(parameters, channel, lock.band);
+    std::unique_ptr<Logic> logic = factory();
+    const LockedRun run = lockedRun(parameters, *logic, channel, lock.band, jitterSettle, jitterLength);
+    const JitterDensities densities(parameters, result.loop.loop, run);
+
+    // the points of integrateLog, each owning the log interval halfway to its neighbours
+    const int steps = std::max(1, int(std::ceil(std::log10(jitterTo / jitterFrom) * logPointsPerDecade)));
+    const double ratio = std::log(jitterTo / jitterFrom) / steps;
+    for (int i = 0; i <= steps; ++i) {
+        const double hz = jitterFrom * std::exp(ratio * i);
+        const double from = std::max(jitterFrom, hz * std::exp(-ratio / 2));
+        const double to = std::min(jitterTo, hz * std::exp(ratio / 2));
+        NoisePoint point{hz, {}};
+        point.density.modulator = densities.modulator(hz, from, to);
+        point.density.pump = densities.pump(hz);
+        point.density.resistors = densities.resistors(hz);
+        point.density.reference = densities.reference(hz);
+        point.density.oscillator = densities.oscillator(hz);
+        result.points.push_back(point);
+    }
+    return result;
 }
 
 void printFigures(const Parameters& parameters, const LogicFactory& factory, const std::vector<double>& channels,

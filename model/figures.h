@@ -27,6 +27,18 @@ struct LockRun {
 // reset to lock with the band search, stopped at the limit
 LockRun lockRun(const Parameters& parameters, Logic& logic, const Channel& channel, double limit);
 
+struct TransientPoint {
+    double time;  // from the release of reset
+    double vctrl;
+    int band;
+    bool lock;
+};
+
+// The same reset-to-lock run, sampled once a reference period from the release of reset and run
+// on past the lock to the stop time.
+std::vector<TransientPoint> lockTransient(const Parameters& parameters, Logic& logic, const Channel& channel,
+                                          double stop);
+
 struct ChannelLoop {
     Channel channel;
     int band;
@@ -71,8 +83,47 @@ struct JitterShares {
     double total() const { return modulator + pump + resistors + reference + oscillator; }
 };
 
+// output timing densities in s^2/Hz, each through the loop, that the jitter estimate integrates
+class JitterDensities {
+public:
+    JitterDensities(const Parameters& parameters, const LinearLoop& loop, const LockedRun& run);
+
+    // Welch bins of the run's output phase, summed over the band
+    double modulatorShare(double from, double to) const;
+    // mean of the bins in [from, to], or their interpolation at hz when none lies there
+    double modulator(double hz, double from, double to) const;
+
+    double pump(double hz) const;
+    double resistors(double hz) const;
+    double reference(double hz) const;
+    double oscillator(double hz) const;
+
+private:
+    const Parameters& parameters_;
+    LinearLoop loop_;
+    double onFraction_;
+    double cycle_;
+    double kelvin_;
+    std::vector<double> bins_;
+};
+
 // shares in s^2 over 10 kHz to 50 MHz, the modulator's from the run's output phase
 JitterShares jitterShares(const Parameters& parameters, const LinearLoop& loop, const LockedRun& run);
+
+struct NoisePoint {
+    double hz;
+    JitterShares density;  // s^2/Hz
+};
+
+struct NoiseSpectrum {
+    ChannelLoop loop;
+    std::vector<NoisePoint> points;
+};
+
+// The densities at a channel as printFigures takes them (band from the band search, the locked
+// run), on the points at which the shares are integrated. The modulator's value at a point is
+// the mean of its bins in the point's share of the log grid.
+NoiseSpectrum noiseSpectrum(const Parameters& parameters, const LogicFactory& factory, const Channel& channel);
 
 // sideband of a phase tone at the frequency in the run's output phase, 20 log10(beta / 2) dBc
 double spurDbc(const std::vector<PhaseSample>& samples, const Channel& channel, double referenceHz, double hz);

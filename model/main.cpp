@@ -3,6 +3,7 @@
 #include "parameters.h"
 #include "verilated_logic.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -20,7 +21,12 @@ const char* const usage =
     "  figures PARAMS [--channel N]...\n"
     "  fit     PARAMS --band K --vctrl V\n"
     "  fit     PARAMS --target HZ\n"
-    "  step    PARAMS --channel N --band K --vctrl V --phase-error S --stop T\n";
+    "  step    PARAMS --channel N --band K --vctrl V --phase-error S --stop T\n"
+    "  transient PARAMS --channel N [--stop T]\n"
+    "  noise   PARAMS --channel N\n";
+
+constexpr double transientStop = 40e-6;
+constexpr std::size_t transientLines = 4000;
 
 class Arguments {
 public:
@@ -134,11 +140,51 @@ void step(const std::vector<std::string>& words) {
         std::printf("%.9e %.6e\n", point.time, point.error);
 }
 
+void transient(const std::vector<std::string>& words) {
+    const Arguments args(words, {"--channel", "--stop"});
+    const Parameters parameters = readParameters(args.file(), Needed::Loop);
+    const Channel channel = Channel::nearest(args.number("--channel"));
+    const double stop = args.has("--stop") ? args.number("--stop") : transientStop;
+    if (!(stop > 0))
+        throw ModelError("option --stop must be positive");
+    const std::unique_ptr<Logic> logic = makeVerilatedLogic();
+    const std::vector<TransientPoint> points = lockTransient(parameters, *logic, channel, stop);
+
+    // every stride-th period, and every period at which the band or lock changes
+    const std::size_t stride = (points.size() + transientLines - 1) / transientLines;
+    std::printf("t_s vctrl_v band lock\n");
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        const TransientPoint& point = points[i];
+        const bool change = i > 0 && (point.band != points[i - 1].band || point.lock != points[i - 1].lock);
+        if (i % stride == 0 || change || i + 1 == points.size())
+            std::printf("%.6e %.6f %d %d\n", point.time, point.vctrl, point.band, point.lock ? 1 : 0);
+    }
+}
+
+void noise(const std::vector<std::string>& words) {
+    const Arguments args(words, {"--channel"});
+    const Parameters parameters = readParameters(args.file());
+    const Channel channel = Channel::nearest(args.number("--channel"));
+    const NoiseSpectrum spectrum = noiseSpectrum(parameters, makeVerilatedLogic, channel);
+
+    // timing density to single-sideband phase noise, L = S_phi / 2
+    const double radians = 2 * 3.14159265358979323846 * channel.ratio() * parameters.referenceHz;
+    auto dbc = [radians](double density) {
+        return 10 * std::log10(std::max(density * radians * radians / 2, 1e-30));
+    };
+    std::printf("offset_hz modulator pump resistors reference oscillator total\n");
+    for (const NoisePoint& point : spectrum.points) {
+        const JitterShares& density = point.density;
+        std::printf("%.6e %.4f %.4f %.4f %.4f %.4f %.4f\n", point.hz, dbc(density.modulator), dbc(density.pump),
+                    dbc(density.resistors), dbc(density.reference), dbc(density.oscillator), dbc(density.total()));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     const std::map<std::string, void (*)(const std::vector<std::string>&)> commands = {
-        {"figures", figures}, {"fit", fit}, {"step", step}};
+        {"figures", figures}, {"fit", fit}, {"step", step}, {"transient", transient}, {"noise", noise}};
 
     if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
         std::fputs(usage, stdout);

@@ -48,6 +48,8 @@ lapel_model figures PARAMS [--channel N]...
 lapel_model fit PARAMS --band K --vctrl V
 lapel_model fit PARAMS --target HZ
 lapel_model step PARAMS --channel N --band K --vctrl V --phase-error S --stop T
+lapel_model transient PARAMS --channel N [--stop T]
+lapel_model noise PARAMS --channel N
 ```
 
 | Command | Output |
@@ -56,6 +58,8 @@ lapel_model step PARAMS --channel N --band K --vctrl V --phase-error S --stop T
 | `fit --band --vctrl` | `frequency_hz = ...` and `gain_hz_v = ...` |
 | `fit --target` | Lines `band`, `vlock_v`, `gain_hz_v`, `f0`, `k1`, `k2`, `k3`, `vm`, `vlo`, `vhi`, `flo`, `slo`, `fhi`, `shi`, each as `name value` like the loop bench's `fit.txt`. The band is the one nearest the target at vmid, and a target outside that band's window is an error. |
 | `step` | One line `t_s error_s` for each reference edge from the step on |
+| `transient` | A header `t_s vctrl_v band lock`, then one line a reference period from the release of reset to T (40 µs unless given). It is the reset-to-lock run of `lock_time_us`, continued past lock. Above 4000 periods every k-th line is printed, and every change of band or lock. |
+| `noise` | A header `offset_hz modulator pump resistors reference oscillator total`, then L(f) in dBc/Hz at the points over which `jitter_ps` is integrated. The modulator column is the mean of the Welch bins around each point. |
 
 A channel N is rounded to the nearest 1/2^20 and written to the registers as integer and fraction.
 

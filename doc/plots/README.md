@@ -1,0 +1,21 @@
+# Model plots
+
+The plots are drawn from `lapel_model`, which is fed the parameter file that the model bench (`benches/model/run.sh`) writes from its block measurements at one corner. Each plot names its corner in the title or key. All three are made by
+
+```
+make plots PARAMS_TT=tt/params.txt PARAMS_SLOW=slow/params.txt PARAMS_FAST=fast/params.txt
+```
+
+which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and runs `doc/plots/plot.sh` on the three files. The slow and fast files are used for the tuning curves only.
+
+## Tuning curves
+
+`tuning_curves.png` shows the oscillator frequency against vctrl for the 16 bands at tt, slow and fast, from the model bench parameters at each corner. Every band is evaluated at 25 points across its own corner's control window (`vco_vlo_v` to `vco_vhi_v`) with `lapel_model fit PARAMS --band K --vctrl V`, which is the fit that the model simulates. The shaded band is the output range from 3.12 to 3.28 GHz.
+
+## Lock transient
+
+`lock_transient.png` shows vctrl and the band against time from the release of reset at N = 25.6 and tt, from the model bench parameters at tt. It is the reset-to-lock run of the lock-time figure with the Verilated logic, made by `lapel_model transient PARAMS_TT --channel 25.6 --stop 30e-6`, and sampled once a reference period. The band search steps the band with vctrl held at vmid, then the loop is released and acquires, and the lock output rises. The release is marked at the first period in which vctrl leaves its held value, and the lock at the first period with lock high. The inset enlarges the acquisition.
+
+## Phase noise
+
+`phase_noise.png` shows the output phase noise L(f) of each source and their sum from 10 kHz to 50 MHz at tt, from the model bench parameters at tt. The channel is the one of the three default channels at which `lapel_model figures PARAMS_TT` reports the largest `jitter_ps`, and the curves come from `lapel_model noise PARAMS_TT --channel N`. These are the densities that `figures` integrates for `jitter_ps`, on the points at which it integrates them. The modulator curve is the mean of the locked run's Welch bins (3.8 kHz apart) around each point, so it is noisy. Below about 330 kHz a point's interval can hold no bin, and there the curve is interpolated between the nearest bins.
