@@ -72,8 +72,11 @@ xbt en ipt ivt ict vmidt vdd 0 bias_gen
 xlct ict ict 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 xpt up upb dn dnb ipt en hold vmidt vcp vdd 0 pump
 xlf vcp vctrl vdd 0 loop_filter
-* oscillator varactors on vctrl, taken as 0.2 pF like the filter's c3
-xvar vctrl 0 cap_cmim w=11.5u l=11.5u
+* oscillator control input: its own c3, and the varactors' mean load while oscillating
+* The varactor part is the 0.92 pF that the model bench's control_load run reads at tt (1.92 pF in
+* all) less c3. A fixed cap stands in for it, since a running tank would set the spur run's step.
+xc3 vctrl 0 cap_cmim w=25.8u l=25.8u
+xvar vctrl 0 cap_cmim w=24.8u l=24.8u
 
 * oscillator gain in band 8, powered only for its own two runs
 vddv vddv 0 {vco_on*vdd}
