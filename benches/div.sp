@@ -52,15 +52,16 @@ croute31 div31 0 10f
 .endif
 
 * ratio 21 and 26 in turn, set on each rising div_out edge through kit cells as the modulator does
+* p follows the flop through one gate, so that at fast it moves 0.21 ns after the edge, at the early
+* end of the window that mmd.sp states. The loop's modulator moves it about 0.1 ns after the edge.
 .if (ratio == 21)
 vddalt vddalt 0 {vdd}
 ibalt vddaux ibiasalt dc {50u * vdd / 1.2 * 260 / rsh_rppd}
 rsaltp clkp_src clkpalt 50
 rsaltn clkn_src clknalt 50
 xtoggle ptog ptogn divalt ptogn vddaux vddaux 0 sg13g2_dfrbp_1
-xdelay pdly ptog vddaux 0 sg13g2_dlygate4sd1_1
-xp02 palt02 pdly vddaux 0 sg13g2_buf_2
-xp13 palt13 pdly vddaux 0 sg13g2_inv_2
+xp02 palt02 ptog vddaux 0 sg13g2_buf_2
+xp13 palt13 ptog vddaux 0 sg13g2_inv_2
 xalt clkpalt clknalt ibiasalt palt02 palt13 palt02 palt13 divalt vddalt 0 mmd
 xfbalt fbalt divalt vddaux 0 sg13g2_inv_2
 croutealt divalt 0 10f
