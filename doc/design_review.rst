@@ -121,6 +121,16 @@ The landed netlists, benches and notes were read against the specification, with
      - The tank starts from initial conditions with a small differential imbalance, in the oscillator, pump and loop benches.
      - Bench vco prints startup_ns and loop_gain at every corner.
 
+The lesser observations of the same review, and what covers each:
+
+- The spur run loaded vctrl with 0.2 pF. Bench pump now loads it with the oscillator's own c3 and a cap for the varactors' mean load while oscillating (0.92 pF, from the model bench's control_load run at tt). Row reference_spur at every corner, -64.1 dBc at tt (`signoff sim` of bench pump, 2026-12-21).
+- The early end of the p window in circuits/mmd.sp was not exercised. The divider bench's alternating case now sets p through one gate after the toggle flop, so at fast p moves 0.21 ns after div_out rises, and every count over the case is right (`count_err_alt` 0 and `p_update_ns` 0.21, `signoff sim` of bench div at fast, 2026-12-21). The later end (2.8 ns) is not exercised.
+- The duty budgets summed exactly to their limits. The plan's budget keeps 20% margin. No run covers the budget as such, and row duty_accuracy judges the sum.
+- The sequencer sampled the detector outputs with one flop. Every detector and the output's counter now pass two flops in `lapel_dcc_seq` (a falling-edge and a rising-edge stage), exercised by the sequencer's own test and by bench duty.
+- The measured tau_c/tau_f at tt was 4.4. The fine cell now carries the coarse cell's stages and trim loads, and the ratio is 4.06 to 4.25 at tt over the trim codes (doc/notes/dcc-fine-trim-tracking.md). The half step has not been measured again.
+- One duty case took over 12 minutes of CPU. Bench duty runs one case a corner, and the longer cases are in `make duty-sweep`. The whole sign-off run still exceeds its CPU allowance, and that stands in the pending list.
+- duty_sigma was listed twice in the pending list. It is listed once.
+
 Review of the revised plan
 --------------------------
 

@@ -60,12 +60,14 @@ The duty bench judges both inputs on one detection made at the 30% input, becaus
 
 ## Commands
 
-The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with its XSPICE Icarus bridge, Icarus Verilog, g++ with C++17, GNU make, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`.
+The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with its XSPICE Icarus bridge, Icarus Verilog, Verilator, g++ with C++17, GNU make, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the measurement tool and runs `signoff run signoff/lapel.toml`, every bench at the tt, slow and fast corners; this is the main job |
-| `make test` | the tests of the measurement code (signals with known answers, and garbled or truncated files that must fail) and the self-checking Icarus tests of the modulator and the duty-cycle sequencer |
+| `make signoff` | builds the measurement tool, the loop model and the logic bench, and runs `signoff run signoff/lapel.toml`, every bench at the tt, slow and fast corners; this is the main job |
+| `make test` | the tests of the measurement code (signals with known answers, and garbled or truncated files that must fail), the self-checking Icarus tests of the logic, and the loop model's tests (a linear loop with a closed-form bandwidth and phase margin, a phase step of known sign, and missing or garbled parameter files that must fail) |
+| `make logic` | the logic bench alone, into `build/logic` |
+| `make plots PARAMS_TT=... PARAMS_SLOW=... PARAMS_FAST=...` | the model's plots in `doc/plots/` from the model bench's parameter files at the three corners (doc/plots/README.md) |
 | `make duty-sweep DUTY_CORNER=tt` | the duty bench's longer cases outside sign-off: detection at a 70% input, the four forced trim codes, and a 50% input at codes 5 and 11; results in doc/notes/duty-sweep.md |
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met and every part of the specification not built yet.
@@ -75,9 +77,10 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | Folder | Contents |
 |---|---|
 | circuits | one block a file, hand-written ngspice subcircuits with a reason for each size; `mmd.sp` and the `dcc_` level files assemble leaf cells |
-| benches | ngspice decks of the blocks, and the command benches `loop/` and `duty/` |
-| rtl | SystemVerilog: the modulator and the duty-cycle sequencer |
+| benches | ngspice decks of the blocks, and the command benches `model/`, `loop/`, `duty/` and `logic/` |
+| rtl | synthesisable SystemVerilog: registers, start-up, band search, lock detector, the modulator, the duty-cycle sequencer and the top that holds them (register table in doc/registers.md) |
+| model | the C++17 loop model, `build/bin/lapel_model`, an event-driven loop around the Verilated logic (model/README.md) |
 | measure | C++17 measurement code, `build/bin/lapel_measure` |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | tests of the measurement code and the logic, and their inputs in `tests/cases/` |
-| doc | design review, design notes (`doc/notes/`, one a failure met, with cause and fix) |
+| tests | tests of the measurement code, the logic and the model, their inputs in `tests/cases/`, and the deliberate faults in `tests/faults/` |
+| doc | design review, register table, design notes (`doc/notes/`, one a failure met, with cause and fix) and the model's plots with their generator (`doc/plots/`) |
