@@ -1,0 +1,128 @@
+# Block benches at the crossing corners
+
+Each sign-off corner moves process, supply, temperature and passives together, so a block that depends on two of them in opposite directions is not checked at its worst case. `make crossings` runs the shortest bench of every block at four corners that separate them. Supply and temperature of the last two are those of the matching sign-off corner.
+
+| Corner | Process | vdd, V | Temperature, °C | res, cap, hbt |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 | -40 | typical |
+| fast_hot | ff | 1.14 | 125 | typical |
+| ss_bcs | ss | 1.14 | 125 | bcs |
+| ff_wcs | ff | 1.26 | -40 | wcs |
+
+## Benches
+
+Every block deck runs at every corner. The command benches (loop, duty, model) take 15 to 50 CPU minutes a corner and are not run, so the restorer is covered by its three decks in benches/dcc.
+
+| Bench | Deck | Blocks | Rows |
+|---|---|---|---|
+| vco | benches/vco.sp | vco, vco_buf, loop_filter on vctrl, and the first div23_cml and div2_tspc as loads | vco_low_end, vco_high_end, band_overlap, oscillator_stress |
+| div | benches/div.sp | div23_cml and div23 in the mmd | divider_ratio_16, divider_ratio_31 |
+| pump | benches/pump.sp | pump, with bias_gen, ref_buf, pfd and loop_filter in the locked run | reference_spur |
+| pfd | benches/pfd.sp | pfd into the pump | none |
+| ref_buf | benches/ref_buf.sp | ref_buf | none |
+| bias_gen | benches/bias_gen.sp | bias_gen | none |
+| div2 | benches/div2.sp | div2_tspc, lane and word stages | none |
+| dcc_paths | benches/dcc/paths.sp | dcc_restorer in generation: dcc_buf, dcc_div2, dcc_oneshot, the delay lines (dcc_coarse, dcc_fine, dcc_mux2, dcc_mux4), dcc_outff | none |
+| dcc_div2 | benches/dcc/div2.sp | dcc_div2 behind dcc_buf | none |
+| dcc_outff | benches/dcc/outff.sp | dcc_outff, dcc_count | none |
+
+The detector flops (dcc_tspc) load the lines in dcc_paths, but detection itself is not run by any of the three decks.
+
+## Running
+
+`make crossings` builds the tools, writes build/crossings/crossings.toml and runs `signoff sim` once for each bench and corner, each in its own folder under build/crossings/runs. CROSSINGS_JOBS (default 2) sets how many runs share the machine, and each run uses one ngspice thread. The configuration includes signoff/lapel.toml, adds the four corners and the decks that sign-off does not list, and is never placed in signoff/, because CI runs every configuration there.
+
+build/crossings/results.txt holds, for each run, the corner line that signoff wrote at the top of the deck, every figure the deck printed (a repeated name as its range), the echo lines that carry counts without a `name = value` form, and the verdict of each row. A run fails if signoff reports a fault, if a row is missed or not measured, if no figure was printed, or if the deck does not hold the corner's models, temperature and supply. Every run is made before the target exits, and it exits non-zero if any run failed.
+
+The restorer decks preset a time to -1 and count a measure that finds no edge as a missing edge or a bad cycle. The configuration lists those measures under may_fail (t_up, t_down and peak in dcc_paths, t_again in dcc_outff), because signoff would otherwise void the run. dcc_paths always has failed t_up measures, because it also searches tap 16 on the shortest setting, where no edge is expected.
+
+## Results
+
+One run of `make crossings CROSSINGS_JOBS=4` on 2026-12-21 at commit 375a583, on the schematic with estimated wire loads, beside other simulations on the 8-core machine. It took 1810 s of wall time and 7237 s of CPU summed over the 40 runs (vco about 580 s a corner, dcc_paths 500 s, div 250 s, pump 190 s, pfd 130 s, the rest under 90 s). Two runs failed, both of bench div. Every run's deck carried the corner's MOS, resistor, capacitor and HBT libraries, temperature and supply.
+
+| Bench | slow_cold | fast_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| vco | rows met | rows met | rows met | rows met |
+| div | failed, rows not measured | rows met | failed, rows not measured | rows met |
+| pump | row met | row met | row met | row met |
+| pfd, ref_buf, bias_gen, div2, dcc_div2 | ran | ran | ran | ran |
+| dcc_paths | ran, no missing edge | ran, 5 missing edges | ran, no missing edge | ran, 1 missing edge |
+| dcc_outff | ran, 1 bad cycle a code | ran | ran, 1 bad cycle a code | ran |
+
+### Rows
+
+The tt, slow and fast columns are those of the README. The README's pump figures were made before the pump's replica and the pump bench's vctrl load were changed, so they are not repeated here.
+
+| Row | Limit | slow_cold | fast_hot | ss_bcs | ff_wcs | tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| vco_low_end, GHz | at most 3.12 | 2.931 | 2.904 | 3.051 | 2.789 | 2.913 | 2.830 | 3.000 |
+| vco_high_end, GHz | at least 3.28 | 3.588 | 3.575 | 3.720 | 3.472 | 3.593 | 3.483 | 3.718 |
+| band_overlap, % | at least 30 | 54.9 | 56.1 | 54.4 | 61.0 | 58.4 | 50.6 | 63.3 |
+| oscillator_stress, V | at most 1.6 | 1.309 | 1.230 | 1.268 | 1.363 | 1.300 | 1.227 | 1.417 |
+| divider_ratio_16, cycles | 0 | 0, run void | 0 | 9, run void | 0 | 0 | 0 | 0 |
+| divider_ratio_31, cycles | 0 | 0, run void | 0 | 9, run void | 0 | 0 | 0 | 0 |
+| reference_spur, dBc | at most -40 | -64.5 | -64.1 | -61.4 | -66.7 | | | |
+
+The passives move the tuning range more than the transistors do. At ss_bcs the low end rises to 3.051 GHz, 69 MHz inside its limit, and at ff_wcs the high end falls to 3.472 GHz, 192 MHz inside.
+
+### Figures without a row
+
+| Figure | slow_cold | fast_hot | ss_bcs | ff_wcs | tt, slow, fast (README) |
+|---|---|---|---|---|---|
+| vco: gain over the locking bands, MHz/V | 151 to 183 | 175 to 206 | 144 to 172 | 173 to 205 | 161 to 188, 158 to 182, 160 to 198 |
+| vco: reach up, down, MHz | 30.0, 36.8 | 36.8, 37.2 | 33.8, 37.9 | 37.9, 41.3 | 35.9, 40.0; 28.7, 35.7; 46.1, 46.2 |
+| vco: differential amplitude, V | 1.00 to 1.15 | 0.83 to 1.02 | 0.98 to 1.18 | 0.94 to 1.12 | 0.97 to 1.15, 0.81 to 1.01, 1.08 to 1.31 |
+| vco: oscillator and buffer current, mA | 6.20, 1.66 | 6.60, 2.13 | 6.66, 1.89 | 7.13, 2.22 | 6.85, 2.07; 5.67, 1.64; 8.30, 2.58 |
+| vco: start-up, ns, and loop gain at band 15 | 1.81, 2.95 | 1.81, 2.40 | 1.73, 2.62 | 1.72, 2.98 | 1.65, 2.86; 2.40, 2.12; 1.30, 3.65 |
+| vco: divide ratio of the loads | 2.00 | 2.00 | 2.00 | 2.00 | |
+| pump: Icp·R1, V | 1.027 | 1.062 | 1.030 | 1.150 | |
+| pump: up and down current at vmid, µA | 94.0, 94.0 | 95.0, 95.0 | 101.9, 101.9 | 96.1, 96.0 | |
+| pump: worst up and down mismatch, % | 0.11 | 0.92 | 2.71 | 0.08 | |
+| pump: oscillator gain at band 8, MHz/V | 168 | 178 | 169 | 166 | |
+| div: clock to div_out, ps | 768 | 552 | 887 | 453 | |
+| div: modulus loop, ps | 350 | 294 | 506 | 269 | |
+| div: supply current, mA | 1.36 | 1.50 | not read | 1.55 | |
+| div: alternating 21 and 26, cycles in error | no run | 0 | 9 | 0 | |
+| pfd: gain near zero and over ±200 ps, µA | 97.9, 95.6 | 96.3, 95.1 | 105.9, 104.2 | 100.6, 96.5 | |
+| pfd: up and down width at zero phase, ps | 417, 412 | 279, 279 | 431, 429 | 218, 217 | |
+| pfd: reset delay, ps | 230 | 148 | 234 | 117 | |
+| ref_buf: duty at 1 V and 0.5 V swing, % | 49.3, 46.0 | 49.6, 48.8 | 49.4, 47.5 | 49.5, 48.6 | |
+| ref_buf: rise delay at 1 V and 0.5 V swing, ps | 223, 506 | 154, 216 | 227, 381 | 132, 205 | |
+| bias_gen: start-up from en, ns | 171 | 314 | 499 | 89 | |
+| bias_gen: iref at the corner's supply, µA | 18.99 | 18.68 | 20.58 | 19.25 | |
+| bias_gen: worst iref error, %, and vmid error, mV | 0.87, 0.56 | 0.09, 0.42 | 0.61, 0.70 | 0.20, 0.34 | |
+| div2: lane and word duty, % | 53.3, 49.0 | 46.9, 48.4 | 38.4, 48.2 | 48.4, 49.3 | |
+| div2: lane out to outb skew, ps | 9.5 | -0.8 | -1.6 | 0.3 | |
+| dcc_div2: REFB after REF, REF high, ps | 1247, 1222 | 1248, 1218 | 1247, 1205 | 1248, 1227 | |
+| dcc_div2: highest REF and REFB while det is low, mV | 0.66, 0.60 | 1.09, 1.05 | 0.77, 0.76 | 0.99, 0.97 | |
+| dcc_paths: narrowest set or reset line pulse, ps | 414 | 191 | 391 | 51 | |
+| dcc_paths: missing edges | 0 | 5 | 0 | 1 | |
+| dcc_outff: set and reset delay at code 8, ps | 276, 284 | 185, 179 | 279, 274 | 146, 148 | |
+| dcc_outff: largest delay shift at codes 5 and 11, ps | 4.5 | 4.3 | 5.0 | 3.6 | |
+| dcc_outff: bad cycles at each code | 1 | 0 | 1 | 0 | |
+
+In dcc_div2 both outputs stay below 1.1 mV from 0.3 ns after det falls until it rises, and toggle again after that, and the dcc_count sequence after each output pulse is the same at every corner.
+
+## Failures
+
+### Divider at ss_bcs
+
+The mmd miscounts on every output cycle. Ratio 16 gives 28 input cycles, ratio 31 gives 32, and the alternating case about 24 and 40, so every count_err reads 9. div16 has only six rising edges in the 52 ns run, its later measures find nothing, and signoff voids the run, which leaves both divider rows not measured. The sign-off slow corner (the same transistors, supply and temperature with wcs passives) counts correctly.
+
+A copy of the ratio-16 part of the deck, with probes on the first cell, was run at ss_bcs and at slow. The CML latches of div23_cml toggle at both, with about ±0.2 V of differential swing. The converter output out1 does not. At slow its pulses are about 215 ps wide and reach 1.04 V to 1.14 V, and at ss_bcs they are about 165 ps wide, peak at 0.88 V and now and then shrink to runts of 0.75 V and 0.49 V, which cell 2 misses. The fault therefore lies in the CML-to-CMOS converter of div23_cml at 3.8 GHz with bcs passives. Which of its devices or levels moves with the passives has not been found. The block is reported to the lead and is not changed here.
+
+### Divider at slow_cold
+
+The divider works, as ratios 16 and 31 count correctly (count_err_16 and count_err_31 are 0). The deck's operating points do not converge at ss and -40 °C. Each of the three runs falls back on ngspice's transient operating point, and in the third run (the alternating 21 and 26) that also fails, with the time step too small at node ibiasalt. That run has no data, its count_err_alt of 9 is not a measurement, and signoff voids the deck, so both divider rows read not measured. This is a convergence failure of the bench at this corner.
+
+### Restorer lines at fast_hot and ff_wcs
+
+In dcc_paths at fast_hot, the reset line carries no pulse at the longest setting (tap 15, three fine loads and the half step) at any of the four trim codes, and tap 16 carries none at trim 3, which makes 5 missing edges. The set line and the shortest setting are intact, with 191 ps at their narrowest. At ff_wcs only trim 3 loses the reset pulse (51 ps wide, below 90% of vdd), as at fast in dcc-line-narrowing-fast. The pulse narrows in each loaded fine cell when the transistors are fast, and at 125 °C with 1.14 V this reaches trims 0 to 2 as well. That note relies on the trim search stopping at trim 2 at fast, well short of tap 15, but the duty bench has not been run at fast_hot, so it is not known whether the settings in use there reach the failing ones.
+
+### Output flop window at slow_cold and ss_bcs
+
+dcc_outff reads one bad cycle for each code at slow_cold and ss_bcs. It is the last checked cycle, in which the output's next rise (about 8.78 ns plus a 276 ps set delay) falls after the 9 ns end of the run, so t_again finds nothing and the deck counts the cycle as bad. Cycles 2 to 5 are good at every corner, and codes 5 and 11 keep code 8's delays within about 5 ps. The flop works, and the deck's run is too short for slow transistors.
+
+### Lane duty at ss_bcs
+
+div2 reads 38.4% duty on the lane output at ss_bcs, the same as at slow (div-lane-duty). It has no row.
