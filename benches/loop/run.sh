@@ -191,8 +191,11 @@ reference_delay() {
   echo "$delay"
 }
 
+# The settling run has the pump on from the operating point, so that its first edge pair already
+# meets a settled pump and carries the step, as the model's step does.
 simulate settle settle.sp tstop="$settle_stop" \
-  tref="$(reference_delay "$(calc "$lock_lead + $phase_error")" "$fb_second" "$enable")" tenable="$enable"
+  tref="$(reference_delay "$(calc "$lock_lead + $phase_error")" "$fb_second" "$enable")" tenable="$enable" \
+  pump_settled=1
 lock_from=$(calc "$settle_stop - $lock_window")
 lock_report=$("$measure" lock settle/loop.data 'v(phase)' 'v(ref)' --osc-phase --ratio "$ratio" --level "$half" --from "$lock_from") \
   || fail "lapel_measure lock failed on run settle"
@@ -223,8 +226,8 @@ else
 fi
 
 # the model's response to the same step, from the same preset, against the settling run
-# The run's trajectory starts at its second reference edge, the first one that the step moved.
-step_from=$(calc "$(meas_value settle ref_second) - 1e-12")
+# The run's trajectory starts at its first reference edge, the first one that the pump acts on.
+step_from=$(calc "$(meas_value settle ref_first) - 1e-12")
 "$model" step model/params.txt --channel "$ratio" --band "$band" --vctrl "$vlock_fit" --phase-error "$phase_error" \
   --stop "$(calc "$settle_stop - $step_from")" > model_step.txt 2> model_step.err \
   || fail "lapel_model step failed: $(cat model_step.err)"

@@ -12,6 +12,7 @@ LAPEL closed loop settling run, fitted oscillator and divider
 .param tstop = 100n
 .param tref = 2n
 .param tenable = 1
+.param pump_settled = 0
 .param tmax = 50p
 .csparam tstop = {tstop}
 .csparam tmax = {tmax}
@@ -23,7 +24,9 @@ LAPEL closed loop settling run, fitted oscillator and divider
 vsupply vdd 0 {vdd}
 venable enable_source 0 {vdd}
 renable enable_source en 1k
-vpump_enable pump_enable_source 0 pwl(0 0 {tenable} 0 {tenable + 50p} {vdd})
+* With pump_settled the pump is on at the operating point and tenable is not used. Released from
+* off, the pump has not settled within the first 0.13 us at slow (loop-model-agreement.md).
+vpump_enable pump_enable_source 0 pwl(0 {pump_settled*vdd} {tenable} {pump_settled*vdd} {tenable + 50p} {vdd})
 rpump_enable pump_enable_source pump_en 1k
 vhold hold_source 0 0
 rhold hold_source hold 1k
@@ -82,6 +85,7 @@ save v(phase) v(ref) v(div_out) v(vctrl) v(vcp) v(p0) v(p1) v(p2) v(p3)
 tran 1p $&tstop 0 $&tmax
 meas tran fb_first when v(div_out)=$&half rise=1
 meas tran fb_second when v(div_out)=$&half rise=2
+meas tran ref_first when v(ref)=$&half rise=1
 meas tran ref_second when v(ref)=$&half rise=2
 * the start run is too short for the lock window
 if window_from > 0

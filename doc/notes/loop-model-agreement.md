@@ -1,10 +1,10 @@
 # Model against the settling run after a phase step
 
-Bench loop compares the settling run (transistor ref_buf, pfd, pump, bias_gen and loop_filter around the fitted oscillator stand-in) with `lapel_model step` from the same start, each normalised to its own step and settled mean. The largest difference is 16.9% at tt, 51.0% at slow and 25.3% at fast, against the 20% of row model_agreement (`signoff sim` of bench loop at each corner, 2026-12-21, commit 375a583, schematic).
+Bench loop compares the settling run (transistor ref_buf, pfd, pump, bias_gen and loop_filter around the fitted oscillator stand-in) with `lapel_model step` from the same start, each normalised to its own step and settled mean. Row model_agreement allows 20% of the step.
 
-## What differs
+## What failed
 
-The trajectories were read from the three runs' `settle/loop.data` with the measurement code's own phase trajectory, beside the model's `model_step.txt`.
+With the pump released 1 ns after the first div_out edge, as the settling run then did, the largest difference was 16.9% at tt, 51.0% at slow and 25.3% at fast (`signoff sim` of bench loop at each corner, 2026-12-21, commit 375a583, schematic). The trajectories, read from each run's `settle/loop.data` with the measurement code's own phase trajectory beside the model's `model_step.txt`, show where.
 
 | Time after the step, µs | tt run | tt model | slow run | slow model | fast run | fast model |
 |---|---|---|---|---|---|---|
@@ -15,14 +15,20 @@ The trajectories were read from the three runs' `settle/loop.data` with the meas
 | 0.512 | -0.22 | -0.15 | -0.27 | -0.15 | -0.15 | -0.15 |
 | 0.768 | -0.08 | -0.09 | -0.14 | -0.09 | -0.08 | -0.09 |
 
-Both settle to the same tail after about 0.6 µs. At slow the transistor loop barely moves for the first 0.13 µs (16 reference cycles) and then overshoots more than the model. At tt it starts later and overshoots more. At fast it responds faster than the model.
+At slow the transistor loop hardly moved for the first 0.13 µs and then overshot more than the model. Both settle to the same tail after about 0.6 µs.
 
-The two steps also differ in size. The run starts 0.93 ns from its settled lead at slow (0.92 ns at tt, 0.90 ns at fast), the model 0.79 ns (0.78 ns at tt and fast), although both are asked for 1 ns from the lead that the bench assumes.
+## Cause
 
-## Probable cause
+The pump was not settled when the step came. It was released 5 ns before the step, and the model starts from a settled pump. A hand run of bias_gen and the pump alone at slow (ss, 1.14 V, 125 °C, wcs passives), with up held on, down off and vcp held at vmid, released the pump at 20 ns. The net current into vcp stayed under 1 µA for 20 ns after the release, reached 14 µA 40 ns after it and 65 µA 60 ns after it, and then moved between 61 and 85 µA for a few hundred ns (74 µA on average from 0.8 to 1 µs, hand run /tmp/lapel_runs/lead/pump_release/deck.sp). The replica amplifier and the down mirror's gate start from their off state, where the off switch holds pcp at vdd.
 
-The bench sets the reference 0.96 ns plus 1 ns late against the fitted start, so the step takes the detector from its settled lead of about 0.93 ns to about zero. There up and down overlap for the whole reset time, and the bleed alone sets the net charge in the model. In the transistor pump the overlapping pulses also carry the switches' charge injection and the mirrors' settling, which grow at slow. The model takes the pump as its dc currents and the detector's reset time, so it has none of this. That fits the slow start at slow and the faster response at fast, but it has not been shown by a run.
+A 0.45 µs copy of the slow settling run with the pump on at the operating point followed the model within about 6% of the step over that time (0.51 against 0.56 at 0.128 µs, 0.03 against 0.08 at 0.256 µs).
 
-## Status
+## Fix
 
-Not mended. The row stands in the pending list with these figures. A pump bench run that measures the net charge per cycle against phase error near zero at each corner, and a model pump that takes it, would test the cause.
+The settling run now has the pump on at the operating point (`pump_settled` in benches/loop/settle.sp), so that its first edge pair meets a settled pump and carries the step, and the comparison starts at that first reference edge.
+
+With that change the largest difference is 7.1% at tt, 6.3% at slow and 7.3% at fast (`signoff sim` of bench loop at each corner, 2026-12-21, schematic). The settling run's lock error over its last 64 cycles moved by under 0.1 ps at tt and slow (4.80 and 5.69 ps). The run's step is 0.95 ns from its settled lead and the model's 0.78 ns, so the two still differ in how far the first edge pair moves the detector from its lead, and the comparison normalises that out.
+
+The ten-cycle transistor runs still release the pump 1 ns after the first div_out edge, so their responses to an early and a late reference are made with a pump that is still coming up. That stands in the pending list.
+
+In the product the pump is released in the same way when the band search lets the loop go, so the first 40 to 60 ns of acquisition have little up current at slow. That is 5 to 8 reference cycles of a lock time of about 16.6 µs, and the model's lock time leaves it out.
