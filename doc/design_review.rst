@@ -111,7 +111,7 @@ The landed netlists, benches and notes were read against the specification, with
    * - The ten-cycle transistor runs started from a vctrl moved by the start run's frequency error, a state that no loop reached, and correction_sign compared the early run with the late one, which cancels a common drift.
      - figure does not show what it names
      - The ten-cycle runs start from the settled state. A third run with no offset gives the drift, and correction_sign is 1 only when the early run raises vctrl and the late run lowers it, each against the drift run.
-     - Bench loop prints drift_mv, response_advance_mv and response_retard_mv at every corner.
+     - Bench loop prints drift_mv, response_advance_mv and response_retard_mv at every corner. These runs still release the pump 1 ns after the first div_out edge, and the pump's up current takes about 60 ns to come up at slow, so the responses are made with a pump still settling. That stands in the pending list (doc/notes/loop-model-agreement.md).
    * - The tank was centred on vdd and peaked at 1.85 V at tt, so the pair's drains, the varactor gates and the off bank switches passed the kit's 1.6 V safe-operating limit.
      - reliability
      - The current source is on top, into the coil's centre tap, with the NMOS pair's sources at ground, so the tank sits near the pair's gate-source voltage (0.5 to 0.68 V). The varactors are pmos units with the gate on vctrl and the channel and well on a node coupled to the tank through 4 pF, the off bank switch ends sit at a decoupled half supply, and the buffer's input is biased at 0.7 vdd behind a smaller coupling cap. The worst pair is 1.42 V at fast (gate to bulk of the buffer's input pair, hand runs).
