@@ -4,14 +4,15 @@ BUILD := build
 
 MEASURE_LIB := $(filter-out measure/main.cpp,$(wildcard measure/*.cpp))
 MEASURE_HDR := $(wildcard measure/*.h)
-MEASURE_TESTS := $(wildcard tests/measure/*.cpp)
+MEASURE_TESTS := $(wildcard tests/measure/*.cpp) tests/harness/harness.cpp
+HARNESS_HDR := tests/harness/harness.h
 RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/rtl/*_tb.sv)
 
 MODEL_LIB := $(filter-out model/main.cpp model/verilated_logic.cpp,$(wildcard model/*.cpp))
 MODEL_HDR := $(wildcard model/*.h)
 MODEL_OBJ := $(patsubst model/%.cpp,$(BUILD)/model/%.o,$(MODEL_LIB))
-MODEL_TESTS := $(wildcard tests/model/*.cpp)
+MODEL_TESTS := $(wildcard tests/model/*.cpp) tests/harness/harness.cpp
 VERILATOR ?= verilator
 VERILATED := $(BUILD)/verilated
 VERILATED_LIBS := $(VERILATED)/libVlapel_top.a $(VERILATED)/libverilated.a
@@ -26,7 +27,7 @@ $(BUILD)/bin/lapel_measure: measure/main.cpp $(MEASURE_LIB) $(MEASURE_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure -o $@ measure/main.cpp $(MEASURE_LIB)
 
-$(BUILD)/bin/measure_tests: $(MEASURE_TESTS) $(MEASURE_LIB) $(MEASURE_HDR)
+$(BUILD)/bin/measure_tests: $(MEASURE_TESTS) $(wildcard tests/measure/*.h) $(HARNESS_HDR) $(MEASURE_LIB) $(MEASURE_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure -o $@ $(MEASURE_TESTS) $(MEASURE_LIB)
 
@@ -64,7 +65,7 @@ $(BUILD)/bin/lapel_model: $(MODEL_OBJ) $(BUILD)/model/main.o $(BUILD)/model/veri
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
-$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(wildcard tests/model/*.h) $(MODEL_OBJ)
+$(BUILD)/bin/model_tests: $(MODEL_TESTS) $(wildcard tests/model/*.h) $(HARNESS_HDR) $(MODEL_OBJ)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ $(MODEL_TESTS) $(MODEL_OBJ)
 

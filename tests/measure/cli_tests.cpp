@@ -2,8 +2,6 @@
 #include "scenarios.h"
 #include "signals.h"
 
-#include <sys/wait.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -16,41 +14,6 @@ using namespace harness;
 using namespace scenarios;
 
 namespace {
-
-struct Run {
-    int status;
-    std::vector<std::string> out;
-    std::vector<std::string> err;
-};
-
-std::vector<std::string> lines(const std::string& path) {
-    std::vector<std::string> result;
-    std::ifstream in(path);
-    std::string line;
-    while (std::getline(in, line))
-        result.push_back(line);
-    return result;
-}
-
-std::string quote(const std::string& text) {
-    return "'" + text + "'";
-}
-
-Run run(const std::string& arguments) {
-    expect(std::filesystem::exists(paths().binary), "no lapel_measure at " + paths().binary);
-    const std::string out = scratchFile("stdout.txt");
-    const std::string err = scratchFile("stderr.txt");
-    const std::string command = quote(paths().binary) + " " + arguments + " >" + quote(out) + " 2>" + quote(err);
-    const int raw = std::system(command.c_str());
-    return {WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, lines(out), lines(err)};
-}
-
-std::string describe(const Run& result) {
-    std::string text = "exit " + std::to_string(result.status);
-    for (const std::string& line : result.err)
-        text += ", stderr '" + line + "'";
-    return text;
-}
 
 // every line of a good run must read "name = number", in the order given
 std::map<std::string, double> figures(const Run& result, const std::vector<std::string>& names) {

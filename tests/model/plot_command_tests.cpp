@@ -1,7 +1,5 @@
 #include "harness.h"
 
-#include <sys/wait.h>
-
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -17,31 +15,7 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 constexpr double referenceHz = 125e6;
 
-struct Output {
-    int status;
-    std::vector<std::string> out;
-    std::vector<std::string> err;
-};
-
-std::vector<std::string> readLines(const std::string& path) {
-    std::vector<std::string> result;
-    std::ifstream in(path);
-    std::string line;
-    while (std::getline(in, line))
-        result.push_back(line);
-    return result;
-}
-
-Output model(const std::string& arguments) {
-    expect(std::filesystem::exists(paths().binary), "no lapel_model at " + paths().binary);
-    const std::string out = scratchFile("plot_stdout.txt");
-    const std::string err = scratchFile("plot_stderr.txt");
-    const std::string command = "'" + paths().binary + "' " + arguments + " >'" + out + "' 2>'" + err + "'";
-    const int raw = std::system(command.c_str());
-    return {WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, readLines(out), readLines(err)};
-}
-
-void expectSuccess(const Output& result, const std::string& what) {
+void expectSuccess(const Run& result, const std::string& what) {
     std::string text = what + " exited " + std::to_string(result.status);
     for (const std::string& line : result.err)
         text += ", stderr '" + line + "'";
@@ -49,7 +23,7 @@ void expectSuccess(const Output& result, const std::string& what) {
 }
 
 void expectRefused(const std::string& arguments, const std::string& fragment) {
-    const Output result = model(arguments);
+    const Run result = run(arguments);
     expect(result.status == 2, "'" + arguments + "' exited " + std::to_string(result.status) + ", expected 2");
     expect(result.out.empty(), "'" + arguments + "' printed on stdout");
     expect(result.err.size() == 1 && result.err.front().find(fragment) != std::string::npos,
@@ -71,15 +45,15 @@ std::string typical() {
 }
 
 // the figures at 25.6 once for every test that compares with them
-const Output& figuresAt25p6() {
-    static const Output result = model("figures " + typical() + " --channel 25.6");
+const Run& figuresAt25p6() {
+    static const Run result = run("figures " + typical() + " --channel 25.6");
     return result;
 }
 
 }  // namespace
 
 MODEL_TEST(transient_searches_then_locks_as_the_lock_figure) {
-    const Output result = model("transient " + typical() + " --channel 25.6 --stop 30e-6");
+    const Run result = run("transient " + typical() + " --channel 25.6 --stop 30e-6");
     expectSuccess(result, "transient");
     expect(result.out.front() == "t_s vctrl_v band lock", "header '" + result.out.front() + "'");
     expect(result.out.size() == 3752, std::to_string(result.out.size()) + " lines for 30 us");
@@ -119,7 +93,7 @@ MODEL_TEST(transient_searches_then_locks_as_the_lock_figure) {
 }
 
 MODEL_TEST(transient_is_decimated_but_keeps_every_change) {
-    const Output result = model("transient " + typical() + " --channel 25.6 --stop 100e-6");
+    const Run result = run("transient " + typical() + " --channel 25.6 --stop 100e-6");
     expectSuccess(result, "transient");
     expect(result.out.size() > 3000 && result.out.size() <= 4001 + 16,
            std::to_string(result.out.size()) + " lines for 100 us");
@@ -137,7 +111,7 @@ MODEL_TEST(transient_is_decimated_but_keeps_every_change) {
 
 // each column integrated as integrateLog does, against the shares that figures prints
 MODEL_TEST(noise_columns_integrate_to_the_jitter_shares) {
-    const Output result = model("noise " + typical() + " --channel 25.6");
+    const Run result = run("noise " + typical() + " --channel 25.6");
     expectSuccess(result, "noise");
     const std::vector<std::string> names = {"modulator", "pump", "resistors", "reference", "oscillator", "total"};
     expect(result.out.front() == "offset_hz modulator pump resistors reference oscillator total",

@@ -1,11 +1,12 @@
 #include "harness.h"
 
-#include "waveform.h"
+#include <sys/wait.h>
 
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 
 namespace harness {
@@ -47,6 +48,35 @@ std::string scratchFile(const std::string& name) {
     return paths().scratch + "/" + name;
 }
 
+std::vector<std::string> lines(const std::string& path) {
+    std::vector<std::string> result;
+    std::ifstream in(path);
+    std::string line;
+    while (std::getline(in, line))
+        result.push_back(line);
+    return result;
+}
+
+std::string quote(const std::string& text) {
+    return "'" + text + "'";
+}
+
+Run run(const std::string& arguments) {
+    expect(std::filesystem::exists(paths().binary), std::string("no ") + suite.binary + " at " + paths().binary);
+    const std::string out = scratchFile("stdout.txt");
+    const std::string err = scratchFile("stderr.txt");
+    const std::string command = quote(paths().binary) + " " + arguments + " >" + quote(out) + " 2>" + quote(err);
+    const int raw = std::system(command.c_str());
+    return {WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, lines(out), lines(err)};
+}
+
+std::string describe(const Run& result) {
+    std::string text = "exit " + std::to_string(result.status);
+    for (const std::string& line : result.err)
+        text += ", stderr '" + line + "'";
+    return text;
+}
+
 void expect(bool condition, const std::string& what) {
     if (!condition)
         throw Failure{what};
@@ -61,7 +91,9 @@ void expectNear(double actual, double expected, double tolerance, const std::str
 void expectThrows(const std::function<void()>& action, const std::string& fragment, const std::string& what) {
     try {
         action();
-    } catch (const lapel::MeasureError& error) {
+    } catch (const std::exception& error) {
+        if (!suite.ownsError(error))
+            throw;
         const std::string message = error.what();
         if (message.find(fragment) == std::string::npos)
             throw Failure{what + " failed with '" + message + "', expected a message containing '" + fragment + "'"};
@@ -77,17 +109,17 @@ void expectThrows(const std::function<void()>& action, const std::string& fragme
 int main(int argc, char** argv) {
     namespace fs = std::filesystem;
     if (argc != 2) {
-        std::fprintf(stderr, "usage: measure_tests CASES_DIRECTORY\n");
+        std::fprintf(stderr, "usage: %s CASES_DIRECTORY\n", harness::suite.program);
         return 2;
     }
 
     harness::Paths& paths = harness::mutablePaths();
-    paths.cases = std::string(argv[1]) + "/measure";
-    paths.binary = (fs::path(argv[0]).parent_path() / "lapel_measure").string();
+    paths.cases = std::string(argv[1]) + "/" + harness::suite.cases;
+    paths.binary = (fs::path(argv[0]).parent_path() / harness::suite.binary).string();
 
-    std::string pattern = (fs::temp_directory_path() / "measure_tests.XXXXXX").string();
+    std::string pattern = (fs::temp_directory_path() / (std::string(harness::suite.program) + ".XXXXXX")).string();
     if (mkdtemp(pattern.data()) == nullptr) {
-        std::fprintf(stderr, "measure_tests: cannot make a scratch directory\n");
+        std::fprintf(stderr, "%s: cannot make a scratch directory\n", harness::suite.program);
         return 2;
     }
     paths.scratch = pattern;
