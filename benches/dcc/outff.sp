@@ -48,7 +48,7 @@ let shift = 0
 foreach code_value 8 5 11
   alterparam code = $code_value
   reset
-  tran 2p 9n
+  tran 2p 10n
 
   * cycles 2 to 6: set edge k to out rising, the reset edge after it to out falling, and no second
   * rise (at 20 % of vdd) and no dip (at 80 %) between them and the next set edge

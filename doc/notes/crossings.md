@@ -121,7 +121,7 @@ In dcc_paths at fast_hot, the reset line carries no pulse at the longest setting
 
 ### Output flop window at slow_cold and ss_bcs
 
-dcc_outff reads one bad cycle for each code at slow_cold and ss_bcs. It is the last checked cycle, in which the output's next rise (about 8.78 ns plus a 276 ps set delay) falls after the 9 ns end of the run, so t_again finds nothing and the deck counts the cycle as bad. Cycles 2 to 5 are good at every corner, and codes 5 and 11 keep code 8's delays within about 5 ps. The flop works, and the deck's run is too short for slow transistors.
+dcc_outff reads one bad cycle for each code at slow_cold and ss_bcs. It is the last checked cycle, in which the output's next rise (about 8.78 ns plus a 276 ps set delay) falls after the 9 ns end of the run, so t_again finds nothing and the deck counts the cycle as bad. Cycles 2 to 5 are good at every corner, and codes 5 and 11 keep code 8's delays within about 5 ps. The flop works, and the deck's run is too short for slow transistors. The deck now runs to 10 ns, and every checked cycle of every code is good at slow_cold and ss_bcs (`signoff sim` of the crossings configuration, bench dcc_outff at each of the two corners, 2026-12-21).
 
 ### Lane duty at ss_bcs
 
