@@ -6,7 +6,7 @@ The plots are drawn from `lapel_model`, which is fed the parameter file that the
 make plots PARAMS_TT=tt/params.txt PARAMS_SLOW=slow/params.txt PARAMS_FAST=fast/params.txt
 ```
 
-which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and runs `doc/plots/plot.sh` on the three files. The slow and fast files are used for the tuning curves only.
+which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and runs `doc/plots/plot.sh` on the three files. The slow and fast files are used for the tuning curves only. The committed plots were drawn from the parameter files that bench model wrote in the sign-off run of `.ci/run` at commit d8a58b1 (2026-12-21, schematic), so they come from the model fed by schematic block runs.
 
 ## Tuning curves
 
