@@ -118,8 +118,8 @@ echo ref_trip_v = $&trip_level
 alterparam trip = $&trip_level
 reset
 
-* overlap over cycles 3 and 4
-tran 5p 36n 0 10p
+* overlap over cycles 3 and 4, with room for a lag of up to 3.7 ns in cycle 4
+tran 5p 40n 0 10p
 let k = 0
 while k < 2
   let t_from = start + (k + 2.5) * period
