@@ -73,7 +73,7 @@ The loop bench's settling run starts with the pump on at its operating point, be
 
 The following rows and parts are open and stand in `signoff/pending` with their reasons: duty_sigma, whose mismatch bench is not built because its ten samples would cost about 4.7 hours of CPU, the flow rows, the timing core's layout, the retune run, the datasheet, the layout fault, the failures that `make crossings` found (doc/notes/crossings.md), the CPU of the sign-off run, and the lesser items of the oscillator, loop and restorer benches listed there. duty_accuracy is met on the schematic at every corner, and will be judged again on the extracted timing core once that is drawn.
 
-The run of `.ci/run` at commit d8a58b1 took 97 minutes of wall time on 8 cores and 436 minutes (7.3 hours) of CPU, build and tests included, against the 3 hours allowed for sign-off. Its largest parts are bench duty (148 minutes over the three corners, about 580 ns of the restorer at a 10 ps step at about 5 s of CPU a simulated ns), bench loop (114 minutes), bench model (59 minutes), and the pump fault, which runs bench model again at every corner (about an hour). Benches vco, pump and div, the logic bench and the other two faults take the remaining 55 minutes or so. On a 2-core machine the run would exceed CI's 2 hours, and the overrun stands in `signoff/pending`. That run ended SIGNOFF FAIL, because the pump fault's model run stopped on a failed measure instead of printing a bandwidth (its lag at lock doubles, and the detector overlap run ended before the fourth dn edge). The overlap run now lasts 40 ns (commit 4a0d84b), and the faults were started again on a clean clone of that commit with `signoff run signoff/lapel.toml --only faults`. That run had not ended when the session closed. The pump fault's model runs had then printed a bandwidth of 0.817 MHz at tt and 0.796 MHz at slow, under the 1.3 MHz floor, and the run at fast, the unpatched reference runs and the verdict had not been reached, so no full CI run of that commit is on record.
+The run of `.ci/run` at commit d8a58b1 took 97 minutes of wall time on 8 cores and 436 minutes (7.3 hours) of CPU, build and tests included, against the 3 hours allowed for sign-off. Its largest parts are bench duty (148 minutes over the three corners, about 580 ns of the restorer at a 10 ps step at about 5 s of CPU a simulated ns), bench loop (114 minutes), bench model (59 minutes), and the pump fault, which runs bench model again at every corner (about an hour). Benches vco, pump and div, the logic bench and the other two faults take the remaining 55 minutes or so. On a 2-core machine the run would exceed CI's 2 hours, and the overrun stands in `signoff/pending`. That run ended SIGNOFF FAIL, because the pump fault's model run stopped on a failed measure instead of printing a bandwidth (its lag at lock doubles, and the detector overlap run ended before the fourth dn edge). The overlap run now lasts 40 ns (commit 4a0d84b), and the faults were started again on a clean clone of that commit with `signoff run signoff/lapel.toml --only faults`. That run was stopped before it ended. The pump fault's model runs had then printed a bandwidth of 0.817 MHz at tt and 0.796 MHz at slow, under the 1.3 MHz floor, and the run at fast, the unpatched reference runs and the verdict had not been reached, so no full CI run of that commit is on record.
 
 The duty bench judges both inputs on one detection made at the 30% input, because REF's high time is one input period whatever the input duty. Detection at a 70% input, the four forced trim codes and a 50% input at codes 5 and 11 run in `make duty-sweep` (doc/notes/duty-sweep.md). Every code reads 0.4 to 1.1 points low at tt, because the set and reset path correction is measured at one period and applied to every code.
 

@@ -109,7 +109,7 @@ In dcc_div2 both outputs stay below 1.1 mV from 0.3 ns after det falls until it 
 
 The mmd miscounts on every output cycle. Ratio 16 gives 28 input cycles, ratio 31 gives 32, and the alternating case about 24 and 40, so every count_err reads 9. div16 has only six rising edges in the 52 ns run, its later measures find nothing, and signoff voids the run, which leaves both divider rows not measured. The sign-off slow corner (the same transistors, supply and temperature with wcs passives) counts correctly.
 
-A copy of the ratio-16 part of the deck, with probes on the first cell, was run at ss_bcs and at slow. The CML latches of div23_cml toggle at both, with about ±0.2 V of differential swing. The converter output out1 does not. At slow its pulses are about 215 ps wide and reach 1.04 V to 1.14 V, and at ss_bcs they are about 165 ps wide, peak at 0.88 V and now and then shrink to runts of 0.75 V and 0.49 V, which cell 2 misses. The fault therefore lies in the CML-to-CMOS converter of div23_cml at 3.8 GHz with bcs passives. Which of its devices or levels moves with the passives has not been found. The block is reported to the lead and is not changed here.
+A copy of the ratio-16 part of the deck, with probes on the first cell, was run at ss_bcs and at slow. The CML latches of div23_cml toggle at both, with about ±0.2 V of differential swing. The converter output out1 does not. At slow its pulses are about 215 ps wide and reach 1.04 V to 1.14 V, and at ss_bcs they are about 165 ps wide, peak at 0.88 V and now and then shrink to runts of 0.75 V and 0.49 V, which cell 2 misses. The fault therefore lies in the CML-to-CMOS converter of div23_cml at 3.8 GHz with bcs passives. Which of its devices or levels moves with the passives has not been found. The block is not changed yet, and the failure stands in the pending list.
 
 ### Divider at slow_cold
 

@@ -8,4 +8,4 @@ benches/model/pump.sp measures the detector's overlap at lock over cycles 3 and 
 
 ## Fix
 
-The run lasts 40 ns, which leaves room for a lag of up to 3.7 ns. With the fault applied, bench model then printed a bandwidth of 0.817 MHz at tt and 0.796 MHz at slow, under the row's 1.3 MHz (`signoff run signoff/lapel.toml --only faults` on a clean clone of commit 4a0d84b, 2026-12-21). That run had not reached fast, nor the unpatched reference runs, when the session ended, so the unpatched figures with the longer run have not been read.
+The run lasts 40 ns, which leaves room for a lag of up to 3.7 ns. With the fault applied, bench model then printed a bandwidth of 0.817 MHz at tt and 0.796 MHz at slow, under the row's 1.3 MHz (`signoff run signoff/lapel.toml --only faults` on a clean clone of commit 4a0d84b, 2026-12-21). That run had not reached fast, nor the unpatched reference runs, when it was stopped, so the unpatched figures with the longer run have not been read.
