@@ -14,4 +14,4 @@ Every latch now runs 200 µA through 6 µm devices (four fingers), with 1.9 kΩ 
 
 ## Run
 
-Hand runs t1.sp (the cell alone, modin high, p low and high) and d2.sp (a two-latch divide-by-two) in /tmp/lapel_runs/div, schematic, at tt, slow and fast.
+Hand runs of the cell alone (modin high, p low and high) and of a two-latch divide-by-two, schematic, at tt, slow and fast, on the circuits of commit a077121, with decks that were not kept in the repository. Bench div (`signoff sim signoff/lapel.toml div --corner slow`) counts the committed divider.

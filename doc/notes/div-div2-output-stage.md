@@ -14,4 +14,4 @@ The third stage stack is 2 µm. out is taken through two inverters and outb thro
 
 ## Run
 
-Bench div2 (hand runs at tt, slow, fast, slow-cold and fast at 1.14 V and 125 °C) and the sizing sweep tune2.py in /tmp/lapel_runs/div/bench, schematic.
+Bench div2 (`benches/div2.sp`) at tt, slow, fast, slow-cold and fast at 1.14 V and 125 °C, schematic, on the circuits of commit a077121, and a sizing sweep around it whose script was not kept.

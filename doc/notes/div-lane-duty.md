@@ -14,4 +14,4 @@ Not fixed in this cut. The lane duty has no row in the specification. A fix woul
 
 ## Run
 
-Bench div2 and the sizing sweep tune2.py in /tmp/lapel_runs/div/bench, schematic.
+Bench div2 (`benches/div2.sp`), schematic, on the circuits of commit a077121, and a sizing sweep around it whose script was not kept.

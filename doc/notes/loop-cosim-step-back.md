@@ -14,4 +14,4 @@ A second comparator on the phase node, three cycles after the one that makes div
 
 ## Runs
 
-`/tmp/lapel_runs/loop2/hand_tt/s1/t200` (Verilog delay, 200 ps step) and the first `settle_start` of `/tmp/lapel_runs/loop2/hand_tt/s1` (d_buffer), both tt, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the stand-in. No step back was seen after the fix, in any run at 12.5 to 200 ps steps.
+Hand runs of the settling deck's start with a Verilog delay at a 200 ps step and with d_buffer, on the circuits of commit a077121 and kept outside the repository, both tt, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the stand-in. No step back was seen after the fix, in any run at 12.5 to 200 ps steps.

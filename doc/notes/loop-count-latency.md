@@ -4,4 +4,4 @@ With `circuits/mmd.sp` in the loop (every other block behavioural), `lapel_measu
 
 The transistor divider reads p late in the cycle that it sets, whereas the first behavioural divider took `div_out` from the first cell's modout and read every bit before that edge. `lapel_measure counts` now takes latency -1, which reads the code at the interval's closing edge, and bench `loop` uses it for its transistor runs. Its tests include data of either timing read at the other latency, which gives an error in every cycle. The settling run's feedback count follows the transistor divider's timing.
 
-Runs: `/tmp/lapel_runs/loop/hand/mmdcheck`, the advance run of `run4` with `circuits/mmd.sp`, tt (the failure). Runs advance and retard of `/tmp/lapel_runs/loop2/hand_tt/s3`, every block as transistors, tt, gave 0 errors in 20 cycles at latency -1.
+Runs: a hand run of the early-reference case with `circuits/mmd.sp`, tt (the failure), and hand runs of the early and late cases with every block as transistors, tt, which gave 0 errors in 20 cycles at latency -1, all on the circuits of commit a077121 and kept outside the repository. Bench loop's runs advance and retard are their committed form.

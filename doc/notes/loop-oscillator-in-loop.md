@@ -22,7 +22,7 @@ Runs advance and retard now start from the settled vctrl less run start's freque
 
 ## Runs
 
-`/tmp/lapel_runs/loop2/hand_tt/s3` (runs start, advance and retard of `s3_full.out` before the fix and `s3_full2.out` after it), `/tmp/lapel_runs/loop2/vctrl_shift/drift.sp` (the two oscillators), and bench `loop` through `signoff sim` at each corner (`/tmp/lapel_runs/loop2/signoff_results`), all on the schematic.
+Hand runs of the transistor start, advance and retard decks at tt before and after the fix, and of the two oscillators side by side, kept outside the repository, and bench loop through `signoff sim signoff/lapel.toml loop` at each corner, all on the schematic of commit 76f7329.
 
 ## Later
 

@@ -4,6 +4,6 @@ In the first 20 ns slice with transistor blocks, `up` went high within 0.3 ns of
 
 The bench now keeps the pump disabled through the first edge pair and enables it 1 ns after the first `div_out` edge. The phase error is set on the second edge pair, which is the first one that the pump acts on.
 
-Runs: `/tmp/lapel_runs/loop/hand/slice2/start` (`ngspice.log`, `dbg.sp` and `dbg2.sp`), every block but div2_tspc as transistors, tt.
+Runs: a hand run of the loop's start with every block but div2_tspc as transistors, tt, on the circuits of commit a077121, and two probe decks made from it, all kept outside the repository.
 
 ref_buf has since been skewed to rest low (`ref-buf-rest-level.md`). The bench still releases the pump after the first edge pair, in the settling run and in the transistor runs, so that the phase error falls on the first edge pair that the pump acts on.

@@ -14,4 +14,4 @@ The comparator holds the phase 5 cycles behind the count, so it starts low, and 
 
 ## Run
 
-First `settle_start` run of `/tmp/lapel_runs/loop2/hand_tt/s1`, tt, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the stand-in.
+A hand run of the settling deck's start (benches/loop/settle.sp) on the circuits of commit a077121, tt, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the stand-in.

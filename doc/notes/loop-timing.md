@@ -18,7 +18,7 @@ A 20 ns slice of the closed loop was timed at tt with every block as transistors
 | `hand/slice3` | bias_gen, ref_buf, pfd, pump, loop_filter | 4,082 | 24.8 s |
 | `hand/run5`, settle, 3 µs | none | 614,212 | 248 s |
 
-Run folders are under `/tmp/lapel_runs/loop/`. A time point of the transistor loop costs about 14 ms, roughly 40 µs for each MOSFET, and the tank and CML edges set about 100 points a 3.2 GHz cycle. XSPICE lowers trtol to 1 wherever a deck holds A devices, which more than doubled the points, so the decks set `xtrtol` back to the analog default of 7.
+The runs were hand runs of the whole transistor loop at tt on the circuits of commit a077121, kept outside the repository. A time point of the transistor loop costs about 14 ms, roughly 40 µs for each MOSFET, and the tank and CML edges set about 100 points a 3.2 GHz cycle. XSPICE lowers trtol to 1 wherever a deck holds A devices, which more than doubled the points, so the decks set `xtrtol` back to the analog default of 7.
 
 ## Projection
 
@@ -46,7 +46,7 @@ The three corners ran at the same time with other work on the host, and CPU time
 
 The settling run takes about 4.4 ms a time point (71,600 points at tt). The transistor runs take 12 to 17 ms a point with KLU (25,000 to 30,000 points for the ten-cycle runs), which saved about a sixth against the default solver at tt (377 s against 451 s for run advance, with the same vctrl change to 7 µV). KLU gave no gain in the settling run.
 
-Runs: `signoff sim signoff/lapel.toml loop` at each corner, kept in `/tmp/lapel_runs/loop2/signoff_results/CORNER/spec/loop/CORNER`.
+Runs: `signoff sim signoff/lapel.toml loop` at each corner, on commit a077121.
 
 ## Kit cells on the code path
 

@@ -33,7 +33,7 @@ The reference is a 0.8 V pulse from 50 Ω into the transistor ref_buf. The pump 
 
 `lock_error_ps` is the largest deviation of the oscillator's edges from an ideal clock at N times the reference, mean removed, over the last 64 reference cycles (`lapel_measure lock --osc-phase`). The edges are the times at which the phase node passes whole cycles. The run also prints when every later 64-cycle window first stays within 20 ps, and the mean vctrl and detector lead over its last 64 cycles.
 
-The maximum step was checked at tt over the first 600 ns against a run at 12.5 ps. The phase at the reference edges differed by at most 5.0, 14.5, 40 and 64 ps at 25, 50, 100 and 200 ps. Over 3 µs the 25 ps and 50 ps runs gave lock errors of 3.06 and 3.88 ps, for 383 and 285 s of CPU (`/tmp/lapel_runs/loop2/hand_tt/s1` and `s3`, with the cell files of that time).
+The maximum step was checked at tt over the first 600 ns against a run at 12.5 ps. The phase at the reference edges differed by at most 5.0, 14.5, 40 and 64 ps at 25, 50, 100 and 200 ps. Over 3 µs the 25 ps and 50 ps runs gave lock errors of 3.06 and 3.88 ps, for 383 and 285 s of CPU (hand runs of the settling deck at tt on the circuits of commit a077121, kept outside the repository).
 
 ## Ten-cycle runs
 
@@ -81,4 +81,4 @@ Bench `loop` through `signoff sim signoff/lapel.toml loop --corner CORNER`, sche
 | fit_error_mhz | start | +20.0 | +19.2 | +23.5 |
 | cpu_s | all | 1270 | 957 | 1373 |
 
-Every divider interval counted 24 to 26 oscillator cycles. Run time is in `loop-timing.md`. The run folders are kept in `/tmp/lapel_runs/loop2/signoff_results`.
+Every divider interval counted 24 to 26 oscillator cycles. Run time is in `loop-timing.md`. The runs were `signoff sim signoff/lapel.toml loop` at each corner on commit a077121.

@@ -4,6 +4,6 @@ The first deck of the behavioural loop took 35 s for 20 ns and printed a phase n
 
 The current is now gated by `time > 0`, so the phase starts at 0. The same 20 ns then took 4.9 s, and the phase grows by one volt a cycle as intended.
 
-Run: `/tmp/lapel_runs/loop/t1/deck.sp`, before and after the change, behavioural stand-ins at tt.
+Run: a hand run of the stand-in loop before and after the change, behavioural stand-ins at tt, on the circuits of commit a077121, kept outside the repository.
 
 The fitted stand-in of the settling run (`benches/loop/oscillator_phase.sp`) keeps the same gate.

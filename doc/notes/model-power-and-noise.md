@@ -54,7 +54,7 @@ The figure includes the noise of ref_buf's devices, its feedback and coupling de
 
 ## Results
 
-Runs at BAND 8 and VCTRL vdd/2, on the schematic netlists that `signoff sim` writes for benches loop and duty (concatenated) with its corner headers. The run folders are /tmp/lapel_runs/h_power/final_tt, final_slow and final_fast, each holding `power` and `noise`.
+Runs at BAND 8 and VCTRL vdd/2, on the schematic netlists that `signoff sim` writes for benches loop and duty (concatenated) with its corner headers. The scripts benches/model/power.sh and noise.sh were run by hand at tt, slow and fast on the circuits of commit 782b8b5, in folders outside the repository. Bench model runs the same scripts at each corner.
 
 | Key | tt | slow | fast |
 |---|---|---|---|

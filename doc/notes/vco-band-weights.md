@@ -14,4 +14,4 @@ The bit 2 switch is back at 80 um. The weights at tt are 1, 2.02, 4.06 and 8.12,
 
 ## Run
 
-Hand runs `runs/v4` and `runs/v5` in `/tmp/lapel_runs/osc` (every band at vdd/2), schematic.
+Hand runs of every band at vdd/2 on the schematic of commit 76f7329, with decks that were not kept in the repository. Bench vco (`signoff sim signoff/lapel.toml vco`) gives the band table of the committed oscillator.

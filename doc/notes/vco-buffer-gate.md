@@ -14,4 +14,4 @@ The gates are biased at 0.7 vdd, and a 73 fF coupling cap passes 0.70 to 0.77 of
 
 ## Run
 
-Hand runs `runs/v2` and `runs/buf_*` in `/tmp/lapel_runs/osc` with the variants in `var/`, and `runs/buftest` (buffer alone), schematic.
+Hand runs of the oscillator with buffer variants, and of the buffer alone, on the schematic of commit 76f7329. Those decks were not kept in the repository. Bench vco (`signoff sim signoff/lapel.toml vco --corner fast`) gives the stress figure of the committed buffer.

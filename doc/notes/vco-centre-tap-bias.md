@@ -44,4 +44,4 @@ The locking bands are those that reach into 3.12 to 3.28 GHz. Over every band th
 
 ## Runs
 
-Hand runs in `/tmp/lapel_runs/osc` on the schematic: `runs/base` (former circuit), `runs/alt24` (former circuit with a 2.4 mA tail), `runs/final` (every band, five control voltages, three corners), `runs/reach_long`, `runs/startup_small`, `runs/lg_final` (loop gain), `runs/soa_final` and `runs/soa_orig`, and `runs/load`.
+Hand runs on the schematic, with decks that were not kept in the repository: the former circuit, the former circuit with a 2.4 mA tail, and the circuit of commit 76f7329 (every band at five control voltages at the three corners, longer runs for the reach and the start-up, the loop gain, `.param SWSOA = 1` on both circuits, and the divider load). Bench vco (`signoff sim signoff/lapel.toml vco`) gives the figures of the committed oscillator.

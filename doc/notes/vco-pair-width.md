@@ -14,4 +14,4 @@ The pair is 160 um. gm·Rp is 2.18 at slow, band 15, and 2.95 at tt. The wider p
 
 ## Run
 
-Hand runs `runs/lg_*` (loop broken at both gates, ac) and `runs/chk_*` in `/tmp/lapel_runs/osc`, schematic.
+Hand runs of an ac deck with the loop broken at both gates and of oscillator checks, on the schematic of commit 76f7329, with decks that were not kept in the repository. Bench vco prints the loop gain of the committed oscillator at band 15.

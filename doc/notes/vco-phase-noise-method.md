@@ -39,11 +39,11 @@ Here Γp is the measured ISF at the point's phase and Γn the same ISF half a cy
 
 Bands were chosen nearest 3.2 GHz with VCTRL at vdd/2. Each row was made with a corner header and the schematic netlist from `signoff sim signoff/lapel.toml pump` (that bench's netlist, with div23_cml and div2_tspc appended). CPU is for the whole script, with the three corners running at once on one machine.
 
-| Corner | Band, VCTRL | Frequency | vco_isf_rms | vco_isf_dc of the kicks | vco_noise_a2_hz | vco_flicker_corner_hz | vco_qmax_c | CPU | Run folder |
+| Corner | Band, VCTRL | Frequency | vco_isf_rms | vco_isf_dc of the kicks | vco_noise_a2_hz | vco_flicker_corner_hz | vco_qmax_c | CPU | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7, 0.6 V | 3.2125 GHz | 0.396 | 0.0082 | 5.85e-22 | 5.84e8 | 1.728e-12 | 210 s | /tmp/lapel_runs/h_oscnoise/run_tt |
-| slow | 5, 0.57 V | 3.2003 GHz | 0.377 | -0.0310 | 6.11e-22 | 4.38e8 | 1.561e-12 | 196 s | /tmp/lapel_runs/h_oscnoise/run_slow |
-| fast | 10, 0.63 V | 3.2046 GHz | 0.420 | 0.0108 | 5.51e-22 | 7.58e8 | 1.853e-12 | 215 s | /tmp/lapel_runs/h_oscnoise/run_fast |
+| tt | 7, 0.6 V | 3.2125 GHz | 0.396 | 0.0082 | 5.85e-22 | 5.84e8 | 1.728e-12 | 210 s | benches/model/oscillator_noise.sh by hand at tt, commit 782b8b5 |
+| slow | 5, 0.57 V | 3.2003 GHz | 0.377 | -0.0310 | 6.11e-22 | 4.38e8 | 1.561e-12 | 196 s | benches/model/oscillator_noise.sh by hand at slow, commit 782b8b5 |
+| fast | 10, 0.63 V | 3.2046 GHz | 0.420 | 0.0108 | 5.51e-22 | 7.58e8 | 1.853e-12 | 215 s | benches/model/oscillator_noise.sh by hand at fast, commit 782b8b5 |
 
 Through the model's formula these give, at 1 MHz offset, -121.1, -120.5 and -121.4 dBc/Hz (tt, slow, fast) from white noise alone, and -120.1, -114.5 and -119.7 dBc/Hz with the 1/f³ part, whose corners fall at 0.25, 3.0 and 0.5 MHz.
 

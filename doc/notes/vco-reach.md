@@ -14,4 +14,4 @@ None. The varactor is sized so that the gain stays within 15% of 170 MHz/V at ev
 
 ## Run
 
-Hand runs `runs/v6`, `runs/v7`, `runs/v8`, `runs/final` and `runs/reach_long` in `/tmp/lapel_runs/osc`, and the control sweeps of `runs/curve1`, schematic.
+Hand runs of oscillator decks on the schematic of commit 76f7329, among them longer runs for the reach and control sweeps of one band. Those decks were not kept in the repository. Bench vco (`signoff sim signoff/lapel.toml vco --corner slow`) gives the reach of the committed oscillator.

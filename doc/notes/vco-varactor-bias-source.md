@@ -14,4 +14,4 @@ The bias resistors are 1 kohm and the diodes 40 units, so the string carries 150
 
 ## Run
 
-Hand runs `runs/settle` and `runs/settle2` in `/tmp/lapel_runs/osc` (tt and slow, band 8, 150 and 100 ns), schematic.
+Hand runs of band 8 to 150 ns at tt and 100 ns at slow, on the schematic of commit 76f7329, with decks that were not kept in the repository.

@@ -14,4 +14,4 @@ The terminals were swapped. The gate is on vctrl and the channel ends and the we
 
 ## Run
 
-Hand run `runs/v1` in `/tmp/lapel_runs/osc` (bands 0, 8 and 15 at three control voltages, tt), schematic.
+A hand run of bands 0, 8 and 15 at three control voltages, tt, on the schematic of commit 76f7329, with a deck that was not kept in the repository. Bench vco (`signoff sim signoff/lapel.toml vco --corner tt`) gives the committed oscillator's curves.
