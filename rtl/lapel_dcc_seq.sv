@@ -40,7 +40,7 @@ module lapel_dcc_seq (
   localparam logic signed [3:0] CalReach = 4'sd4;
 
   state_t            state;
-  logic              settle;
+  logic              sampled;
   logic   [1:0]      quarter;
   logic   [3:0]      bc;
   logic   [1:0]      bf;
@@ -52,17 +52,13 @@ module lapel_dcc_seq (
   logic              lock_q;
   logic              redetect_q;
   logic   [1:0]      count_held;
-  logic   [1:0]      run_age;
+  logic              run_armed;
   logic              toggled;
 
-  // The first stage samples on the falling edge, 8 ns after the controls change, because the
-  // detectors settle within 6 ns. The decision waits for the second stage, so every test holds
-  // its controls for two cycles.
-  logic [3:0] cpi_m;
-  logic [3:0] crs_m;
-  logic       fine_m;
-  logic       cal_m;
-  logic [1:0] count_m;
+  // One flop takes each detector output on the falling edge, 8 ns after the controls change, and
+  // the next rising edge decides on it, so a test holds its controls for one cycle. A detector
+  // only toggles while the period sits within jitter of a decision boundary, where either answer
+  // is within the quantisation.
   logic [3:0] cpi_s;
   logic [3:0] crs_s;
   logic       fine_s;
@@ -71,33 +67,19 @@ module lapel_dcc_seq (
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cpi_m   <= 4'b1111;
-      crs_m   <= 4'b1111;
-      fine_m  <= 1'b1;
-      cal_m   <= 1'b0;
-      count_m <= 2'd0;
-    end else begin
-      cpi_m   <= cpi;
-      crs_m   <= crs;
-      fine_m  <= fine;
-      cal_m   <= cal;
-      count_m <= count;
-    end
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+      sampled <= 1'b0;
       cpi_s   <= 4'b1111;
       crs_s   <= 4'b1111;
       fine_s  <= 1'b1;
       cal_s   <= 1'b0;
       count_s <= 2'd0;
     end else begin
-      cpi_s   <= cpi_m;
-      crs_s   <= crs_m;
-      fine_s  <= fine_m;
-      cal_s   <= cal_m;
-      count_s <= count_m;
+      sampled <= 1'b1;
+      cpi_s   <= cpi;
+      crs_s   <= crs;
+      fine_s  <= fine;
+      cal_s   <= cal;
+      count_s <= count;
     end
   end
 
@@ -110,31 +92,33 @@ module lapel_dcc_seq (
   assign crs_early   = 3'(!crs_s[0]) + 3'(!crs_s[1]) + 3'(!crs_s[2]) + 3'(!crs_s[3]);
   assign overflow    = !cpi_s[3];
 
-  // delay setting in half fine steps, code * (2P + 1) / 16 by shifts and adds
+  // delay setting in half fine steps
+  // The reset path's lateness grows with its delay, so the check at one period is folded into the
+  // period itself: code * (4P + 2 + corr) / 32, with corr in quarter steps, by shifts and adds.
   logic [6:0]  odd_period;
-  logic [10:0] product;
+  logic [8:0]  path_period;
+  logic [12:0] product;
   logic [6:0]  share;
   logic [7:0]  setting;
   logic [6:0]  half_steps;
 
-  assign odd_period = {bc, bf, 1'b1};
-  assign product    = (code_q[0] ? 11'(odd_period)      : 11'd0)
-                    + (code_q[1] ? 11'(odd_period) << 1 : 11'd0)
-                    + (code_q[2] ? 11'(odd_period) << 2 : 11'd0)
-                    + (code_q[3] ? 11'(odd_period) << 3 : 11'd0);
-  assign share      = 7'((product + 11'd8) >> 4);
+  assign odd_period  = {bc, bf, 1'b1};
+  assign path_period = 9'({odd_period, 1'b0}) + 9'(signed'(corr));
+  assign product     = (code_q[0] ? 13'(path_period)      : 13'd0)
+                     + (code_q[1] ? 13'(path_period) << 1 : 13'd0)
+                     + (code_q[2] ? 13'(path_period) << 2 : 13'd0)
+                     + (code_q[3] ? 13'(path_period) << 3 : 13'd0);
+  assign share       = 7'((product + 13'd16) >> 5);
 
-  logic signed [3:0] step_offset;
-  logic [6:0]        step_base;
-  logic [6:0]        steps_wanted;
+  logic [6:0] step_base;
 
-  assign step_base   = (state == CAL) ? odd_period : share;
-  assign step_offset = (state == CAL) ? cal_step : corr;
-  assign setting     = 8'(step_base) + 8'(step_offset);
-  assign half_steps  = setting[7] ? 7'd0 : setting[6:0];
+  assign step_base  = (state == CAL) ? odd_period : share;
+  assign setting    = 8'(step_base) + ((state == CAL) ? 8'(signed'(cal_step)) : 8'd0);
+  assign half_steps = setting[7] ? 7'd0 : setting[6:0];
 
   // half-step count to line controls: D = ceil(half_steps / 2) fine steps, and the
   // half step on the set path takes back half a step when the count is odd
+  logic [6:0] steps_wanted;
   logic [3:0] delay_coarse;
   logic [1:0] delay_fine;
 
@@ -174,19 +158,19 @@ module lapel_dcc_seq (
   // toggle check
   // The output's own Gray counter is watched rather than the output, because at N = 26 the word
   // clock is exactly 13 sequencer periods and a sample of the output reads one level every cycle.
-  // Two cycles are let pass in RUN so that both compared samples were taken with out_en high.
+  // The first comparison waits one cycle in RUN, so that both samples were taken with out_en high.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count_held <= 2'd0;
-      run_age    <= 2'd0;
+      run_armed  <= 1'b0;
       toggled    <= 1'b0;
     end else begin
       count_held <= count_s;
       if (state != RUN || !lock_q) begin
-        run_age <= 2'd0;
-        toggled <= 1'b0;
-      end else if (run_age != 2'd2) begin
-        run_age <= run_age + 2'd1;
+        run_armed <= 1'b0;
+        toggled   <= 1'b0;
+      end else if (!run_armed) begin
+        run_armed <= 1'b1;
       end else if (count_s != count_held) begin
         toggled <= 1'b1;
       end
@@ -197,7 +181,6 @@ module lapel_dcc_seq (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= TRIM;
-      settle     <= 1'b1;
       trim       <= 2'd0;
       quarter    <= 2'd0;
       bc         <= 4'd0;
@@ -215,15 +198,10 @@ module lapel_dcc_seq (
       code_q     <= code;
 
       if ((redetect && !redetect_q) || (lock && !lock_q)) begin
-        state  <= TRIM;
-        settle <= 1'b1;
-        trim   <= trim_force ? trim_value : 2'd0;
-      end else if (settle) begin
-        settle <= 1'b0;
-      end else begin
+        state <= TRIM;
+        trim  <= trim_force ? trim_value : 2'd0;
+      end else if (sampled) begin
         // every decision below changes the controls and starts a new test
-        settle <= state != RUN && state != FAIL;
-
         case (state)
           TRIM: begin
             if (trim_force && trim != trim_value) begin
@@ -254,16 +232,18 @@ module lapel_dcc_seq (
             state    <= CAL;
           end
 
-          // reset pulse against the next set edge, stepping the setting around one period
+          // Reset pulse against the next set edge, stepping the setting around one period. The
+          // boundary lies between the last two settings, so corr is set to their midpoint in
+          // quarter steps.
           CAL: begin
             if (cal_step == 4'sd0) begin
               cal_up   <= cal_s;
               cal_step <= cal_s ? 4'sd1 : -4'sd1;
             end else if (cal_up && (!cal_s || cal_step == CalReach)) begin
-              corr  <= (cal_step >= 4'sd2) ? cal_step - 4'sd1 : 4'sd0;
+              corr  <= 4'((cal_step <<< 1) - 4'sd1);
               state <= RUN;
             end else if (!cal_up && cal_s) begin
-              corr  <= cal_step + 4'sd1;
+              corr  <= 4'((cal_step <<< 1) + 4'sd1);
               state <= RUN;
             end else if (!cal_up && cal_step == -CalReach) begin
               // cal never read 1 on the way down, so no reset reached the output flop

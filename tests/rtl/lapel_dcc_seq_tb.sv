@@ -6,7 +6,10 @@ module lapel_dcc_seq_tb;
   localparam real PulsePs = 200.0;
   localparam real QuantisationPs = 23.0;
   localparam real SequencerNs = 16.0;
-  localparam int ReadyCycles = 25;
+  localparam real RefNs = 2.5;
+  localparam real JitterPs = 2.0;
+  localparam int ReadyCycles = 14;
+  localparam int TypicalRunCycles = 10;
   localparam int TrimCycles = 6;
   localparam int WaitCycles = 60;
 
@@ -55,6 +58,7 @@ module lapel_dcc_seq_tb;
   real tau_trim0 = 100.0;
   real tau_per_code = 0.0;
   real reset_offset_ps = 0.0;
+  real reset_ratio = 0.0;
   bit  reset_missing = 1'b0;
   bit  inputs_unknown = 1'b0;
 
@@ -72,24 +76,44 @@ module lapel_dcc_seq_tb;
   endfunction
 
   // delay from the pulse to the reset edge, less the set path, as the controls stand
+  // The reset path's lateness in the restorer grows with its delay, so it is modelled as a ratio.
   function automatic real reset_delay();
     real tau;
     tau = tau_coarse();
-    return real'(4 * one_hot_index(mux1_sel) + one_hot_index(mux2_sel)) * tau
-         + real'(ones(fine_load)) * tau / 4.0 - (half_step ? tau / 8.0 : 0.0) + reset_offset_ps;
+    return (real'(4 * one_hot_index(mux1_sel) + one_hot_index(mux2_sel)) * tau
+            + real'(ones(fine_load)) * tau / 4.0 - (half_step ? tau / 8.0 : 0.0)) * (1.0 + reset_ratio)
+         + reset_offset_ps;
+  endfunction
+
+  function automatic bit near(input real path);
+    return (path > PeriodPs ? path - PeriodPs : PeriodPs - path) <= JitterPs;
   endfunction
 
   // Detector outputs read unknown for 6 ns after any change, the settling time of the real
-  // detectors, so that a test decided on an early sample shows up as an error.
+  // detectors, so that a test decided on an early sample shows up as an error. With
+  // boundary_toggle set, a detector whose paths lie within JitterPs of each other changes its
+  // answer on every REF edge once settled, as jitter makes it do in the restorer.
   logic [3:0] cpi_ideal;
   logic [3:0] crs_ideal;
   logic       fine_ideal;
   logic       cal_ideal;
+  logic [9:0] boundary;
   wire  [9:0] detectors_late;
+  wire  [9:0] boundary_late;
+  bit         boundary_toggle = 1'b0;
+  logic       ref_edge = 1'b0;
+  real        ref_phase_ns = 0.0;
+
+  always begin
+    #(ref_phase_ns);
+    forever #(RefNs) ref_edge = !ref_edge;
+  end
 
   assign #6 detectors_late = {cpi_ideal, crs_ideal, fine_ideal, cal_ideal};
-  assign {cpi, crs, fine, cal} = (detectors_late === {cpi_ideal, crs_ideal, fine_ideal, cal_ideal})
-                               ? detectors_late : 10'bx;
+  assign #6 boundary_late = boundary;
+  assign {cpi, crs, fine, cal} =
+      (detectors_late === {cpi_ideal, crs_ideal, fine_ideal, cal_ideal} && boundary_late === boundary)
+      ? detectors_late ^ (boundary_late & {10{boundary_toggle && ref_edge}}) : 10'bx;
 
   // listed in full, since the functions read these signals directly
   always @(mux1_sel, mux2_sel, fine_load, half_step, trim, tau_trim0, tau_per_code, reset_offset_ps,
@@ -101,17 +125,27 @@ module lapel_dcc_seq_tb;
     cpi_ideal[1] = 8.0 * tau > PeriodPs;
     cpi_ideal[2] = 12.0 * tau > PeriodPs;
     cpi_ideal[3] = 15.0 * tau > PeriodPs;
-    for (int k = 0; k < 4; k++) crs_ideal[k] = real'(4 * one_hot_index(mux1_sel) + k) * tau > PeriodPs;
+    boundary[6] = near(4.0 * tau);
+    boundary[7] = near(8.0 * tau);
+    boundary[8] = near(12.0 * tau);
+    boundary[9] = near(15.0 * tau);
+    for (int k = 0; k < 4; k++) begin
+      crs_ideal[k] = real'(4 * one_hot_index(mux1_sel) + k) * tau > PeriodPs;
+      boundary[2 + k] = near(real'(4 * one_hot_index(mux1_sel) + k) * tau);
+    end
     path = real'(4 * one_hot_index(mux1_sel) + one_hot_index(mux2_sel)) * tau
          + real'(ones(fine_load)) * tau / 4.0;
     fine_ideal = path > PeriodPs;
+    boundary[1] = near(path);
     path = reset_delay();
     cal_ideal = !reset_missing && path < PeriodPs && path > PeriodPs - PulsePs;
+    boundary[0] = !reset_missing && near(path);
     if (inputs_unknown) begin
       cpi_ideal  = 4'bxxxx;
       crs_ideal  = 4'bxxxx;
       fine_ideal = 1'bx;
       cal_ideal  = 1'bx;
+      boundary   = 10'd0;
     end
   end
 
@@ -176,6 +210,7 @@ module lapel_dcc_seq_tb;
     #3;
     check(outputs_known(), $sformatf("%s: an output is unknown during reset", where));
     check(!out_en && !ready && !cal_fail, $sformatf("%s: output enabled during reset", where));
+    #6;
     @(negedge clk);
     rst_n = 1'b1;
     wait_ready(cycles, where);
@@ -210,8 +245,9 @@ module lapel_dcc_seq_tb;
     for (int phase = 0; phase < 8; phase++) begin
       word_origin_ns = word_period_ns * real'(phase) / 8.0;
       start(cycles, $sformatf("N %.2f phase %0d/8", ratio, phase));
-      check(ready && cycles <= ReadyCycles,
-            $sformatf("N %.2f phase %0d/8: ready after %0d cycles", ratio, phase, cycles));
+      check(ready && cycles <= ReadyCycles && cycles - enable_cycles >= 2 && cycles - enable_cycles <= 3,
+            $sformatf("N %.2f phase %0d/8: ready after %0d cycles, %0d in RUN", ratio, phase, cycles,
+                      cycles - enable_cycles));
     end
     word_period_ns = PeriodPs / 1000.0;
     word_origin_ns = 0.3;
@@ -230,6 +266,9 @@ module lapel_dcc_seq_tb;
   endtask
 
   int cycles;
+
+  // taps 12, 8 and 13 at one period, tap 12 plus two fine loads, and matched paths at the check
+  real boundary_taus[5] = '{1250.0 / 12.0, 1250.0 / 8.0, 1250.0 / 13.0, 100.0, 1250.0 / 12.625};
 
   initial begin
     // every output known after reset, with every input unknown
@@ -267,42 +306,66 @@ module lapel_dcc_seq_tb;
       check(ready && cycles <= ReadyCycles, $sformatf("tau %.1f: ready after %0d cycles", tau, cycles));
       check(int'(period) == expected_period(tau),
             $sformatf("tau %.1f: period read as %0d steps, expected %0d", tau, period, expected_period(tau)));
-      check(offset == 4'd0, $sformatf("tau %.1f: offset %0d with matched paths", tau, $signed(offset)));
+      check(offset == 4'd1 || offset == 4'hf,
+            $sformatf("tau %.1f: offset %0d quarter steps with matched paths", tau, $signed(offset)));
       sweep_codes(QuantisationPs, $sformatf("tau %.1f", tau));
     end
 
     // typical case, six tests and the toggle check
     tau_trim0 = 90.3;
     start(cycles, "typical");
-    check(period == 6'd55 && enable_cycles == 12 && ready && cycles <= 16,
+    check(period == 6'd55 && enable_cycles <= TypicalRunCycles && ready && cycles <= TypicalRunCycles + 3,
           $sformatf("typical: P %0d, out_en after %0d cycles, ready after %0d cycles", period,
                     enable_cycles, cycles));
 
-    // a reset path slower or faster than the set path is taken out by the period check
+    // a reset path slower or faster than the set path in proportion to its delay is taken out
+    // at every code by the period check
     for (int sign = -1; sign <= 1; sign += 2) begin
-      for (real skew = 18.0; skew <= 30.0; skew += 12.0) begin
-        reset_offset_ps = real'(sign) * skew;
-        tau_trim0 = 100.0;
-        start(cycles, $sformatf("skew %.0f ps", reset_offset_ps));
-        check(ready && cycles <= ReadyCycles, $sformatf("skew %.0f ps: ready after %0d cycles", reset_offset_ps, cycles));
-        if (skew > 20.0) check(offset != 4'd0, $sformatf("skew %.0f ps left uncorrected", reset_offset_ps));
-        sweep_codes(QuantisationPs, $sformatf("skew %.0f ps", reset_offset_ps));
+      for (real skew = 1.25; skew <= 2.5; skew += 1.25) begin
+        reset_ratio = real'(sign) * skew / 100.0;
+        for (real tau = 83.3; tau < 125.0; tau += 6.1) begin
+          tau_trim0 = tau;
+          start(cycles, $sformatf("skew %.1f %% tau %.1f", skew * sign, tau));
+          check(ready && cycles <= ReadyCycles,
+                $sformatf("skew %.1f %% tau %.1f: ready after %0d cycles", skew * sign, tau, cycles));
+          if (skew > 2.0) check($signed(offset) * sign < -1,
+                                $sformatf("skew %.1f %% tau %.1f: offset %0d", skew * sign, tau, $signed(offset)));
+          sweep_codes(QuantisationPs, $sformatf("skew %.1f %% tau %.1f", skew * sign, tau));
+        end
       end
     end
 
     // a late reset first seen at the lower end of the walk still calibrates
-    reset_offset_ps = 30.0;
-    tau_trim0 = 100.0;
+    reset_ratio = 0.041;
+    tau_trim0 = 100.6;
     start(cycles, "late reset");
-    check(ready && !cal_fail && $signed(offset) == -3,
+    check(ready && !cal_fail && $signed(offset) == -7,
           $sformatf("late reset: ready %b, cal_fail %b, offset %0d", ready, cal_fail, $signed(offset)));
+    sweep_codes(QuantisationPs, "late reset");
 
     // a reset later than the walk reaches reads as missing
-    reset_offset_ps = 40.0;
+    reset_ratio = 0.06;
     start(cycles, "reset out of reach");
     check(!ready && !out_en && cal_fail,
           $sformatf("reset out of reach: ready %b, out_en %b, cal_fail %b", ready, out_en, cal_fail));
-    reset_offset_ps = 0.0;
+    reset_ratio = 0.0;
+
+    // detectors at a decision boundary change their answer on every REF edge, and either answer
+    // must give a setting within the quantisation with no unknown on the way
+    boundary_toggle = 1'b1;
+    foreach (boundary_taus[i]) begin
+      for (int phase = 0; phase < 4; phase++) begin
+        tau_trim0 = boundary_taus[i];
+        ref_phase_ns = RefNs * real'(phase) / 4.0;
+        start(cycles, $sformatf("boundary tau %.4f phase %0d/4", tau_trim0, phase));
+        check(ready && !cal_fail && cycles <= ReadyCycles,
+              $sformatf("boundary tau %.4f phase %0d/4: ready after %0d cycles", tau_trim0, phase, cycles));
+        check(int'(period) == expected_period(tau_trim0 + 0.01) || int'(period) == expected_period(tau_trim0 - 0.01),
+              $sformatf("boundary tau %.4f: period read as %0d steps", tau_trim0, period));
+        sweep_codes(QuantisationPs, $sformatf("boundary tau %.4f phase %0d/4", tau_trim0, phase));
+      end
+    end
+    boundary_toggle = 1'b0;
 
     // trim search stops at the first code that keeps the period inside 15 cells
     trim_force = 1'b0;
