@@ -1,7 +1,11 @@
 #!/usr/bin/env bash
 # Duty bench of the restorer with its sequencer in Icarus. Run from the project root with
-# SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set, as signoff does.
+# SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set, as signoff does. The argument mismatch
+# runs the one case of bench duty_mismatch instead of the sign-off case.
 set -euo pipefail
+
+bench=${1:-duty}
+[[ $bench == duty || $bench == mismatch ]] || { echo "duty: unknown bench $bench" >&2; exit 1; }
 
 root=$(pwd)
 dir=$(realpath -m "${SIGNOFF_DIR:?SIGNOFF_DIR must name the run folder}")
@@ -49,7 +53,11 @@ iverilog -g2012 -s dcc_bench_top -o "$dir/dcc_bench.vvp" "$root/benches/duty/dcc
 
 # name, first input duty, second input duty (- for none), forced trim (-1 for the search),
 # first code, code stride, code count
-if [[ -z ${DUTY_SWEEP:-} ]]; then
+if [[ $bench == mismatch ]]; then
+  cases=(
+    "in50_code8 0.50 - -1 8 1 1"
+  )
+elif [[ -z ${DUTY_SWEEP:-} ]]; then
   cases=(
     "in30_in70 0.30 0.70 -1 5 1 7"
   )
@@ -192,7 +200,13 @@ ready_ns() {
 
 cpu_total=$(for name in "${names[@]}"; do cat "$dir/$name/cpu_s"; done | awk '{ s += $1 } END { printf "%.1f\n", s }')
 
-if [[ -z ${DUTY_SWEEP:-} ]]; then
+if [[ $bench == mismatch ]]; then
+  awk '{ printf "duty_50_pct = %.3f\n", $4 }' "$dir/in50_code8/duty.txt"
+  echo "ready_ns = $(ready_ns in50_code8)"
+  echo "trim_code = $(log_value in50_code8 trim_code)"
+  echo "period_steps = $(log_value in50_code8 period_steps)"
+  echo "offset_half_steps = $(log_value in50_code8 offset_half_steps)"
+elif [[ -z ${DUTY_SWEEP:-} ]]; then
   echo "duty_error_pts = $(worst '^in30_in70 ')"
   echo "duty_error_in30_pts = $(worst '^in30_in70 0$')"
   echo "duty_error_in70_pts = $(worst '^in30_in70 1$')"
