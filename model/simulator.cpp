@@ -85,6 +85,13 @@ void Simulator::overrideBand(int band) {
     writeRegister(3, 0x10 | (band & 0xf));
 }
 
+void Simulator::stopReference(double from, double to) {
+    if (!(to > from))
+        throw ModelError("a reference stop must end after it starts");
+    stopFrom_ = from;
+    stopTo_ = to;
+}
+
 void Simulator::startFrozen(double vctrl, double step) {
     frozen_ = true;
     frozenVoltage_ = vctrl;
@@ -328,7 +335,10 @@ void Simulator::run(double until) {
             onDividerRise();
             break;
         case Event::ReferenceRise:
-            onReferenceRise();
+            if (time_ >= stopFrom_ && time_ < stopTo_)
+                ++nextReference_;
+            else
+                onReferenceRise();
             break;
         case Event::ReferenceFall:
             onReferenceFall();

@@ -20,6 +20,31 @@ struct LogicOutputs {
     int p = 0;
 };
 
+// duty-cycle restorer port of the logic, which the loop itself never drives
+struct RestorerInputs {
+    int cpi = 0;
+    int crs = 0;
+    bool fine = false;
+    bool cal = false;
+    int count = 0;
+
+    bool operator==(const RestorerInputs& other) const {
+        return cpi == other.cpi && crs == other.crs && fine == other.fine && cal == other.cal && count == other.count;
+    }
+};
+
+struct RestorerOutputs {
+    bool detect = false;
+    int mux1 = 1;
+    int mux2 = 1;
+    int fineLoad = 0;
+    bool halfStep = false;
+    int trim = 0;
+    bool outEnable = false;
+    bool ready = false;
+    bool calFail = false;
+};
+
 // the loop's logic as the simulator drives it; every setter evaluates the logic at once
 class Logic {
 public:
@@ -30,6 +55,10 @@ public:
     virtual void setWrite(bool write, int address, int data) = 0;
     virtual int readRegister(int address) = 0;
     virtual LogicOutputs outputs() const = 0;
+
+    // tied low unless a bench models the restorer
+    virtual void setRestorer(const RestorerInputs&) {}
+    virtual RestorerOutputs restorer() const { return {}; }
 };
 
 // channel as the registers hold it, N = integer + fraction / 2^20
@@ -63,6 +92,10 @@ public:
     void writeRegister(int address, int data);
     void writeChannel(const Channel& channel);
     void overrideBand(int band);
+
+    // The reference stops at from and runs again at to, on its old time line. Its edges in
+    // between reach neither the phase detector nor the logic, so the register port stops too.
+    void stopReference(double from, double to);
 
     // Starts with vcp, vz and vctrl held at a voltage and no pump current. Once the logic has
     // enabled the pump and a few divider edges have passed, the reference is moved to lead the
@@ -127,6 +160,8 @@ private:
     std::int64_t nextReference_ = 0;
     double nextReferenceFall_;
     bool referenceHigh_ = false;
+    double stopFrom_ = -1;
+    double stopTo_ = -1;
 
     // oscillator and divider
     std::int64_t cycles_ = 0;

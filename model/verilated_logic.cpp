@@ -39,10 +39,38 @@ public:
         top_->eval();
     }
 
+    // the address is put back, since a write may be waiting for its clock edge
     int readRegister(int address) override {
+        const int held = top_->reg_address;
         top_->reg_address = address & 0xf;
         top_->eval();
-        return top_->reg_read_data;
+        const int data = top_->reg_read_data;
+        top_->reg_address = held;
+        top_->eval();
+        return data;
+    }
+
+    void setRestorer(const RestorerInputs& inputs) override {
+        top_->dcc_cpi = inputs.cpi & 0xf;
+        top_->dcc_crs = inputs.crs & 0xf;
+        top_->dcc_fine = inputs.fine;
+        top_->dcc_cal = inputs.cal;
+        top_->dcc_count = inputs.count & 0x3;
+        top_->eval();
+    }
+
+    RestorerOutputs restorer() const override {
+        RestorerOutputs result;
+        result.detect = top_->dcc_det;
+        result.mux1 = top_->dcc_mux1_sel;
+        result.mux2 = top_->dcc_mux2_sel;
+        result.fineLoad = top_->dcc_fine_load;
+        result.halfStep = top_->dcc_half_step;
+        result.trim = top_->dcc_trim;
+        result.outEnable = top_->dcc_out_en;
+        result.ready = top_->dcc_ready;
+        result.calFail = top_->dcc_cal_fail;
+        return result;
     }
 
     LogicOutputs outputs() const override {

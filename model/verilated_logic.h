@@ -6,7 +6,7 @@
 
 namespace lapel {
 
-// lapel_top as Verilated, with the duty-cycle detector inputs tied low
+// lapel_top as Verilated, with the duty-cycle detector inputs low until set
 std::unique_ptr<Logic> makeVerilatedLogic();
 
 }  // namespace lapel

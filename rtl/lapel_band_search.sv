@@ -18,10 +18,21 @@ module lapel_band_search (
   localparam int SettleCycles = 32;
   localparam int WindowCycles = 256;
 
-  // Residuals are in sixteenths of a count. One band step is taken as 1.2% of 3.2 GHz
-  // (38 MHz, 4.875 counts).
-  localparam logic signed [15:0] BandStep = 16'sd78;
+  // Residuals are in sixteenths of a count (0.49 MHz). Half a band step is taken as 0.6% of
+  // 3.2 GHz (19 MHz).
   localparam logic signed [15:0] HalfStep = 16'sd39;
+
+  // An edge band fails when its shortfall exceeds the least reach less one count, because the
+  // count can read a whole count off with the window's phase. A target left unflagged is then
+  // inside the edge band's reach at every corner, and no loop is left pinned inside the lock
+  // detector's bound. The least reach over the corners is 28.7 MHz up (58) and 35.7 MHz down
+  // (73), both at slow.
+  localparam logic signed [15:0] OneCount = 16'sd16;
+  localparam logic signed [15:0] UpShortfallLimit = 16'sd58 - OneCount;
+  localparam logic signed [15:0] DownShortfallLimit = 16'sd73 - OneCount;
+
+  // Windows abandoned in one search before it gives up and flags a failure.
+  localparam int RetryLimit = 15;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -40,22 +51,51 @@ module lapel_band_search (
   logic [9:0]         measured;
   logic               edge_check;
   logic signed [15:0] upper_residual;
+  logic [3:0]         retries;
+
+  // reference activity
+  logic reference_toggle;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reference_toggle <= 1'b0;
+    else reference_toggle <= !reference_toggle;
+  end
 
   // divider domain count
+  // A reference that misses an edge freezes the window's timer while the count runs on, so a
+  // window with a gap is marked and counted again. The gap is two divider cycles in a row with
+  // no reference edge seen (a gap of over 3 divider cycles, 1.6 to 2.1 reference periods over
+  // the divider's 178 to 240 MHz in the search). A whole period spans at most 1.92 divider
+  // cycles, so the mark never fires on a running reference below 250 MHz.
   logic [1:0] window_sync;
   logic       window_last;
   logic [9:0] count;
+  logic [1:0] toggle_sync;
+  logic       toggle_last;
+  logic       toggle_quiet;
+  logic       reference_gap;
 
   always_ff @(posedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n) begin
-      window_sync <= 2'b00;
-      window_last <= 1'b0;
-      count       <= 10'd0;
+      window_sync   <= 2'b00;
+      window_last   <= 1'b0;
+      count         <= 10'd0;
+      toggle_sync   <= 2'b00;
+      toggle_last   <= 1'b0;
+      toggle_quiet  <= 1'b0;
+      reference_gap <= 1'b0;
     end else begin
-      window_sync <= {window_sync[0], window};
-      window_last <= window_sync[1];
+      window_sync  <= {window_sync[0], window};
+      window_last  <= window_sync[1];
+      toggle_sync  <= {toggle_sync[0], reference_toggle};
+      toggle_last  <= toggle_sync[1];
+      toggle_quiet <= toggle_sync[1] == toggle_last;
+
       if (window_sync[1] && !window_last) count <= 10'd1;
       else if (window_sync[1] && count != 10'h3ff) count <= count + 10'd1;
+
+      if (window_sync[1] && !window_last) reference_gap <= 1'b0;
+      else if (window_sync[1] && toggle_quiet && toggle_sync[1] == toggle_last) reference_gap <= 1'b1;
     end
   end
 
@@ -97,6 +137,7 @@ module lapel_band_search (
       measured       <= 10'd0;
       edge_check     <= 1'b0;
       upper_residual <= 16'sd0;
+      retries        <= 4'd0;
       done           <= 1'b0;
       fail           <= 1'b0;
     end else if (!enable) begin
@@ -110,6 +151,7 @@ module lapel_band_search (
           rank       <= 4'd8;
           bit_index  <= 2'd3;
           edge_check <= 1'b0;
+          retries    <= 4'd0;
           fail       <= 1'b0;
           timer      <= 9'd0;
           state      <= SETTLE;
@@ -140,6 +182,15 @@ module lapel_band_search (
         COLLECT: begin
           if (ack) begin
             window_seen <= 1'b1;
+          end else if (window_seen && reference_gap) begin
+            timer   <= 9'd0;
+            retries <= retries + 4'd1;
+            if (retries == 4'(RetryLimit)) begin
+              fail  <= 1'b1;
+              state <= DONE;
+            end else begin
+              state <= SETTLE;
+            end
           end else begin
             measured <= window_seen ? count : 10'd0;
             state    <= DECIDE;
@@ -151,7 +202,7 @@ module lapel_band_search (
           state <= DONE;
           if (edge_check) begin
             // rank 0 measured after rank 1 came out more than half a step fast
-            if (above) fail <= residual > BandStep;
+            if (above) fail <= residual > DownShortfallLimit;
             else if (-residual > upper_residual) rank <= 4'd1;
           end else if (bit_index != 2'd0) begin
             if (above) rank[bit_index] <= 1'b0;
@@ -167,9 +218,10 @@ module lapel_band_search (
             end else begin
               rank <= rank - 4'd1;
             end
+          end else if (!above && rank == 4'd15) begin
+            fail <= -residual > UpShortfallLimit;
           end else if (!above && -residual > HalfStep) begin
-            if (rank == 4'd15) fail <= -residual > BandStep;
-            else rank <= rank + 4'd1;
+            rank <= rank + 4'd1;
           end
         end
 

@@ -6,12 +6,16 @@ module lapel_lock_detect (
     input  logic div_clk,
     input  logic enable,
     output logic locked,
+    output logic lock_status,
     output logic divider_stopped
 );
 
   // A loop pinned 10 MHz off slips one divider cycle in about 320 reference cycles, so it
   // reaches a difference of two within 640 cycles of any restart. Lock needs 768 quiet cycles
-  // so that such a loop never reads as locked.
+  // so that such a loop never reads as locked. A window of W cycles lets a loop pinned under
+  // 2·N·f_ref/W = 2·f_vco/W off read as locked for a while, which is 7.4 to 9.7 MHz at the edge
+  // bands (2.85 to 3.72 GHz) for W = 768. The band search flags every target that could leave
+  // a loop pinned inside that bound.
   localparam int LockCycles = 768;
   localparam int ReferenceQuietCycles = 4;
   localparam int DividerQuietCycles = 16;
@@ -82,6 +86,7 @@ module lapel_lock_detect (
       window       <= 10'd0;
       quiet        <= 3'd0;
       locked       <= 1'b0;
+      lock_status  <= 1'b0;
       lost         <= 1'b0;
     end else begin
       gray_meta    <= ref_gray;
@@ -99,8 +104,9 @@ module lapel_lock_detect (
         // a loss that holds until the loop is released again
         if (locked) begin
           if (outside || reference_stopped) begin
-            locked <= 1'b0;
-            lost   <= 1'b1;
+            locked      <= 1'b0;
+            lock_status <= 1'b0;
+            lost        <= 1'b1;
           end else begin
             difference <= difference_next;
           end
@@ -110,8 +116,12 @@ module lapel_lock_detect (
             window     <= 10'd0;
           end else begin
             difference <= difference_next;
-            if (window_next >= 11'(LockCycles)) locked <= 1'b1;
-            else window <= window_next[9:0];
+            if (window_next >= 11'(LockCycles)) begin
+              locked      <= 1'b1;
+              lock_status <= 1'b1;
+            end else begin
+              window <= window_next[9:0];
+            end
           end
         end
       end

@@ -29,6 +29,12 @@ module lapel_startup (
   // is well beyond the specified lock time, so it never cuts a healthy acquisition short.
   localparam int LockWaitCycles = 4096;
 
+  // A second loss of lock on the band that lost it last, with no CHANNEL write between, ends in
+  // FAIL, since a loop pinned just past a band's reach would otherwise lock and lose for ever.
+  // Lock held for 65536 cycles (524 us) forgets the first loss, so that a rare disturbance such
+  // as a reference glitch is searched again each time.
+  localparam int HeldCycles = 65536;
+
   typedef enum logic [2:0] {
     OFF,
     BIAS,
@@ -43,6 +49,12 @@ module lapel_startup (
   state_t      state;
   state_t      next_state;
   logic [11:0] timer;
+  logic [15:0] held;
+  logic        lost_once;
+  logic [3:0]  lost_band;
+  logic        repeat_loss;
+
+  assign repeat_loss = lost_once && lost_band == band;
 
   // next state
   always_comb begin
@@ -60,7 +72,10 @@ module lapel_startup (
         if (lock) next_state = LOCKED;
         else if (timer == 12'(LockWaitCycles - 1)) next_state = RESTART;
       end
-      LOCKED:  if (!lock || divider_stopped) next_state = RESTART;
+      LOCKED: begin
+        if ((!lock || divider_stopped) && repeat_loss) next_state = FAIL;
+        else if (!lock || divider_stopped) next_state = RESTART;
+      end
       default: ;
     endcase
 
@@ -81,6 +96,9 @@ module lapel_startup (
       band          <= 4'd8;
       cal_fail      <= 1'b0;
       searching     <= 1'b0;
+      held          <= 16'd0;
+      lost_once     <= 1'b0;
+      lost_band     <= 4'd0;
     end else begin
       state <= next_state;
       timer <= (next_state == state) ? timer + 12'd1 : 12'd0;
@@ -94,6 +112,15 @@ module lapel_startup (
       searching     <= next_state == RESTART || next_state == SEARCH;
 
       if (state == SEARCH) band <= band_override_enable ? band_override : search_band;
+
+      // losses of lock
+      held <= (state == LOCKED && next_state == LOCKED && held != 16'(HeldCycles - 1)) ? held + 16'd1 : 16'd0;
+      if (channel_write || next_state == OFF || held == 16'(HeldCycles - 1)) begin
+        lost_once <= 1'b0;
+      end else if (state == LOCKED && next_state == RESTART) begin
+        lost_once <= 1'b1;
+        lost_band <= band;
+      end
     end
   end
 

@@ -64,6 +64,7 @@ module lapel_top (
   logic        loop_enable;
   logic        dcc_enable;
   logic        lock_ref;
+  logic        lock_status_ref;
   logic        searching;
   logic        dcc_ready_ref;
   logic        dcc_cal_fail_ref;
@@ -88,7 +89,7 @@ module lapel_top (
       .trim_value(trim_value),
       .loop_enable(loop_enable),
       .dcc_enable(dcc_enable),
-      .lock(lock_ref),
+      .lock(lock_status_ref),
       .cal_fail(cal_fail),
       .searching(searching),
       .band(band),
@@ -149,6 +150,7 @@ module lapel_top (
   // one that is sampled.
   logic       loop_release;
   logic [1:0] lock_sync;
+  logic       lock_status;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) loop_release <= 1'b0;
@@ -161,6 +163,7 @@ module lapel_top (
       .div_clk(div_clk),
       .enable(loop_release),
       .locked(lock),
+      .lock_status(lock_status),
       .divider_stopped(divider_stopped)
   );
 
@@ -170,6 +173,19 @@ module lapel_top (
   end
 
   assign lock_ref = lock_sync[1];
+
+  // status copy of lock
+  // lock_status is a second copy of lock, kept for clearing flops. It clears the status copies
+  // of lock and dcc_ready at once, because a stopped reference would leave a synchroniser on
+  // its own clock reading locked. It is cleared whenever ref_rst_n is low.
+  logic [1:0] lock_status_sync;
+
+  always_ff @(posedge ref_clk or negedge lock_status) begin
+    if (!lock_status) lock_status_sync <= 2'b00;
+    else lock_status_sync <= {lock_status_sync[0], 1'b1};
+  end
+
+  assign lock_status_ref = lock_status_sync[1];
 
   // modulator
   // The channel is copied for the modulator only while the divider domain has let go of the
@@ -319,6 +335,8 @@ module lapel_top (
 
   // duty-cycle sequencer
   logic       sequencer_det;
+  logic       sequencer_out_en;
+  logic       sequencer_ready;
   logic [5:0] sequencer_period;
   logic [3:0] sequencer_offset;
 
@@ -342,8 +360,8 @@ module lapel_top (
       .fine_load(dcc_fine_load),
       .half_step(dcc_half_step),
       .trim(dcc_trim),
-      .out_en(dcc_out_en),
-      .ready(dcc_ready),
+      .out_en(sequencer_out_en),
+      .ready(sequencer_ready),
       .cal_fail(dcc_cal_fail),
       .period(sequencer_period),
       .offset(sequencer_offset)
@@ -351,19 +369,28 @@ module lapel_top (
 
   assign dcc_det = sequencer_det && dcc_rst_n;
 
+  // The sequencer runs on the reference halved, so with the reference stopped it would hold
+  // out_en and ready. Both are gated with lock from the divider domain, which falls within a
+  // few divider cycles of the last reference edge.
+  assign dcc_out_en = sequencer_out_en && lock;
+  assign dcc_ready  = sequencer_ready && lock;
+
   // restorer status into the reference domain
   // period and offset hold still while ready is high, so they are copied only then
   logic [1:0] dcc_ready_sync;
   logic [1:0] dcc_cal_fail_sync;
 
+  always_ff @(posedge ref_clk or negedge lock_status) begin
+    if (!lock_status) dcc_ready_sync <= 2'b00;
+    else dcc_ready_sync <= {dcc_ready_sync[0], dcc_ready};
+  end
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      dcc_ready_sync    <= 2'b00;
       dcc_cal_fail_sync <= 2'b00;
       detect_period     <= 6'd0;
       detect_offset     <= 4'd0;
     end else begin
-      dcc_ready_sync    <= {dcc_ready_sync[0], dcc_ready};
       dcc_cal_fail_sync <= {dcc_cal_fail_sync[0], dcc_cal_fail};
       if (dcc_ready_sync[1]) begin
         detect_period <= sequencer_period;

@@ -44,6 +44,9 @@ public:
     long dividerEdgesAtReference = 0;
     double lastChannelWrite = -1;
 
+    // the restorer's detectors and output counter, modelled when set
+    bool restorerModel = false;
+
     void setReset(bool asserted) override {
         deliver();
         inner_->setReset(asserted);
@@ -77,6 +80,8 @@ public:
     }
 
     int readRegister(int address) override { return inner_->readRegister(address); }
+
+    RestorerOutputs restorer() const override { return inner_->restorer(); }
 
     LogicOutputs outputs() const override {
         LogicOutputs result = inner_->outputs();
@@ -128,7 +133,50 @@ private:
             throw ModelError("the modulus offset takes p to " + std::to_string(p));
     }
 
+    // Detectors as the sequencer's unit test models them (800 MHz word clock, 100 ps coarse
+    // cell, 200 ps one-shot) with no settling time, and the output's Gray counter stepped on
+    // each word clock edge while out_en is high.
+    void driveRestorer() {
+        constexpr double periodPs = 1250;
+        constexpr double cellPs = 100;
+        constexpr double pulsePs = 200;
+        const RestorerOutputs out = inner_->restorer();
+        auto index = [](int oneHot) {
+            for (int i = 0; i < 4; ++i)
+                if (oneHot == 1 << i)
+                    return i;
+            return 0;
+        };
+        const int tap = 4 * index(out.mux1) + index(out.mux2);
+        const int loads = (out.fineLoad & 1) + (out.fineLoad >> 1 & 1) + (out.fineLoad >> 2 & 1);
+        const double path = tap * cellPs + loads * cellPs / 4;
+        const double reset = path - (out.halfStep ? cellPs / 8 : 0);
+
+        RestorerInputs in;
+        for (int k = 0; k < 3; ++k)
+            in.cpi |= (4 * (k + 1) * cellPs > periodPs) << k;
+        in.cpi |= (15 * cellPs > periodPs) << 3;
+        for (int k = 0; k < 4; ++k)
+            in.crs |= ((4 * index(out.mux1) + k) * cellPs > periodPs) << k;
+        in.fine = path > periodPs;
+        in.cal = reset < periodPs && reset > periodPs - pulsePs;
+
+        if (wordRunning_)
+            wordCycles_ += (now() - wordUpdate_) / (periodPs * 1e-12);
+        wordUpdate_ = now();
+        wordRunning_ = out.outEnable;
+        const int steps = int(std::fmod(std::floor(wordCycles_), 4.0));
+        in.count = steps ^ (steps >> 1);
+
+        if (!(in == restorerInputs_)) {
+            restorerInputs_ = in;
+            inner_->setRestorer(in);
+        }
+    }
+
     void watch() {
+        if (restorerModel)
+            driveRestorer();
         const bool lock = inner_->outputs().lock;
         if (lock && !lock_) {
             ++lockRises;
@@ -146,6 +194,10 @@ private:
     bool lock_ = false;
     double residue_ = 0;
     int extraCycles_ = 0;
+    RestorerInputs restorerInputs_;
+    bool wordRunning_ = false;
+    double wordCycles_ = 0;
+    double wordUpdate_ = 0;
 };
 
 // one loop from reset, on its own copy of the parameters
@@ -234,6 +286,14 @@ double bandMiss(const Parameters& parameters, int band, double channel) {
     const double target = channel * parameters.referenceHz;
     const int nearest = nearestBand(parameters, target);
     return std::abs(parameters.bands[band].midHz - target) - std::abs(parameters.bands[nearest].midHz - target);
+}
+
+// least reach from vmid of any band, up or down
+double leastReach(const Parameters& parameters, bool up) {
+    double least = never;
+    for (const BandPoints& band : parameters.bands)
+        least = std::min(least, up ? band.highHz - band.midHz : band.midHz - band.lowHz);
+    return least;
 }
 
 void resetToLock(const Parameters& parameters, double channel) {
@@ -381,16 +441,192 @@ double temperatureRamp(const Parameters& parameters, double channel, double from
     return std::min(reachUp, reachDown) / 1e6;
 }
 
+// STATUS bits and the restorer's outputs as one snapshot
+struct StatusView {
+    bool lock;
+    bool ready;
+    bool outEnable;
+    bool restorerReady;
+
+    bool any() const { return lock || ready || outEnable || restorerReady; }
+    bool all() const { return lock && ready && outEnable && restorerReady; }
+};
+
+constexpr int registerStatus = 6;
+
+StatusView statusView(Run& run) {
+    const int status = run.logic.readRegister(registerStatus);
+    const RestorerOutputs restorer = run.logic.restorer();
+    return {(status & 1) != 0, (status >> 7 & 1) != 0, restorer.outEnable, restorer.ready};
+}
+
+// The reference stops in the model, so the detector sees only divider edges and vctrl falls.
+// STATUS and the restorer's outputs are read every nanosecond through the stop.
+void referenceStopsStatus(const Parameters& parameters) {
+    const double stopLength = 2e-6;
+    const double step = 1e-9;
+    Run run(parameters);
+    run.logic.restorerModel = true;
+    const bool locked = run.lockFromReset(25.6);
+    const bool ready = locked && run.runUntil(run.simulator.time() + 5e-6, [&] { return statusView(run).all(); });
+    run.runFor(1e-6);
+    check(ready && statusView(run).all(), "STATUS lock and dcc_ready, out_en and ready high at N 25p60 before the stop");
+
+    const double stop = run.simulator.time();
+    run.simulator.stopReference(stop, stop + stopLength);
+    long edges[4] = {-1, -1, -1, -1};
+    bool stayedLow = true;
+    while (run.simulator.time() < stop + stopLength - step) {
+        run.runFor(step);
+        const StatusView view = statusView(run);
+        const bool levels[4] = {view.lock, view.ready, view.outEnable, view.restorerReady};
+        for (int i = 0; i < 4; ++i) {
+            if (!levels[i] && edges[i] < 0)
+                edges[i] = run.logic.dividerEdges - run.logic.dividerEdgesAtReference;
+            if (levels[i] && edges[i] >= 0)
+                stayedLow = false;
+        }
+    }
+    const char* names[4] = {"STATUS lock", "STATUS dcc_ready", "out_en", "ready"};
+    const char* figures[4] = {"stop_status_lock_divider_cycles", "stop_status_ready_divider_cycles",
+                              "stop_out_en_divider_cycles", "stop_ready_divider_cycles"};
+    for (int i = 0; i < 4; ++i) {
+        check(edges[i] >= 0 && edges[i] <= stopBoundCycles, std::string(names[i]) +
+                  " low within 8 divider cycles of the last reference edge (" + std::to_string(edges[i]) + ")");
+        figure(figures[i], edges[i]);
+    }
+    check(stayedLow, "STATUS lock and dcc_ready, out_en and ready low for the rest of the 2 us stop");
+
+    const long rises = run.logic.lockRises;
+    const double back = stop + stopLength;
+    const bool relocked = run.runUntil(back + runLimit, [&] { return run.logic.lockRises > rises; });
+    const double relockUs = (run.logic.lastLockRise - back) * 1e6;
+    const bool readyAgain = relocked && run.runUntil(run.simulator.time() + 5e-6, [&] { return statusView(run).all(); });
+    check(relocked && relockUs <= lockLimit * 1e6 && readyAgain,
+          "relock within 20 us of the reference's return, then ready again (" + number(relockUs) + " us)");
+    figure("stop_status_relock_us", relocked ? relockUs : -1);
+}
+
+// The stop starts a fraction of the way into one count window of the search. From reset release
+// the band changes when the search starts and after every count but the last, and each window
+// opens 32 reference cycles after the change before it.
+double countGap(const Parameters& parameters, double channel, double stopLength, int window, double phase) {
+    Run run(parameters);
+    run.simulator.writeChannel(Channel::nearest(channel));
+    run.simulator.run(run.simulator.resetRelease());
+    for (int change = 0; change < window; ++change) {
+        const int band = run.outputs().band;
+        if (!run.runUntil(run.simulator.resetRelease() + 20e-6, [&] { return run.outputs().band != band; }))
+            return -1;
+    }
+    const double stop = run.simulator.time() + (40 + 200 * phase) * run.period();
+    run.simulator.stopReference(stop, stop + stopLength);
+    run.simulator.run(stop + stopLength);
+
+    const bool relocked = run.runUntil(stop + stopLength + runLimit, [&] { return run.logic.lockRises > 0; });
+    if (!relocked)
+        return -1;
+    const double relockUs = (run.logic.lastLockRise - stop - stopLength) * 1e6;
+    const int band = run.outputs().band;
+    const long falls = run.logic.lockFalls;
+    run.runFor(5e-6);
+    const bool held = run.logic.lockFalls == falls && !run.outputs().calFail;
+    const double miss = bandMiss(parameters, band, channel);
+    if (!held || miss > parameters.referenceHz / 16)
+        return -1;
+    return relockUs;
+}
+
+void countGaps(const Parameters& parameters) {
+    const double channel = 25.6;
+    for (double stopLength : {100e-9, 3e-6}) {
+        const std::string name = stopLength < 1e-6 ? "100ns" : "3us";
+        double worst = 0;
+        for (int window = 1; window <= 4; ++window) {
+            for (double phase : {0.2, 0.7}) {
+                const double relockUs = countGap(parameters, channel, stopLength, window, phase);
+                check(relockUs >= 0 && relockUs <= lockLimit * 1e6,
+                      "reference stopped " + name + " at " + number(phase, "%.1f") + " of count window " +
+                          std::to_string(window) + ": lock on the nearest band at N 25p60 within 20 us of its return, held 5 us (" +
+                          number(relockUs) + " us)");
+                worst = relockUs < 0 || worst < 0 ? -1 : std::max(worst, relockUs);
+            }
+        }
+        figure("gap_" + name + "_relock_us", worst);
+    }
+}
+
+// A channel 5 MHz past an edge band's end of its control window, with the reference moved over
+// one divider period in eight steps so that the count windows meet the divider at eight phases.
+// Given a reach above zero, the edge band's curve is scaled about vmid until it reaches that far
+// on the tested side, to try the edge band at the least reach of any band.
+void pastReach(const Parameters& measured, int edge, double reach) {
+    Parameters parameters = measured;
+    BandPoints& band = parameters.bands[edge];
+    if (reach > 0) {
+        const double scale = reach / (edge == 0 ? band.highHz - band.midHz : band.midHz - band.lowHz);
+        band.lowHz = band.midHz - (band.midHz - band.lowHz) * scale;
+        band.highHz = band.midHz + (band.highHz - band.midHz) * scale;
+        band.gainHzV *= scale;
+    }
+    const double target = edge == 0 ? band.highHz + 5e6 : band.lowHz - 5e6;
+    const double channel = target / parameters.referenceHz;
+    const std::string name = label(channel);
+    const double bandReach = edge == 0 ? band.highHz - band.midHz : band.midHz - band.lowHz;
+    const int phases = 8;
+    const double dividerPeriod = 16 / band.midHz;
+    int flagged = 0;
+    long rises = 0;
+    for (int phase = 0; phase < phases; ++phase) {
+        Parameters moved = parameters;
+        moved.referenceDelay += phase * dividerPeriod / phases;
+        Run run(moved);
+        run.simulator.writeChannel(Channel::nearest(channel));
+        const bool failed = run.runUntil(run.simulator.resetRelease() + runLimit, [&] { return run.outputs().calFail; });
+        run.simulator.run(run.simulator.resetRelease() + 240e-6);
+        if (failed && run.outputs().calFail && run.outputs().band == edge)
+            ++flagged;
+        rises += run.logic.lockRises;
+    }
+    const std::string where = "N " + name + ", 5 MHz past band " + std::to_string(edge) + " with " +
+                              number(bandReach / 1e6, "%.1f") + " MHz of reach at " + parameters.corner;
+    check(flagged == phases, "cal_fail asserted and held on band " + std::to_string(edge) + " at " + where + ", at " +
+                                 std::to_string(flagged) + " of " + std::to_string(phases) + " window phases");
+    check(rises == 0, "no lock in 240 us of reset at any phase, " + where);
+    const std::string suffix = "_band" + std::to_string(edge) + (reach > 0 ? "_least" : "");
+    figure("past_reach_flagged_phases" + suffix, flagged);
+    figure("past_reach_lock_reports" + suffix, rises);
+}
+
+// Every band pinned 4 MHz above N 25.6, inside the lock detector's bound, on band 8 by
+// override, so the loop slips twice in about 1600 cycles after each lock.
+void repeatedLoss(const Parameters& parameters) {
+    const double channel = 25.6;
+    Run run(pinned(parameters, channel * parameters.referenceHz + 4e6));
+    run.simulator.overrideBand(8);
+    run.simulator.writeChannel(Channel::nearest(channel));
+    const bool failed = run.runUntil(run.simulator.resetRelease() + 120e-6, [&] { return run.outputs().calFail; });
+    const long rises = run.logic.lockRises;
+    run.simulator.run(run.simulator.resetRelease() + 240e-6);
+    check(failed && run.outputs().calFail && !run.outputs().lock,
+          "cal_fail asserted and held after a second loss of lock on band 8 with no CHANNEL write");
+    check(rises == 2 && run.logic.lockRises == rises, "lock reported twice, then never again in 240 us (" +
+                                                          std::to_string(run.logic.lockRises) + ")");
+    figure("repeated_loss_lock_reports", run.logic.lockRises);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: lapel_logic_bench PARAMS\n");
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: lapel_logic_bench PARAMS SLOW_PARAMS\n");
         return 2;
     }
     try {
         const Parameters parameters = readParameters(argv[1]);
+        const Parameters slow = readParameters(argv[2]);
         std::printf("parameters %s, corner %s\n", parameters.source.c_str(), parameters.corner.c_str());
+        std::printf("slow parameters %s, corner %s\n", slow.source.c_str(), slow.corner.c_str());
 
         // channel midway between the two bands around N 25.6
         const double reference = parameters.referenceHz;
@@ -405,6 +641,12 @@ int main(int argc, char** argv) {
             unreachable(parameters, channel);
         pinnedOff(parameters);
         referenceStops(parameters);
+        referenceStopsStatus(parameters);
+        countGaps(parameters);
+        pastReach(slow, 0, 0);
+        pastReach(slow, 0, leastReach(slow, true));
+        pastReach(slow, 15, 0);
+        repeatedLoss(parameters);
         retune(parameters);
         skewSweep(parameters);
         const double heating = temperatureRamp(parameters, midway, -40, 125);

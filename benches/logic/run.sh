@@ -8,6 +8,7 @@ fi
 run_dir=$SIGNOFF_DIR
 bench=build/bin/lapel_logic_bench
 params=tests/cases/logic/params_tt.txt
+slow_params=tests/cases/logic/params_slow.txt
 
 # reset test in icarus
 iverilog -g2012 -o "$run_dir/lapel_top_reset.vvp" tests/rtl/lapel_top_reset_tb.sv rtl/*.sv
@@ -29,7 +30,13 @@ if [[ ! -x $bench ]]; then
   exit 1
 fi
 status=0
-"$bench" "$params" > "$run_dir/scenarios.log" 2> "$run_dir/scenarios.err" || status=$?
+for file in "$params" "$slow_params"; do
+  if [[ ! -r $file ]]; then
+    echo "run.sh: cannot read the parameter file $file" >&2
+    exit 1
+  fi
+done
+"$bench" "$params" "$slow_params" > "$run_dir/scenarios.log" 2> "$run_dir/scenarios.err" || status=$?
 cat "$run_dir/scenarios.log"
 if [[ $status -ne 0 ]]; then
   cat "$run_dir/scenarios.err" >&2

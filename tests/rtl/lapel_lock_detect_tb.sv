@@ -10,12 +10,18 @@ module lapel_lock_detect_tb;
   logic div_clk = 1'b0;
   logic enable = 1'b1;
   logic locked;
+  logic lock_status;
   logic divider_stopped;
 
   int passed = 0;
   int failed = 0;
 
   lapel_lock_detect dut (.*);
+
+  // lock_status is a copy of locked for clearing flops
+  int status_differs = 0;
+
+  always @(locked, lock_status) #1 if (lock_status !== locked) status_differs++;
 
   task automatic check(input bit condition, input string text);
     if (condition) begin
@@ -98,6 +104,7 @@ module lapel_lock_detect_tb;
     enable = 1'b0;
     #1;
     outputs = {locked, divider_stopped};
+    check(lock_status === 1'b0, "lock_status not low during reset");
     check(!$isunknown(outputs), $sformatf("outputs %b during reset", outputs));
     #20000;
     ref_rst_n = 1'b1;
@@ -182,6 +189,8 @@ module lapel_lock_detect_tb;
             $sformatf("skew %.2f ns: lock after %0d cycles, low in %0d of 1500 after it",
                       divider_offset_ps / 1000.0, cycles, unlocked));
     end
+
+    check(status_differs == 0, $sformatf("lock_status differed from locked %0d times", status_differs));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "lapel_lock_detect_tb failed");

@@ -245,6 +245,7 @@ module lapel_top_tb;
     realtime start;
     realtime searched;
     logic [15:0] status;
+    logic        detected;
     int count;
 
     // reset, then channel 25.6 written during the bias wait
@@ -311,11 +312,16 @@ module lapel_top_tb;
     expect_lock(25.6, start, "N 25.6 after enable");
 
     // duty settings reach the sequencer, and the restorer can be switched off
+    // detection takes one sequencer cycle a test, so det is watched rather than sampled
     write_register(4'd4, 16'h00f5);
-    repeat (20) @(posedge ref_clk);
-    check(dut.sequencer_code == 4'd5 && dcc_trim == 2'd3 && dcc_det,
-          $sformatf("duty code %0d, trim %0d and det %b after a redetect with forced trim",
-                    dut.sequencer_code, dcc_trim, dcc_det));
+    detected = 1'b0;
+    repeat (20) begin
+      @(posedge ref_clk);
+      detected |= dcc_det;
+    end
+    check(dut.sequencer_code == 4'd5 && dcc_trim == 2'd3 && detected,
+          $sformatf("duty code %0d, trim %0d and det seen %b after a redetect with forced trim",
+                    dut.sequencer_code, dcc_trim, detected));
     read_register(4'd4, status);
     check(status == 16'h00e5, $sformatf("DUTY reads %h", status));
     write_register(4'd5, 16'h0001);
