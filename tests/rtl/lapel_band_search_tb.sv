@@ -25,7 +25,10 @@ module lapel_band_search_tb;
 
   lapel_band_search dut (.*);
 
-  always #4000 clk = !clk;
+  // the reference stops low while reference_running is low, on its own time line
+  bit reference_running = 1'b1;
+
+  always #4000 if (reference_running || clk) clk = !clk;
 
   task automatic check(input bit condition, input string text);
     if (condition) begin
@@ -86,6 +89,10 @@ module lapel_band_search_tb;
     if ($realtime - last_band_change < 256000.0) early_windows++;
   end
 
+  int windows = 0;
+
+  always @(posedge dut.window) windows++;
+
   function automatic logic [12:0] target_for(input real hz);
     return 13'($rtoi(hz / ReferenceHz * 256.0 + 0.5));
   endfunction
@@ -128,6 +135,38 @@ module lapel_band_search_tb;
     check(!fail, $sformatf("%s: cal_fail raised for a reachable target", name));
     check(took <= ((nearest >= 14) ? EdgeSearchLimitPs : SearchLimitPs),
           $sformatf("%s: search took %.2f us", name, took / 1.0e6));
+  endtask
+
+  // The reference stops for a time just after a rising edge, 100 cycles into the last count
+  // window. The window must be counted once more than without the stop, and the band kept.
+  task automatic expect_recount(input real hz, input realtime stop, input string name);
+    realtime took;
+    logic [3:0] clean_band;
+    int clean_windows;
+    int stopped_windows;
+
+    windows = 0;
+    search(hz, took);
+    clean_band = band;
+    clean_windows = windows;
+
+    windows = 0;
+    fork
+      search(hz, took);
+      begin
+        wait (dut.state == 3'd2 && dut.bit_index == 2'd0);
+        repeat (100) @(posedge clk);
+        reference_running = 1'b0;
+        #(stop);
+        reference_running = 1'b1;
+      end
+    join
+    stopped_windows = windows;
+    $display("%s: target %.1f MHz, band %0d (%0d without the stop), fail %b, %0d windows (%0d), %.2f us",
+             name, hz / 1.0e6, band, clean_band, fail, stopped_windows, clean_windows, took / 1.0e6);
+    check(done && !fail && band == clean_band, $sformatf("%s: band %0d, %0d without the stop", name, band, clean_band));
+    check(stopped_windows == clean_windows + 1,
+          $sformatf("%s: %0d windows, %0d without the stop", name, stopped_windows, clean_windows));
   endtask
 
   task automatic expect_fail(input real hz, input int edge_band, input string name);
@@ -178,6 +217,12 @@ module lapel_band_search_tb;
     expect_fail(band_hz(0) + 400.0e6, 0, "400 MHz over band 0");
     expect_fail(band_hz(15) - 60.0e6, 15, "60 MHz under band 15");
     expect_fail(band_hz(15) - 400.0e6, 15, "400 MHz under band 15");
+
+    // reference gaps in a count window: one missed edge, 100 ns and 3 us
+    expect_recount(band_hz(7) + 15.0e6, 14000.0, "one missed reference edge");
+    expect_recount(band_hz(7) + 15.0e6, 100000.0, "reference stopped 100 ns");
+    expect_recount(band_hz(7) + 15.0e6, 3.0e6, "reference stopped 3 us");
+    expect_recount(band_hz(0) + 10.0e6, 14000.0, "one missed edge on band 0");
 
     // a search cut short and started again
     @(negedge clk);

@@ -293,6 +293,12 @@ module lapel_top_tb;
     $display("reference stopped: lock fell %.1f ns later", ($realtime - start) / 1000.0);
     check(!lock && $realtime - start <= 64000.0,
           $sformatf("reference stopped: lock fell %.1f ns later", ($realtime - start) / 1000.0));
+
+    // STATUS is read without a reference edge, since its read port needs none
+    reg_address = 4'd6;
+    #1;
+    check(!reg_read_data[0] && !reg_read_data[7] && !dcc_out_en && !dcc_ready,
+          $sformatf("reference stopped: STATUS reads %b, out_en %b, ready %b", reg_read_data[8:0], dcc_out_en, dcc_ready));
     #2000000;
     ref_running = 1'b1;
     expect_lock(25.6, $realtime, "N 25.6 after the reference returned");
