@@ -31,7 +31,8 @@ module lapel_band_search (
   localparam logic signed [15:0] UpShortfallLimit = 16'sd58 - OneCount;
   localparam logic signed [15:0] DownShortfallLimit = 16'sd73 - OneCount;
 
-  // Windows abandoned in one search before it gives up and flags a failure.
+  // A search that has abandoned this many windows flags a failure, so that a reference that
+  // keeps dropping edges, or a divider over 250 MHz, cannot hold it for ever.
   localparam int RetryLimit = 15;
 
   typedef enum logic [2:0] {
@@ -63,10 +64,10 @@ module lapel_band_search (
 
   // divider domain count
   // A reference that misses an edge freezes the window's timer while the count runs on, so a
-  // window with a gap is marked and counted again. The gap is two divider cycles in a row with
-  // no reference edge seen (a gap of over 3 divider cycles, 1.6 to 2.1 reference periods over
-  // the divider's 178 to 240 MHz in the search). A whole period spans at most 1.92 divider
-  // cycles, so the mark never fires on a running reference below 250 MHz.
+  // window with a gap is marked and counted again. The mark is set by two divider cycles in a
+  // row that see no reference edge. Every gap of three divider cycles or more sets it (1.6 to
+  // 2.1 reference periods with the divider at 240 to 178 MHz), and a running reference never
+  // does while the divider stays under 250 MHz, where a period spans under two divider cycles.
   logic [1:0] window_sync;
   logic       window_last;
   logic [9:0] count;

@@ -114,7 +114,8 @@ module lapel_startup (
       if (state == SEARCH) band <= band_override_enable ? band_override : search_band;
 
       // losses of lock
-      held <= (state == LOCKED && next_state == LOCKED && held != 16'(HeldCycles - 1)) ? held + 16'd1 : 16'd0;
+      if (state == LOCKED && next_state == LOCKED && held != 16'(HeldCycles - 1)) held <= held + 16'd1;
+      else held <= 16'd0;
       if (channel_write || next_state == OFF || held == 16'(HeldCycles - 1)) begin
         lost_once <= 1'b0;
       end else if (state == LOCKED && next_state == RESTART) begin
