@@ -13,9 +13,9 @@ module lapel_lock_detect (
   // A loop pinned 10 MHz off slips one divider cycle in about 320 reference cycles, so it
   // reaches a difference of two within 640 cycles of any restart. Lock needs 768 quiet cycles
   // so that such a loop never reads as locked. A window of W cycles lets a loop pinned under
-  // 2·N·f_ref/W = 2·f_vco/W off read as locked for a while, which is 7.4 to 9.7 MHz at the edge
-  // bands (2.85 to 3.72 GHz) for W = 768. The band search flags every target that could leave
-  // a loop pinned inside that bound.
+  // 2 f_vco / W off read as locked for a while, 7.4 to 9.7 MHz over the edge bands (2.85 to
+  // 3.72 GHz) for W = 768. The band search flags every target that could leave a loop pinned
+  // inside that bound.
   localparam int LockCycles = 768;
   localparam int ReferenceQuietCycles = 4;
   localparam int DividerQuietCycles = 16;

@@ -28,7 +28,7 @@ Registers are 16 bits wide. Unlisted bits and addresses 8 to 15 read 0.
 | 7 | DETECT | [5:0] | read | 0 | Period found by the duty-cycle sequencer, in fine steps. |
 | | | [9:6] | read | 0 | Set and reset path correction, in half steps (two's complement). |
 
-Lock, `dcc_ready` and `dcc_cal_fail` reach STATUS through synchronisers, so they lag the outputs by two or three reference cycles. DETECT is copied while `dcc_ready` is high and keeps the last copy while it is low.
+Lock, `dcc_ready` and `dcc_cal_fail` reach STATUS through synchronisers, so they rise two or three reference cycles after the outputs. The lock and `dcc_ready` bits fall at once when the divider-domain lock falls, because their synchronisers are cleared asynchronously from it, so a stopped reference never leaves STATUS reading locked or ready. DETECT is copied while `dcc_ready` is high and keeps the last copy while it is low.
 
 To change channel, write FRACTION_LOW and FRACTION_HIGH first and CHANNEL last. A change to BAND takes effect at the next calibration, which a CHANNEL write starts. DUTY settings reach the sequencer within a few sequencer cycles. A new code takes effect at once, whereas trim force and value are applied at the next detection, so a trim change is normally written together with redetect.
 
@@ -51,9 +51,13 @@ The residual of the last step then picks between the last band counted and its n
 
 The count is made in the divider domain. Its window crosses from the reference domain through a two-flop synchroniser, and the window as seen by the divider domain returns through another, so the count is read only after it has stopped. A divider that never acknowledges a window counts as 0.
 
+A reference that misses edges freezes the window's timer while the divider goes on counting, and every missed period adds 1.4 to 1.9 counts. The divider domain therefore watches a toggle of the reference through its own two-flop synchroniser and marks a window in which two divider cycles in a row see no reference edge. Every gap of three divider cycles or more sets the mark (1.6 to 2.1 reference periods over the divider's 178 to 240 MHz in the search), and a running reference never sets it while the divider stays under 250 MHz. A marked window is abandoned and counted again after a new 32-cycle wait. After 15 abandoned windows in one search, calibration fails.
+
 ### Lock detection
 
 When the loop is released, a running count of reference edges minus divider edges is cleared. The reference edges are counted in a Gray counter on the reference clock, synchronised into the divider domain and subtracted there, so skew between the two clocks cannot drop or double an edge. Lock is declared after 768 reference cycles in which the count stays within ±1. Before lock, an excursion beyond ±1 clears the count and restarts the 768 cycles. After lock, a count of ±2 is a loss, and so is a reference that shows no edge for four divider cycles. A loss holds until the loop is released again.
+
+A window of W reference cycles lets a loop pinned less than 2·N·f_ref/W off read as locked for a while. For W = 768 the bound is 7.4 MHz at 2.85 GHz (band 15 at slow), 8.3 MHz at N 25.6 and 9.7 MHz at 3.72 GHz, so 7.4 to 9.7 MHz over the edge bands. The band search's failure limit below keeps every search from leaving a loop pinned inside it.
 
 The window is longer than the 256 cycles of the first plan because an oscillator pinned 10 MHz off moves the divider by only 0.39 MHz, one edge in about 320 reference cycles. Such a loop reaches a count of ±2 within 640 cycles of any restart, so a 256-cycle window could declare lock and a 768-cycle window never does. The longer window adds 4.1 µs to the lock time.
 
@@ -63,17 +67,23 @@ The window is longer than the 256 cycles of the first plan because an oscillator
 
 A CHANNEL write in any step after the bias wait, or a loss of lock, stops the loop (`lock` low, `p` = 0, `pump_hold` high) and starts a new band search. The sequencer also searches again if acquisition reaches its 4096-cycle limit, or if the divider stops while locked.
 
-Calibration fails when the search ends on band 0 or band 15 with the residual still more than one band step (4.9 counts) from the target. The sequencer then raises `cal_fail`, keeps the edge band with `pump_hold` high and `p` = 0, and does not release the loop, so lock is never reported while `cal_fail` is set. The next CHANNEL write clears `cal_fail` and searches again.
+Calibration fails when the search ends on an edge band and the shortfall to the target exceeds the least reach less one count. The count can read a whole count off, depending on the phase of the window, so a target left unflagged is within the least reach of the target's edge band, and the loop can reach it at every corner. The least reach is that of any band over the corners, 28.7 MHz up and 35.7 MHz down, both at slow (bench vco and bench model agree on both), so the limits are 20.5 MHz above band 0 and 27.8 MHz below band 15 at vmid. Band 0 itself reaches 51.3 MHz up at slow, so targets between the two are flagged although they could be reached. Every channel of the specified range (N 24.96 to 26.24) lies on bands 3 to 13 at every corner, far from either limit.
+
+Calibration also fails on a second loss of lock on the band that lost it last, with no CHANNEL write in between, because a loop pinned just past a band's reach would otherwise lock and lose for ever. Lock held for 65536 cycles (524 µs) forgets the first loss, so that a rare disturbance such as a reference glitch is searched again each time.
+
+On a failure the sequencer raises `cal_fail`, keeps the last band with `pump_hold` high and `p` = 0, and does not release the loop, so lock is never reported while `cal_fail` is set. The next CHANNEL write clears `cal_fail` and searches again.
 
 Clearing the loop enable turns off `bias_en` and the pump, stops the loop and holds `p` at 0. Clearing the restorer enable holds the duty-cycle sequencer in reset with `dcc_det` and `dcc_out_en` low. When it is set again, the sequencer starts from the reset settings and receives the current DUTY settings.
+
+The sequencer runs on the reference halved, so it cannot act while the reference is stopped. `dcc_out_en` and `dcc_ready` are therefore gated with the divider-domain lock and fall within a few divider cycles of the last reference edge. When the reference returns, the sequencer sees lock low and detects again once the loop has relocked.
 
 ## Tests
 
 | Testbench | Checks | Result |
 |---|---|---|
-| `tests/rtl/lapel_band_search_tb.sv` | every band centre and 10 MHz either side, N 24.96, 25.6 and 26.24, targets midway between bands, 25 MHz beyond either edge band (no failure), 60 and 400 MHz beyond either edge band (failure on the edge band), a search cut short, a dead divider, the settling wait before every window, and no band change during a window | 238 passed |
-| `tests/rtl/lapel_lock_detect_tb.sv` | lock after 768 to 784 cycles with a locked divider moved by ±1.25 ns each edge, 4000 cycles without a drop, a divider 10 MHz off either way that never locks, an oscillator 10 MHz off either way that never locks in 8000 cycles, loss when the divider drifts 1 MHz off, loss within five reference periods of a stopped reference and no return without a restart, a stopped divider, and skew swept over one reference period in 250 ps steps with no loss in 1500 cycles | 50 passed |
-| `tests/rtl/lapel_top_tb.sv` | the whole logic around a sampled phase-domain loop with the oscillator at 2.95 GHz plus 38 MHz for each band below band 15 and 170 MHz/V: lock at N 25.6 from reset within 20 µs, a retune from 24.96 to 26.24, a channel that no band reaches (`cal_fail`, no lock), loss of lock within 64 ns of a stopped reference and recovery, band override, loop disable, and DUTY settings reaching the sequencer | 74 passed |
+| `tests/rtl/lapel_band_search_tb.sv` | every band centre and 10 MHz either side, N 24.96, 25.6 and 26.24, targets midway between bands, 12 MHz above band 0 and 19 MHz below band 15 (no failure), 29, 60 and 400 MHz above band 0 and 36, 60 and 400 MHz below band 15 (failure on the edge band), one missed reference edge, a 100 ns and a 3 µs stop in the last count window (one more window than without the stop, same band), a search cut short, a dead divider, the settling wait before every window, and no band change during a window | 250 passed |
+| `tests/rtl/lapel_lock_detect_tb.sv` | lock after 768 to 784 cycles with a locked divider moved by ±1.25 ns each edge, 4000 cycles without a drop, a divider 10 MHz off either way that never locks, an oscillator 10 MHz off either way that never locks in 8000 cycles, loss when the divider drifts 1 MHz off, loss within five reference periods of a stopped reference and no return without a restart, a stopped divider, skew swept over one reference period in 250 ps steps with no loss in 1500 cycles, and `lock_status` equal to `locked` throughout | 52 passed |
+| `tests/rtl/lapel_top_tb.sv` | the whole logic around a sampled phase-domain loop with the oscillator at 2.95 GHz plus 38 MHz for each band below band 15 and 170 MHz/V: lock at N 25.6 from reset within 20 µs, a retune from 24.96 to 26.24, a channel that no band reaches (`cal_fail`, no lock), loss of lock within 64 ns of a stopped reference with STATUS lock and `dcc_ready`, `dcc_out_en` and `dcc_ready` low while it is stopped, recovery, band override, loop disable, and DUTY settings reaching the sequencer | 75 passed |
 | `tests/rtl/lapel_top_reset_tb.sv` | every output bit known during reset, from a reset that arrives before any clock edge, and for 300 reference cycles after release, at every register address; prints `reset_unknowns = N` and exits 0 | `reset_unknowns = 0` |
 | `tests/rtl/lapel_top_reset_strict_tb.sv` | the same testbench, failing when any output was unknown | `reset_unknowns = 0` |
 
