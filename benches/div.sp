@@ -19,7 +19,9 @@ LAPEL divider bench: mmd counts at 3.8 GHz, delay, high time, modulus loop and c
 .param ratio=16
 
 * supply of the loads and bias sources
-vddaux vddaux 0 {vdd}
+* Every run starts from zero with its supplies ramped in 0.5 ns (uic), because the TSPC cells and
+* the toggle flop have no unique operating point, and at ss and -40 C the operating point search fails.
+vddaux vddaux 0 pwl(0 0 0.5n {vdd})
 
 * oscillator buffer pair at the top band, 0.85 V common mode, 250 mV a side, 50 ohm
 vclkp clkp_src 0 sin(0.85 0.25 {fin} 0 0 0)
@@ -27,7 +29,7 @@ vclkn clkn_src 0 sin(0.85 -0.25 {fin} 0 0 0)
 
 * ratio 16 from the rails, its own supply so that its current can be read
 .if (ratio == 16)
-vdd16 vdd16 0 {vdd}
+vdd16 vdd16 0 pwl(0 0 0.5n {vdd})
 * bias_gen's 50 uA follows vdd and the rppd sheet resistance
 ib16 vddaux ibias16 dc {50u * vdd / 1.2 * 260 / rsh_rppd}
 rs16p clkp_src clkp16 50
@@ -41,7 +43,7 @@ croute16 div16 0 10f
 
 * ratio 31 from the rails
 .if (ratio == 31)
-vdd31 vdd31 0 {vdd}
+vdd31 vdd31 0 pwl(0 0 0.5n {vdd})
 ib31 vddaux ibias31 dc {50u * vdd / 1.2 * 260 / rsh_rppd}
 rs31p clkp_src clkp31 50
 rs31n clkn_src clkn31 50
@@ -55,7 +57,7 @@ croute31 div31 0 10f
 * p follows the flop through one gate, so that at fast it moves 0.21 ns after the edge, at the early
 * end of the window that mmd.sp states. The loop's modulator moves it about 0.1 ns after the edge.
 .if (ratio == 21)
-vddalt vddalt 0 {vdd}
+vddalt vddalt 0 pwl(0 0 0.5n {vdd})
 ibalt vddaux ibiasalt dc {50u * vdd / 1.2 * 260 / rsh_rppd}
 rsaltp clkp_src clkpalt 50
 rsaltn clkn_src clknalt 50
@@ -72,14 +74,15 @@ croutealt divalt 0 10f
 .control
 set num_threads=1
 
-* ratio 16, read up to its 11th rising edge (47.7 ns at slow)
-tran 5p 52n 0 5p
+* ratio 16, read up to its 12th rising edge (53.1 ns at slow)
+tran 5p 57n 0 5p uic
 set ratio16 = $curplot
 
-* counts over div_out cycles 2 to 10, as whole input periods between rising edges
+* counts over div_out cycles 3 to 11, as whole input periods between rising edges
+* The first cycles after the supply ramp start from an arbitrary state and can be short.
 let err16 = 0
-let k = 2
-while k <= 10
+let k = 3
+while k <= 11
   let kn = k + 1
   let ta = -1
   let tb = -1
@@ -127,15 +130,15 @@ meas tran idd avg i(vdd16) from=$&ta to=$&tb
 let iddma = -idd / 1m
 echo "idd_ma = $&iddma"
 
-* ratio 31, read up to its 11th rising edge (87.7 ns at slow)
+* ratio 31, read up to its 12th rising edge (96.5 ns at slow)
 alterparam ratio=31
 reset
-tran 5p 92n 0 5p
+tran 5p 101n 0 5p uic
 
-* counts over div_out cycles 2 to 10
+* counts over div_out cycles 3 to 11
 let err31 = 0
-let k = 2
-while k <= 10
+let k = 3
+while k <= 11
   let kn = k + 1
   let ta = -1
   let tb = -1
@@ -175,15 +178,15 @@ meas tran tc when cd31=0 rise=last to=$&tq
 let loop = (tm - tc) / 1p
 echo "loop_ps = $&loop"
 
-* ratio 21 and 26, read up to the 11th rising edge (67.4 ns at slow)
+* ratio 21 and 26, read up to the 12th rising edge (75.2 ns at slow)
 alterparam ratio=21
 reset
-tran 5p 72n 0 5p
+tran 5p 79n 0 5p uic
 
 * the toggle flop holds, until the next edge, the p set on this edge
 let erralt = 0
-let k = 2
-while k <= 10
+let k = 3
+while k <= 11
   let kn = k + 1
   let ta = -1
   let tb = -1

@@ -57,11 +57,11 @@ xs_rn s_n vdd vss rppd w=1u l=7u b=0                          ; 1.9 kohm
 
 * q to cmos
 xoq_tail toq ibias vss vss sg13_lv_nmos w=16u l=0.5u ng=4     ; 400 uA, slews oq_o in about 20 ps
-xoq_1 oq_d q_p toq vss sg13_lv_nmos w=6u l=0.13u ng=2         ; full switching on 0.33 V
+xoq_1 oq_d q_p toq vss sg13_lv_nmos w=6u l=0.13u ng=2         ; q swings 0.17 V at 3.8 GHz at ss, 125 C, and a wider pair steers little more but loads q
 xoq_2 oq_o q_n toq vss sg13_lv_nmos w=6u l=0.13u ng=2         ; as xoq_1
-xoq_p1 oq_d oq_d vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2       ; mirror pole near 15 GHz
-xoq_p2 oq_o oq_d vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2       ; 1:1 mirror
-xoq_i1p oq_b oq_o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      ; oq_o only falls to about 0.4 V, so the nmos is kept small
+xoq_p1 oq_d oq_d vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4      ; keeps oq_d near 0.5 V at ss, 125 C, so xoq_1 stays out of triode
+xoq_p2 oq_o oq_d vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4      ; 1:1 mirror
+xoq_i1p oq_b oq_o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      ; oq_o only falls to 0.25 V to 0.34 V, so the nmos is kept small
 xoq_i1n oq_b oq_o vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; see xoq_i1p
 xoq_i2p out oq_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2       ; clocks a whole tspc cell, about 20 fF
 xoq_i2n out oq_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2       ; as xoq_i2p
