@@ -112,12 +112,14 @@ duty-sweep: build
 	  DUTY_SWEEP=1 DUTY_JOBS=$(DUTY_JOBS) bash benches/duty/run.sh > $(DUTY_SWEEP_DIR)/figures.txt
 	cat $(DUTY_SWEEP_DIR)/figures.txt
 
-# block decks at the crossings of the sign-off ranges, summary in build/crossings/results.txt
+# block decks and bench duty at the crossings of the sign-off ranges, summary in
+# build/crossings/results.txt; CROSSINGS_BENCHES="div duty" runs those benches only
 CROSSINGS_JOBS ?= 2
+CROSSINGS_BENCHES ?=
 
 .PHONY: crossings
 crossings: build
-	CROSSINGS_JOBS=$(CROSSINGS_JOBS) bash benches/crossings.sh
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) CROSSINGS_BENCHES="$(CROSSINGS_BENCHES)" bash benches/crossings.sh
 
 # plots of the model fed by the model bench's parameter files, gnuplot installed when missing
 .PHONY: plots

@@ -2,11 +2,12 @@
 # Block decks at the crossings of the sign-off ranges. Run from the project root, as make crossings does.
 set -uo pipefail
 
-folder=build/crossings
+folder=${CROSSINGS_DIR:-build/crossings}
 config=$folder/crossings.toml
 runs=$folder/runs
 results=$folder/results.txt
 parallel=${CROSSINGS_JOBS:-2}
+only=${CROSSINGS_BENCHES:-}
 
 # name, process, vdd, temp, passives
 corners="slow_cold ss 1.14 -40 typ
@@ -14,20 +15,35 @@ fast_hot ff 1.14 125 typ
 ss_bcs ss 1.14 125 bcs
 ff_wcs ff 1.26 -40 wcs"
 
-# bench, deck, listed in signoff/lapel.toml, measures that may fail
-# The longest decks come first so that the parallel runs end close together. The restorer decks
+# bench, deck (- for a command bench), listed in signoff/lapel.toml, measures that may fail, corners
+# The longest runs come first so that the parallel runs end close together. The restorer decks
 # preset a time to -1 and count a measure that finds no edge as a missing edge or a bad cycle,
-# so those measures may fail without voiding the run.
-benches="vco benches/vco.sp yes -
-dcc_paths benches/dcc/paths.sp no t_up,t_down,peak
-div benches/div.sp yes -
-pump benches/pump.sp yes -
-pfd benches/pfd.sp no -
-dcc_outff benches/dcc/outff.sp no t_again
-ref_buf benches/ref_buf.sp no -
-dcc_div2 benches/dcc/div2.sp no -
-div2 benches/div2.sp no -
-bias_gen benches/bias_gen.sp no -"
+# so those measures may fail without voiding the run. Bench duty takes about 25 minutes of CPU a
+# corner, so it runs at the two crossings that bound the restorer's delay lines.
+benches="duty - yes - fast_hot,slow_cold
+vco benches/vco.sp yes - all
+dcc_paths benches/dcc/paths.sp no t_up,t_down,peak all
+div benches/div.sp yes - all
+pump benches/pump.sp yes - all
+pfd benches/pfd.sp no - all
+dcc_outff benches/dcc/outff.sp no t_again all
+ref_buf benches/ref_buf.sp no - all
+dcc_div2 benches/dcc/div2.sp no - all
+div2 benches/div2.sp no - all
+bias_gen benches/bias_gen.sp no - all"
+
+# bench and corner of every run, CROSSINGS_BENCHES (names, space separated) picks benches
+pairs=$(while read -r bench _ _ _ at; do
+  [[ -n $only && " $only " != *" $bench "* ]] && continue
+  while read -r corner _; do
+    [[ $at == all || ,$at, == *,$corner,* ]] && echo "$bench $corner"
+  done <<< "$corners"
+done <<< "$benches")
+[[ -n $pairs ]] || { echo "crossings: CROSSINGS_BENCHES names no bench of this script" >&2; exit 1; }
+
+# stretch rows of the locked limits, whose miss is reported without failing the run
+stretch=$(awk '/^\[\[/ { name = "" } $1 == "name" { name = $3 } $1 == "stretch" && $3 == "true" { gsub(/"/, "", name); print name }' \
+  signoff/lapel.limits.toml | paste -sd ' ')
 
 run_one() {
   local bench=$1 corner=$2
@@ -60,7 +76,7 @@ mkdir -p "$folder"
       done
     fi
   done <<< "$corners"
-  while read -r bench deck listed may_fail; do
+  while read -r bench deck listed may_fail _; do
     [[ $listed == yes ]] && continue
     echo
     echo '[[bench]]'
@@ -75,11 +91,7 @@ signoff validate "$config" || exit 1
 rm -rf "$runs" "$results"
 mkdir -p "$runs"
 start=$(date +%s)
-while read -r bench _; do
-  while read -r corner _; do
-    echo "$bench $corner"
-  done <<< "$corners"
-done <<< "$benches" | xargs -P "$parallel" -n 2 bash "$0" run
+xargs -P "$parallel" -n 2 bash "$0" run <<< "$pairs"
 wall=$(( $(date +%s) - start ))
 
 # figures of one run: name = value, a repeated name as its least and greatest value, and the
@@ -126,7 +138,7 @@ echoes() {
   grep -E "^($words)[ \t]" "$log" | grep -Ev '^[A-Za-z_][A-Za-z0-9_]*[ \t]*=' || true
 }
 
-# the corner that signoff wrote into the deck
+# the corner that signoff wrote into the deck, or into a command bench's header
 corner_applied() {
   local deck=$1 process=$2 vdd=$3 temp=$4 passives=$5
   grep -q "cornerMOSlv.lib mos_$process\$" "$deck" \
@@ -142,8 +154,10 @@ failures=0
 total_cpu=0
 table=""
 details=""
-while read -r bench deck _; do
-  while read -r corner process vdd temp passives; do
+while read -r bench corner; do
+  deck=$(awk -v b="$bench" '$1 == b { print $2 }' <<< "$benches")
+  read -r _ process vdd temp passives < <(awk -v c="$corner" '$1 == c' <<< "$corners")
+  {
     out=$runs/${bench}_$corner
     rc=$(cat "$out.rc" 2> /dev/null || echo none)
     read -r run_wall user system 2> /dev/null < "$out.time" || { run_wall=0; user=0; system=0; }
@@ -151,18 +165,34 @@ while read -r bench deck _; do
     total_cpu=$(( total_cpu + cpu ))
     run_folder=$(ls -d "$out"/spec/"$bench"/*/ 2> /dev/null | head -n 1)
     run_folder=${run_folder%/}
-    found=$(figures "$run_folder/run.log" "$run_folder/post.log")
+    if [[ $deck == - ]]; then
+      log=$run_folder/command.log
+      header=$run_folder/header.spice
+    else
+      log=$run_folder/run.log
+      header=$run_folder/run.sp
+    fi
+    found=$(figures "$log" "$run_folder/post.log")
     rows=$(grep '^row ' "$out.log" 2> /dev/null)
-    missed=$(grep -E '^row [^,]+, missed' <<< "$rows" | sed 's/^row \([^,]*\),.*/\1/' | paste -sd ' ')
+    missed_all=$(grep -E '^row [^,]+, missed' <<< "$rows" | sed 's/^row \([^,]*\),.*/\1/' | paste -sd ' ')
+    missed=""
+    stretch_missed=""
+    for name in $missed_all; do
+      if [[ " $stretch " == *" $name "* ]]; then
+        stretch_missed+="${stretch_missed:+ }$name"
+      else
+        missed+="${missed:+ }$name"
+      fi
+    done
     unmeasured=$(grep -E '^row [^,]+, not measured' <<< "$rows" | sed 's/^row \([^,]*\),.*/\1/' | paste -sd ' ')
 
     if [[ $rc != 0 && $rc != 1 ]]; then
       status="failed, signoff sim exit $rc"
-    elif [[ -z $run_folder || ! -r $run_folder/run.log ]]; then
+    elif [[ -z $run_folder || ! -r $log ]]; then
       status="failed, no run"
     elif ! grep -qv ' = no value' <<< "$found"; then
       status="failed, no figures"
-    elif ! corner_applied "$run_folder/run.sp" "$process" "$vdd" "$temp" "$passives"; then
+    elif ! corner_applied "$header" "$process" "$vdd" "$temp" "$passives"; then
       status="failed, the deck does not hold the corner"
     elif [[ -n $unmeasured ]]; then
       status="failed, not measured: $unmeasured"
@@ -170,6 +200,8 @@ while read -r bench deck _; do
       status="failed, missed: $missed"
     elif [[ $rc != 0 ]]; then
       status="failed, run fault"
+    elif [[ -n $stretch_missed ]]; then
+      status="rows met, stretch missed: $stretch_missed"
     elif [[ -n $rows ]]; then
       status="rows met"
     else
@@ -180,17 +212,20 @@ while read -r bench deck _; do
     table+=$(printf '%-10s %-10s %6s %6s  %s' "$bench" "$corner" "$cpu" "${run_wall%.*}" "$status")$'\n'
     details+=$'\n'"$bench at $corner: $status"$'\n'
     details+="  log $out.log"$'\n'
-    [[ -n $run_folder ]] && details+="  $(head -n 1 "$run_folder/run.sp" 2> /dev/null)"$'\n'
+    [[ -n $run_folder ]] && details+="  $(head -n 1 "$header" 2> /dev/null)"$'\n'
     details+=$(grep -v -e '^row ' -e '^Not a sign-off' "$out.log" 2> /dev/null | sed 's/^/  signoff: /')$'\n'
     [[ -n $rows ]] && details+=$(sed 's/^/  /' <<< "$rows")$'\n'
     [[ -n $found ]] && details+=$(sed 's/^/  figure /' <<< "$found")$'\n'
-    lines=$(echoes "$deck" "$run_folder/run.log")
-    [[ -n $lines ]] && details+=$(sed 's/^/  echo /' <<< "$lines")$'\n'
-  done <<< "$corners"
-done <<< "$benches"
+    if [[ $deck != - ]]; then
+      lines=$(echoes "$deck" "$log")
+      [[ -n $lines ]] && details+=$(sed 's/^/  echo /' <<< "$lines")$'\n'
+    fi
+  }
+done <<< "$pairs"
 
 {
-  echo "make crossings, $(date -u +%Y-%m-%d), $parallel runs at a time, $wall s wall, $total_cpu s cpu summed over runs"
+  echo "make crossings, $(date -u +%Y-%m-%d), commit $(git rev-parse --short HEAD 2> /dev/null || echo unknown), $parallel runs at a time, $wall s wall, $total_cpu s cpu summed over runs"
+  [[ -n $only ]] && echo "benches: $only"
   echo
   printf '%-10s %-10s %6s %6s  %s\n' bench corner cpu_s wall_s status
   printf '%s' "$table"
