@@ -39,6 +39,11 @@ fi
 [[ -r $header ]] || fail "cannot read the header $header"
 [[ -r $netlist ]] || fail "cannot read the netlist $netlist"
 [[ -x $measure ]] || fail "$measure is missing; run make build first"
+# a nominal run would give every sample the same duty and a sigma of zero
+if [[ $bench == mismatch ]]; then
+  [[ -n ${SIGNOFF_SEED:-} ]] || fail "bench duty_mismatch runs only as a mismatch sample, and SIGNOFF_SEED is empty"
+  grep -qi '^\.lib .*_mismatch' "$header" || fail "the header $header loads no mismatch models"
+fi
 for cell in $cells; do
   grep -qi "^\.subckt $cell " "$netlist" || fail "the netlist $netlist holds no $cell"
 done
