@@ -47,7 +47,7 @@ Each control of dcc_restorer comes in both polarities (x and xb). The groups are
 
 ## Sequencer
 
-rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. Controls change on the rising edge. Every detector output and the output counter pass a two-flop synchroniser whose first flop samples on the falling edge, 8 ns after the change (the detectors settle within 6 ns), and whose second flop samples on the next rising edge. The decision is taken on the rising edge after that, so each test takes two cycles with its controls held. The output flop's data (out_en) stays low until the setting is made and the offset check has passed.
+rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. Controls change on the rising edge. One flop takes every detector output and the output counter on the falling edge, 8 ns after the change (the detectors settle within 6 ns), and the next rising edge decides on it, so each test holds its controls for one cycle. A second synchroniser flop is not used: a detector output only toggles while the period sits within jitter of a decision boundary, where either answer lies within the quantisation, and the flop has about 8 ns to resolve. The first decision after reset waits for a falling-edge sample taken after reset release. The output flop's data (out_en) stays low until the setting is made and the offset check has passed.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -61,7 +61,7 @@ rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. Controls change on the rising e
 | det, line_en[3:0], mux1_sel[3:0], mux2_sel[3:0], fine_load[2:0], half_step, trim[1:0], out_en | out | restorer controls, one polarity |
 | ready | out | the output carries the coded duty and has been seen to toggle |
 | cal_fail | out | the offset check never saw the reset, and the output is held low |
-| period[5:0], offset[3:0] | out | P = {Bc, Bf} and the correction in half steps, for status |
+| period[5:0], offset[3:0] | out | P = {Bc, Bf} and the path correction at one period in quarter fine steps, for status |
 
 | State | Test | Decision |
 |---|---|---|
@@ -69,21 +69,21 @@ rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. Controls change on the rising e
 | COARSE | MUX1 at quarter q | Bc = 4q + (early outputs) - 1 |
 | FINE_MID | tap Bc with two fine loads | test three loads if early, else one |
 | FINE_LAST | tap Bc with one or three loads | Bf |
-| CAL | generation with the output held low, D around one period in half steps | first setting whose reset pulse misses the next set edge, or FAIL |
+| CAL | generation with the output held low, D around one period in half steps | the boundary between the last two settings, where the reset pulse stops overlapping the next set edge, or FAIL |
 | RUN | generation | follows the code each cycle, and raises ready once the count changes |
 | FAIL | generation with the output held low | none until a rising edge of redetect or lock |
 
-The period reads by truncation as P = {Bc[3:0], Bf[1:0]} fine steps, so it is taken as P + 1/2. The delay is set in half steps as D2 = round(code (2P + 1) / 16) + E, with the product formed by shifts and adds. D is D2 / 2 rounded up, and the half step on the matching line takes back half a step when D2 is odd.
+The period reads by truncation as P = {Bc[3:0], Bf[1:0]} fine steps, so it lies between P and P + 1. The check in CAL reads it again through the reset path, and gives the correction C in quarter steps. The delay is set in half steps as D2 = round(code (4P + 2 + C) / 32), with the product formed by shifts and adds. D is D2 / 2 rounded up, and the half step on the matching line takes back half a step when D2 is odd.
 
-The CAL state steps D2 from 2P + 1, one half step a test for at most four steps, and finds E2, the first setting at which the reset pulse no longer overlaps the next set edge, less 2P + 1. The truth lies half a step below that, so E = E2 - 1 when E2 is 2 or more, E = E2 when E2 is -1 or less, and E = 0 otherwise. The output is thus corrected only for offsets of more than half a fine step. A walk downwards that reaches -4 half steps without cal ever reading 1 means that no reset reached the output flop (or that it is later than the walk can reach). The sequencer then enters FAIL and raises cal_fail instead of RUN. A reset first seen at the last step still calibrates, with E = -3.
+The CAL state steps the setting from 2P + 1 half steps, one half step a test for at most four steps, until the cal detector changes its answer. The boundary lies between the last two settings, so C is set to their midpoint: C = 2E - 1 after a walk upwards that first reads 0 at E half steps, and C = 2E + 1 after a walk downwards that first reads 1 at E. C is odd and lies between -7 and 7. The reset path's lateness grows with its delay in the restorer (about 11 ps at code 5 and 28 ps at one period at tt), so a correction measured at one period is folded into the period rather than added to every code, and scales with the code. A walk downwards that reaches -4 half steps without cal ever reading 1 means that no reset reached the output flop (or that it is later than the walk can reach). The sequencer then enters FAIL and raises cal_fail instead of RUN. A reset first seen at the last step still calibrates, with C = -7.
 
-RUN raises out_en at once and ready only after the synchronised count differs from its value one cycle before. Both compared samples are taken at least 8 ns after out_en rises, so the first comparison comes three cycles into RUN. A counter is used rather than a sample of the output, because at N = 26 the word clock is exactly 13 sequencer periods and a synchronised sample of the output reads one level every cycle. The count advances N/2 steps a sequencer period, so it is blind only when N is a multiple of 8, which is outside the channel range of 24.96 to 26.24. A stuck output never raises ready.
+RUN raises out_en at once and ready only after the sampled count differs from its value one cycle before. Both compared samples are taken at least 8 ns after out_en rises, so the first comparison comes two cycles into RUN. A counter is used rather than a sample of the output, because at N = 26 the word clock is exactly 13 sequencer periods and a synchronised sample of the output reads one level every cycle. The count advances N/2 steps a sequencer period, so it is blind only when N is a multiple of 8, which is outside the channel range of 24.96 to 26.24. A stuck output never raises ready.
 
-With a forced trim, detection takes four tests and CAL two to five, so RUN starts 12 to 18 cycles after reset release. Ready follows 3 to 5 cycles later for N from 24.96 to 26.24 (3 or 4 from N = 25). Each step of the trim search adds two cycles. The typical case (trim 0, P = 55, matched paths) is in RUN after 12 cycles and ready after 15 to 16 (240 to 256 ns).
+With a forced trim, detection takes four tests and CAL two to five, so RUN starts 6 to 9 cycles after the first falling edge after reset release. Ready follows two or three cycles later for N from 24.96 to 26.24. Each step of the trim search adds a cycle. The typical case (trim 0, P = 55, matched paths) is in RUN after 6 cycles and ready after 8 (128 ns).
 
 A rising edge of redetect or lock starts detection again at TRIM, which clears ready, out_en and cal_fail. The lock input is registered, so out_en and ready fall at the first rising edge of clk after lock falls.
 
-tests/rtl/lapel_dcc_seq_tb.sv checks the setting against code/16 of the period for tau_c from 83.3 to 124.8 ps in 0.5 ps steps and all seven codes, within 23 ps, with ideal detectors that read unknown for 6 ns after each change. It also covers reset and set path skews of 18 and 30 ps either way, a reset seen only at the last CAL step, the trim search, a forced trim, re-detection on command and on lock, loss of lock after ready and during detection, a stuck output, a missing reset, the output at N = 26, 25 and 24.96 from eight starting phases each, and known outputs after reset with every input unknown.
+tests/rtl/lapel_dcc_seq_tb.sv checks the setting against code/16 of the period for tau_c from 83.3 to 124.8 ps in 0.5 ps steps and all seven codes, within 23 ps, with ideal detectors that read unknown for 6 ns after each change. It also covers a reset path slower or faster than the set path by 1.25 and 2.5 % of its delay over the trimmed range of tau_c, a reset seen only at the last CAL step, a reset out of the walk's reach, detectors that change their answer on every REF edge at five decision boundaries (taps 8, 12 and 13 at one period, the fine test and the check), the trim search, a forced trim, re-detection on command and on lock, loss of lock after ready and during detection, a stuck output, a missing reset, the output at N = 26, 25 and 24.96 from eight starting phases each with ready two or three cycles into RUN, and known outputs after reset with every input unknown.
 
 ## Bench
 
@@ -99,6 +99,7 @@ The sign-off case has two passes. After the first, the stepper raises swap, a da
 | in70_detect | sweep | 70 % | searched | 5 to 11 |
 | trim0 to trim3 | sweep | 30 % | forced to 0 to 3 | 5, 8 and 11 |
 | in50 | sweep | 50 % | forced to 0 | 5 and 11 |
+| in50_code8 | bench duty_mismatch | 50 % | searched | 8, one cycle |
 
 Case in50 checks the pulse widths on the set and reset lines, where the window is tightest: at code 5 the set line must be low again by the reset edge, and at code 11 the reset line must be low again by the next set edge. A 30 % input cuts the one-shot's pulse to its own 375 ps high time and can hide a pulse that is too wide. The case matters most at slow, where tau_c is largest.
 
@@ -114,10 +115,12 @@ The sign-off run prints these figures.
 | set_width_min_ps, set_width_max_ps | least and largest pulse width at `set` over every code window |
 | reset_width_min_ps, reset_width_max_ps | the same at `rst` |
 | cal_fail | 1 when the sequencer ended in FAIL |
-| trim_code, period_steps, offset_half_steps | trim, P and E as the sequencer found them |
+| trim_code, period_steps, offset_half_steps | trim, P and the path correction at one period (C / 2) as the sequencer found them |
 | supply_ma, power_mw | restorer supply, averaged over the code-8 cycle at 30 % |
 | cpu_s | CPU time of the cases, ngspice and Icarus together |
 | run_s | wall time of the bench |
+
+Bench duty_mismatch runs case in50_code8 alone, and is described in benches/duty_mismatch/README.md.
 
 The sweep prints, for each case, duty_error_CASE_pts, ready_CASE_ns, set_width_min_CASE_ps, set_width_max_CASE_ps, reset_width_min_CASE_ps, reset_width_max_CASE_ps, cal_fail_CASE, trim_code_CASE, period_steps_CASE and offset_half_steps_CASE, then cpu_s and run_s. The figures of in50 at slow stand for the pulse-width check.
 
@@ -129,13 +132,14 @@ The largest time step is 10 ps, with `set xtrtol=7` in the deck. It does not mee
 
 ## Running
 
-Sign-off runs the sign-off case alone (`signoff sim signoff/lapel.toml duty --corner tt` for one corner). It simulates about 580 ns and takes about 56 minutes of CPU at tt. `make duty-sweep DUTY_CORNER=slow` runs the sweep at one corner, two cases at a time (DUTY_JOBS). Its cases take 35 to 55 minutes of CPU each at tt. It takes longer than sign-off allows the bench, so signoff only writes the corner's header, netlist and .spiceinit to build/duty-sweep/CORNER/corner, and the cases run beside it in the same environment. The figures are left in build/duty-sweep/CORNER/figures.txt, to be recorded in doc/notes/duty-sweep.md.
+Sign-off runs the sign-off case alone (`signoff sim signoff/lapel.toml duty --corner tt` for one corner). It simulates about 420 ns, ready included, and took 942 to 1024 s of CPU a corner with the three corners side by side and other work on the machine (doc/notes/duty-path-correction.md). Its time-out is 35 minutes. `make duty-sweep DUTY_CORNER=slow` runs the sweep at one corner, two cases at a time (DUTY_JOBS). Its cases took 35 to 55 minutes of CPU each at tt with the earlier two-cycle tests, and have not run with one-cycle tests. The sweep only has signoff write the corner's header, netlist and .spiceinit to build/duty-sweep/CORNER/corner, and its cases run beside it in the same environment. The figures are left in build/duty-sweep/CORNER/figures.txt, to be recorded in doc/notes/duty-sweep.md.
 
 For a hand run, set SIGNOFF_DIR to a run folder, SIGNOFF_HEADER to a corner header (the kit's .lib lines, `.temp` and `.param vdd`), SIGNOFF_NETLIST to the leaf cells concatenated, and SPICE_USERINIT_DIR to a folder with the kit's .spiceinit, then run `bash benches/duty/run.sh` from the project root.
 
 | Variable | Effect |
 |---|---|
 | DUTY_SWEEP | any value runs the sweep cases instead of the sign-off case |
+| first argument | mismatch runs case in50_code8 with the figures of bench duty_mismatch |
 | DUTY_CASES | runs only the named cases |
 | DUTY_JOBS | runs that many cases side by side, one ngspice thread each (1) |
 | DUTY_STEP | largest time step (10p) |
