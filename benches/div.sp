@@ -113,6 +113,55 @@ meas tran tc when cd=0 rise=last to=$&tq
 let tdiv = (t4 - tc) / 1p
 echo "clk_to_div_out_ps = $&tdiv"
 
+* first cell's converter, out1 over 20 of its cycles from the third div_out edge, and the least
+* peak of the q latch's differential swing that drives it
+let tstart = -1
+let tend = -1
+meas tran tstart when v(div16)=vhalf rise=3
+meas tran tend when v(div16)=vhalf rise=8
+let high_least = 1
+let high_most = 0
+let peak_least = 9
+let low_most = -9
+let k = 1
+while k <= 20
+  let ta = -1
+  let tb = -1
+  let tn = -1
+  meas tran ta when v(x16.out1)=vhalf rise=$&k from=$&tstart
+  meas tran tb when v(x16.out1)=vhalf fall=1 from=$&ta
+  meas tran tn when v(x16.out1)=vhalf rise=1 from=$&tb
+  meas tran peak max v(x16.out1) from=$&ta to=$&tb
+  meas tran low min v(x16.out1) from=$&tb to=$&tn
+  let high = tb - ta
+  if high < high_least
+    let high_least = high
+  end
+  if high > high_most
+    let high_most = high
+  end
+  if peak < peak_least
+    let peak_least = peak
+  end
+  if low > low_most
+    let low_most = low
+  end
+  let k = k + 1
+end
+let value = high_least / 1p
+echo "out1_high_min_ps = $&value"
+let value = high_most / 1p
+echo "out1_high_max_ps = $&value"
+echo "out1_peak_min_v = $&peak_least"
+echo "out1_low_max_v = $&low_most"
+meas tran qd_top max qd from=$&tstart to=$&tend
+meas tran qd_bottom min qd from=$&tstart to=$&tend
+let value = qd_top / 1m
+if -qd_bottom < qd_top
+  let value = -qd_bottom / 1m
+end
+echo "q_swing_min_mv = $&value"
+
 * div_out high time, compared with ratio 31's below
 let ta = -1
 let tb = -1
@@ -120,7 +169,7 @@ meas tran ta when v(div16)=vhalf rise=6
 meas tran tb when v(div16)=vhalf fall=1 from=$&ta
 let hi16 = tb - ta
 
-* supply current over ten output cycles
+* supply current over eight output cycles
 let ta = -1
 let tb = -1
 let idd = 0
