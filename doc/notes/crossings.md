@@ -11,10 +11,11 @@ Each sign-off corner moves process, supply, temperature and passives together, s
 
 ## Benches
 
-Every block deck runs at every corner. The command benches (loop, duty, model) take 15 to 50 CPU minutes a corner and are not run, so the restorer is covered by its three decks in benches/dcc.
+Every block deck runs at every corner. Bench duty, the restorer with its sequencer, takes about 25 minutes of CPU a corner and runs at fast_hot and slow_cold, where the restorer's lines are fastest and slowest. The loop and model benches take 15 to 50 CPU minutes a corner and are not run.
 
 | Bench | Deck | Blocks | Rows |
 |---|---|---|---|
+| duty | benches/duty/run.sh (fast_hot and slow_cold only) | dcc_restorer with the sequencer in Icarus, one case from reset at a 30% then a 70% input | duty_accuracy, duty_ready (stretch) |
 | vco | benches/vco.sp | vco, vco_buf, loop_filter on vctrl, and the first div23_cml and div2_tspc as loads | vco_low_end, vco_high_end, band_overlap, oscillator_stress |
 | div | benches/div.sp | div23_cml and div23 in the mmd | divider_ratio_16, divider_ratio_31 |
 | pump | benches/pump.sp | pump, with bias_gen, ref_buf, pfd and loop_filter in the locked run | reference_spur |
@@ -26,13 +27,13 @@ Every block deck runs at every corner. The command benches (loop, duty, model) t
 | dcc_div2 | benches/dcc/div2.sp | dcc_div2 behind dcc_buf | none |
 | dcc_outff | benches/dcc/outff.sp | dcc_outff, dcc_count | none |
 
-The detector flops (dcc_tspc) load the lines in dcc_paths, but detection itself is not run by any of the three decks.
+The detector flops (dcc_tspc) load the lines in dcc_paths, but detection itself is run only by bench duty.
 
 ## Running
 
-`make crossings` builds the tools, writes build/crossings/crossings.toml and runs `signoff sim` once for each bench and corner, each in its own folder under build/crossings/runs. CROSSINGS_JOBS (default 2) sets how many runs share the machine, and each run uses one ngspice thread. The configuration includes signoff/lapel.toml, adds the four corners and the decks that sign-off does not list, and is never placed in signoff/, because CI runs every configuration there.
+`make crossings` builds the tools, writes build/crossings/crossings.toml and runs `signoff sim` once for each bench and corner, each in its own folder under build/crossings/runs. CROSSINGS_JOBS (default 2) sets how many runs share the machine, and each run uses one ngspice thread. CROSSINGS_BENCHES runs only the benches that it names (for example `make crossings CROSSINGS_BENCHES="div duty"`), and CROSSINGS_DIR moves the folder. The configuration includes signoff/lapel.toml, adds the four corners and the decks that sign-off does not list, and is never placed in signoff/, because CI runs every configuration there.
 
-build/crossings/results.txt holds, for each run, the corner line that signoff wrote at the top of the deck, every figure the deck printed (a repeated name as its range), the echo lines that carry counts without a `name = value` form, and the verdict of each row. A run fails if signoff reports a fault, if a row is missed or not measured, if no figure was printed, or if the deck does not hold the corner's models, temperature and supply. Every run is made before the target exits, and it exits non-zero if any run failed.
+build/crossings/results.txt starts with the date and commit, and holds, for each run, the corner line that signoff wrote at the top of the deck (of bench duty, its header), every figure the run printed (a repeated name as its range), the echo lines that carry counts without a `name = value` form, and the verdict of each row. A run fails if signoff reports a fault, if a row is missed or not measured, if no figure was printed, or if the deck does not hold the corner's models, temperature and supply. A stretch row that is missed (duty_ready) is listed in the run's status but does not fail it. Every run is made before the target exits, and it exits non-zero if any run failed.
 
 The restorer decks preset a time to -1 and count a measure that finds no edge as a missing edge or a bad cycle. The configuration lists those measures under may_fail (t_up, t_down and peak in dcc_paths, t_again in dcc_outff), because signoff would otherwise void the run. dcc_paths always has failed t_up measures, because it also searches tap 16 on the shortest setting, where no edge is expected.
 
@@ -40,10 +41,12 @@ The restorer decks preset a time to -1 and count a measure that finds no edge as
 
 One run of `make crossings CROSSINGS_JOBS=4` on 2026-12-21 at commit 375a583, on the schematic with estimated wire loads, beside other simulations on the 8-core machine. It took 1810 s of wall time and 7237 s of CPU summed over the 40 runs (vco about 580 s a corner, dcc_paths 500 s, div 250 s, pump 190 s, pfd 130 s, the rest under 90 s). Two runs failed, both of bench div. Every run's deck carried the corner's MOS, resistor, capacitor and HBT libraries, temperature and supply.
 
+After the converter of div23_cml and the divider bench were mended, bench div was run again with `make crossings CROSSINGS_BENCHES=div` at commit 4cf54f5 (2 runs at a time, 256 s of wall time, 445 s of CPU, 109 s to 115 s a corner), and every divider row and figure below comes from that run. All four runs met their rows.
+
 | Bench | slow_cold | fast_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
 | vco | rows met | rows met | rows met | rows met |
-| div | failed, rows not measured | rows met | failed, rows not measured | rows met |
+| div (commit 4cf54f5) | rows met | rows met | rows met | rows met |
 | pump | row met | row met | row met | row met |
 | pfd, ref_buf, bias_gen, div2, dcc_div2 | ran | ran | ran | ran |
 | dcc_paths | ran, no missing edge | ran, 5 missing edges | ran, no missing edge | ran, 1 missing edge |
@@ -51,7 +54,7 @@ One run of `make crossings CROSSINGS_JOBS=4` on 2026-12-21 at commit 375a583, on
 
 ### Rows
 
-The tt, slow and fast columns are those of the README. The README's pump figures were made before the pump's replica and the pump bench's vctrl load were changed, so they are not repeated here.
+The tt, slow and fast columns are those of the README, except the divider's, which come from bench div at commit 4cf54f5 with signoff/lapel.toml. The README's pump figures were made before the pump's replica and the pump bench's vctrl load were changed, so they are not repeated here.
 
 | Row | Limit | slow_cold | fast_hot | ss_bcs | ff_wcs | tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|
@@ -59,8 +62,8 @@ The tt, slow and fast columns are those of the README. The README's pump figures
 | vco_high_end, GHz | at least 3.28 | 3.588 | 3.575 | 3.720 | 3.472 | 3.593 | 3.483 | 3.718 |
 | band_overlap, % | at least 30 | 54.9 | 56.1 | 54.4 | 61.0 | 58.4 | 50.6 | 63.3 |
 | oscillator_stress, V | at most 1.6 | 1.309 | 1.230 | 1.268 | 1.363 | 1.300 | 1.227 | 1.417 |
-| divider_ratio_16, cycles | 0 | 0, run void | 0 | 9, run void | 0 | 0 | 0 | 0 |
-| divider_ratio_31, cycles | 0 | 0, run void | 0 | 9, run void | 0 | 0 | 0 | 0 |
+| divider_ratio_16, cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| divider_ratio_31, cycles | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | reference_spur, dBc | at most -40 | -64.5 | -64.1 | -61.4 | -66.7 | | | |
 
 The passives move the tuning range more than the transistors do. At ss_bcs the low end rises to 3.051 GHz, 69 MHz inside its limit, and at ff_wcs the high end falls to 3.472 GHz, 192 MHz inside.
@@ -79,10 +82,13 @@ The passives move the tuning range more than the transistors do. At ss_bcs the l
 | pump: up and down current at vmid, µA | 94.0, 94.0 | 95.0, 95.0 | 101.9, 101.9 | 96.1, 96.0 | |
 | pump: worst up and down mismatch, % | 0.11 | 0.92 | 2.71 | 0.08 | |
 | pump: oscillator gain at band 8, MHz/V | 168 | 178 | 169 | 166 | |
-| div: clock to div_out, ps | 768 | 552 | 887 | 453 | |
-| div: modulus loop, ps | 350 | 294 | 506 | 269 | |
-| div: supply current, mA | 1.36 | 1.50 | not read | 1.55 | |
-| div: alternating 21 and 26, cycles in error | no run | 0 | 9 | 0 | |
+| div: clock to div_out, ps | 741 | 538 | 779 | 447 | 564, 778, 432 |
+| div: modulus loop, ps | 355 | 311 | 366 | 280 | 314, 391, 260 |
+| div: supply current, mA | 1.37 | 1.51 | 1.46 | 1.55 | 1.52, 1.28, 1.79 |
+| div: alternating 21 and 26, cycles in error | 0 | 0 | 0 | 0 | 0, 0, 0 |
+| div: out1 high time of 526 ps, ps | 267 to 275 | 305 to 309 | 247 to 262 | 302 to 310 | 292 to 300, 278 to 284, 298 to 302 |
+| div: out1 least peak and largest low level, V | 1.16, -0.04 | 1.16, -0.01 | 1.16, -0.02 | 1.28, -0.02 | 1.23, -0.02; 1.16, -0.01; 1.29, -0.02 |
+| div: least differential peak of q, mV | 227 | 206 | 170 | 270 | 251, 174, 297 |
 | pfd: gain near zero and over ±200 ps, µA | 97.9, 95.6 | 96.3, 95.1 | 105.9, 104.2 | 100.6, 96.5 | |
 | pfd: up and down width at zero phase, ps | 417, 412 | 279, 279 | 431, 429 | 218, 217 | |
 | pfd: reset delay, ps | 230 | 148 | 234 | 117 | |
@@ -105,15 +111,13 @@ In dcc_div2 both outputs stay below 1.1 mV from 0.3 ns after det falls until it 
 
 ## Failures
 
-### Divider at ss_bcs
+### Divider at ss_bcs (mended)
 
-The mmd miscounts on every output cycle. Ratio 16 gives 28 input cycles, ratio 31 gives 32, and the alternating case about 24 and 40, so every count_err reads 9. div16 has only six rising edges in the 52 ns run, its later measures find nothing, and signoff voids the run, which leaves both divider rows not measured. The sign-off slow corner (the same transistors, supply and temperature with wcs passives) counts correctly.
+At commit 375a583 the mmd miscounted on every output cycle. Ratio 16 gave 28 input cycles, ratio 31 gave 32, and the alternating case about 24 and 40, so every count_err read 9, and signoff voided the run. The first cell's out1 carried narrow, low pulses that cell 2 missed. The 6 µm pmos mirror of the out converter left its input pair without headroom, and bcs passives raise its current by 11% (div-converter-mirror-headroom). The mirror is now 10 µm, out1 swings from rail to rail at every corner, and bench div counts correctly at ss_bcs.
 
-A copy of the ratio-16 part of the deck, with probes on the first cell, was run at ss_bcs and at slow. The CML latches of div23_cml toggle at both, with about ±0.2 V of differential swing. The converter output out1 does not. At slow its pulses are about 215 ps wide and reach 1.04 V to 1.14 V, and at ss_bcs they are about 165 ps wide, peak at 0.88 V and now and then shrink to runts of 0.75 V and 0.49 V, which cell 2 misses. The fault therefore lies in the CML-to-CMOS converter of div23_cml at 3.8 GHz with bcs passives. Which of its devices or levels moves with the passives has not been found. The block is not changed yet, and the failure stands in the pending list.
+### Divider at slow_cold (mended)
 
-### Divider at slow_cold
-
-The divider works, as ratios 16 and 31 count correctly (count_err_16 and count_err_31 are 0). The deck's operating points do not converge at ss and -40 °C. Each of the three runs falls back on ngspice's transient operating point, and in the third run (the alternating 21 and 26) that also fails, with the time step too small at node ibiasalt. That run has no data, its count_err_alt of 9 is not a measurement, and signoff voids the deck, so both divider rows read not measured. This is a convergence failure of the bench at this corner.
+At commit 375a583 ratios 16 and 31 counted correctly, but the deck's operating points did not converge at ss and -40 °C, and the run that alternates 21 and 26 had no data, so signoff voided the deck. Each run now starts from zero with a 0.5 ns supply ramp and counts from the third output cycle (div-bench-operating-point), and bench div meets both rows at slow_cold.
 
 ### Restorer lines at fast_hot and ff_wcs
 
