@@ -10,8 +10,8 @@ The CML swing is only 0.33 V, with its high level at vdd. When the loaded node f
 
 ## Fix
 
-A five-transistor amplifier (400 µA tail, pmos mirror) now drives an inverter with a small nmos, whose threshold sits near the middle of the 0.4 V to 1.1 V swing, and then a 6 µm/3 µm driver. The latch-to-out delay is 150 ps to 185 ps over the corners and the two edges are within 20 ps to 45 ps of each other. No faster converter was found that works at slow.
+A five-transistor amplifier (400 µA tail, pmos mirror) now drives an inverter with a small nmos, whose threshold sits near the middle of the 0.4 V to 1.1 V swing, and then a 6 µm/3 µm driver. The latch-to-out delay is 150 ps to 185 ps over the corners and the two edges are within 20 ps to 45 ps of each other. No faster converter was found that works at slow. The mirror was later widened to 10 µm, because at ss with bcs passives the 6 µm mirror starved the pair of headroom (div-converter-mirror-headroom).
 
 ## Run
 
-Hand runs c.sp, c2.sp and c3.sp (converter alone, driven by a 0.34 V CML source) and t1.sp (whole cell) in /tmp/lapel_runs/div, schematic, tt, slow and fast.
+Hand runs of the converter alone, driven by a 0.34 V CML source, and of the whole cell, schematic, at tt, slow and fast. These decks are not kept in the repository. Bench `div` now prints the converter's output figures at every corner.
