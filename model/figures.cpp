@@ -56,6 +56,76 @@ void releaseFrozen(Simulator& simulator) {
     }
 }
 
+// the logic as it is, except that the pump stays held once the search releases the loop
+class HeldLogic : public Logic {
+public:
+    explicit HeldLogic(Logic& inner) : inner_(inner) {}
+
+    void setReset(bool asserted) override { inner_.setReset(asserted); }
+    void setReference(bool level) override { inner_.setReference(level); }
+    void setDivider(bool level) override { inner_.setDivider(level); }
+    void setWrite(bool write, int address, int data) override { inner_.setWrite(write, address, data); }
+    int readRegister(int address) override { return inner_.readRegister(address); }
+
+    LogicOutputs outputs() const override {
+        LogicOutputs held = inner_.outputs();
+        held.pumpHold = true;
+        return held;
+    }
+
+    bool released() const {
+        const LogicOutputs outputs = inner_.outputs();
+        return outputs.pumpEnable && !outputs.pumpHold;
+    }
+
+private:
+    Logic& inner_;
+};
+
+// The logic as it is, except that the oscillator runs in the forced band from the start. Before
+// the override write lands the logic drives its reset and search bands, which the frozen start
+// would otherwise run at the lock voltage, so a band measured at vmid alone could not serve there.
+class ForcedLogic : public Logic {
+public:
+    ForcedLogic(Logic& inner, int band) : inner_(inner), band_(band) {}
+
+    void setReset(bool asserted) override { inner_.setReset(asserted); }
+    void setReference(bool level) override { inner_.setReference(level); }
+    void setDivider(bool level) override { inner_.setDivider(level); }
+    void setWrite(bool write, int address, int data) override { inner_.setWrite(write, address, data); }
+    int readRegister(int address) override { return inner_.readRegister(address); }
+
+    LogicOutputs outputs() const override {
+        LogicOutputs forced = inner_.outputs();
+        forced.band = band_;
+        return forced;
+    }
+
+private:
+    Logic& inner_;
+    int band_;
+};
+
+// lower of the two neighbouring bands whose mean frequency at vmid is nearest the ratio
+int midwayPair(const Parameters& parameters, double ratio) {
+    const double target = ratio * parameters.referenceHz;
+    auto distance = [&](int k) {
+        return std::abs((parameters.bands[k].midHz + parameters.bands[k + 1].midHz) / 2 - target);
+    };
+    int pair = 0;
+    for (int band = 1; band + 1 < bandCount; ++band)
+        if (distance(band) < distance(pair))
+            pair = band;
+    return pair;
+}
+
+double meanRatio(const std::vector<double>& channels) {
+    double middle = 0;
+    for (double ratio : channels)
+        middle += ratio;
+    return middle / double(channels.size());
+}
+
 void checkChannel(Logic& logic, const Channel& channel) {
     const int integer = logic.readRegister(0) & 0x1f;
     const int fraction = (logic.readRegister(1) & 0xffff) | ((logic.readRegister(2) & 0xf) << 16);
@@ -126,8 +196,57 @@ std::vector<TransientPoint> lockTransient(const Parameters& parameters, Logic& l
     return result;
 }
 
+std::vector<Channel> lockChannels(const Parameters& parameters, const std::vector<double>& channels) {
+    if (channels.empty())
+        throw ModelError("no channel given");
+    std::vector<Channel> result;
+    for (double ratio : channels)
+        result.push_back(Channel::nearest(ratio));
+    const int pair = midwayPair(parameters, meanRatio(channels));
+    result.push_back(
+        Channel::nearest((parameters.bands[pair].midHz + parameters.bands[pair + 1].midHz) / 2 / parameters.referenceHz));
+    return result;
+}
+
+std::vector<Channel> spurChannels(const Parameters& parameters) {
+    const double offsets[] = {0.5e6, 1e6, 2e6, 3e6};
+    std::vector<Channel> result;
+    for (double offset : offsets)
+        result.push_back({25, int(std::lround(offset / parameters.referenceHz * 1048576))});
+    return result;
+}
+
+int searchedBand(const Parameters& parameters, Logic& logic, const Channel& channel, double limit) {
+    HeldLogic held(logic);
+    Simulator simulator(parameters, held);
+    simulator.writeChannel(channel);
+    const double period = 1 / parameters.referenceHz;
+    while (!held.released()) {
+        if (simulator.time() > simulator.resetRelease() + limit)
+            throw ModelError(format("the band search at channel %.6f did not release the loop within %.0f us of reset",
+                                    channel.ratio(), limit * 1e6));
+        simulator.run(simulator.time() + period);
+    }
+    checkChannel(logic, channel);
+    return logic.outputs().band;
+}
+
+std::vector<int> lockingBands(const Parameters& parameters, const LogicFactory& factory,
+                              const std::vector<double>& channels) {
+    std::vector<int> bands;
+    for (const Channel& channel : lockChannels(parameters, channels)) {
+        std::unique_ptr<Logic> logic = factory();
+        bands.push_back(searchedBand(parameters, *logic, channel, lockLimit));
+    }
+    for (const Channel& channel : spurChannels(parameters))
+        bands.push_back(nearestBand(parameters, channel.ratio() * parameters.referenceHz));
+    std::sort(bands.begin(), bands.end());
+    bands.erase(std::unique(bands.begin(), bands.end()), bands.end());
+    return bands;
+}
+
 ChannelLoop channelLoop(const Parameters& parameters, const Channel& channel, int band) {
-    const BandFit fit = fitBand(parameters, band);
+    const BandFit fit = fittedBand(parameters, band);
     const double target = channel.ratio() * parameters.referenceHz;
     ChannelLoop result;
     result.channel = channel;
@@ -143,16 +262,17 @@ ChannelLoop channelLoop(const Parameters& parameters, const Channel& channel, in
 
 LockedRun lockedRun(const Parameters& parameters, Logic& logic, const Channel& channel, int band, double settle,
                     double length) {
-    Simulator simulator(parameters, logic);
+    ForcedLogic forced(logic, band);
+    Simulator simulator(parameters, forced);
     simulator.writeChannel(channel);
     simulator.overrideBand(band);
-    const BandFit fit = fitBand(parameters, band);
+    const BandFit fit = fittedBand(parameters, band);
     simulator.startFrozen(fit.voltageAt(channel.ratio() * parameters.referenceHz), 0);
     releaseFrozen(simulator);
 
     simulator.run(simulator.releaseTime() + settle);
-    if (simulator.outputs().band != band)
-        throw ModelError(format("the logic runs band %d where band %d was forced", simulator.outputs().band, band));
+    if (logic.outputs().band != band)
+        throw ModelError(format("the logic runs band %d where band %d was forced", logic.outputs().band, band));
     simulator.record(true);
     simulator.clearDetectorTime();
     const int holds = simulator.holds();
@@ -176,7 +296,8 @@ LockedRun lockedRun(const Parameters& parameters, Logic& logic, const Channel& c
 
 std::vector<StepPoint> stepResponse(const Parameters& parameters, Logic& logic, const Channel& channel, int band,
                                     double vctrl, double step, double stop) {
-    Simulator simulator(parameters, logic);
+    ForcedLogic forced(logic, band);
+    Simulator simulator(parameters, forced);
     simulator.writeChannel(channel);
     simulator.overrideBand(band);
     simulator.startFrozen(vctrl, step);
@@ -322,29 +443,14 @@ void printFigures(const Parameters& parameters, const LogicFactory& factory, con
         throw ModelError(parameters.source + ": no power_<block>_w key");
 
     // reset to lock at each channel, and midway between the two bands nearest the middle one
-    std::vector<Channel> lockChannels;
-    for (double ratio : channels)
-        lockChannels.push_back(Channel::nearest(ratio));
-    double middle = 0;
-    for (double ratio : channels)
-        middle += ratio;
-    middle /= double(channels.size());
-    int pair = 0;
-    for (int band = 1; band + 1 < bandCount; ++band) {
-        auto distance = [&](int k) {
-            return std::abs((parameters.bands[k].midHz + parameters.bands[k + 1].midHz) / 2 - middle * reference);
-        };
-        if (distance(band) < distance(pair))
-            pair = band;
-    }
-    const Channel midway =
-        Channel::nearest((parameters.bands[pair].midHz + parameters.bands[pair + 1].midHz) / 2 / reference);
-    line(format("midway channel %.6f, between band %d (%.6g GHz) and band %d (%.6g GHz) at vmid", midway.ratio(), pair,
-                parameters.bands[pair].midHz / 1e9, pair + 1, parameters.bands[pair + 1].midHz / 1e9));
-    lockChannels.push_back(midway);
+    const std::vector<Channel> lockRuns = lockChannels(parameters, channels);
+    const int pair = midwayPair(parameters, meanRatio(channels));
+    line(format("midway channel %.6f, between band %d (%.6g GHz) and band %d (%.6g GHz) at vmid",
+                lockRuns.back().ratio(), pair, parameters.bands[pair].midHz / 1e9, pair + 1,
+                parameters.bands[pair + 1].midHz / 1e9));
 
     std::vector<LockRun> locks;
-    for (const Channel& channel : lockChannels) {
+    for (const Channel& channel : lockRuns) {
         std::unique_ptr<Logic> logic = factory();
         locks.push_back(lockRun(parameters, *logic, channel, lockLimit));
         const LockRun& run = locks.back();
@@ -413,10 +519,8 @@ void printFigures(const Parameters& parameters, const LogicFactory& factory, con
     figure("jitter_ps", std::sqrt(worst.total()) * 1e12);
 
     // fractional spurs near channel 25
-    const double offsets[] = {0.5e6, 1e6, 2e6, 3e6};
     std::vector<double> spurs;
-    for (double offset : offsets) {
-        const Channel channel{25, int(std::lround(offset / reference * 1048576))};
+    for (const Channel& channel : spurChannels(parameters)) {
         const double tone = double(channel.fraction) / 1048576 * reference;
         const int band = nearestBand(parameters, channel.ratio() * reference);
         std::unique_ptr<Logic> logic = factory();

@@ -52,6 +52,22 @@ struct ChannelLoop {
 
 ChannelLoop channelLoop(const Parameters& parameters, const Channel& channel, int band);
 
+// the channels of the lock runs: the given ones, then one midway between the two bands nearest
+// their middle at vmid
+std::vector<Channel> lockChannels(const Parameters& parameters, const std::vector<double>& channels);
+
+// fractional-spur channels, N = 25 plus 0.5, 1, 2 and 3 MHz over the reference
+std::vector<Channel> spurChannels(const Parameters& parameters);
+
+// The band that the search chooses at a channel. The run ends as the loop is released, and the
+// pump is held until then, so vctrl never leaves vmid and each band needs its frequency there alone.
+int searchedBand(const Parameters& parameters, Logic& logic, const Channel& channel, double limit);
+
+// every band that printFigures locks in, each once and in rising order: the searched band at each
+// lock channel and the band nearest each spur channel at vmid
+std::vector<int> lockingBands(const Parameters& parameters, const LogicFactory& factory,
+                              const std::vector<double>& channels);
+
 struct LockedRun {
     std::vector<PhaseSample> samples;
     double onFraction;

@@ -23,7 +23,9 @@ const char* const usage =
     "  fit     PARAMS --target HZ\n"
     "  step    PARAMS --channel N --band K --vctrl V --phase-error S --stop T\n"
     "  transient PARAMS --channel N [--stop T]\n"
-    "  noise   PARAMS --channel N\n";
+    "  noise   PARAMS --channel N\n"
+    "  bands   PARAMS [--channel N]...\n"
+    "  bands   PARAMS --target HZ...\n";
 
 constexpr double transientStop = 40e-6;
 constexpr std::size_t transientLines = 4000;
@@ -109,7 +111,7 @@ void fit(const std::vector<std::string>& words) {
             throw ModelError("--target takes neither --band nor --vctrl");
         const double target = args.number("--target");
         const int band = nearestBand(parameters, target);
-        const BandFit fit = fitBand(parameters, band);
+        const BandFit fit = fittedBand(parameters, band);
         if (!fit.reaches(target))
             throw ModelError("band " + std::to_string(band) + " does not reach the target");
         const double vlock = fit.voltageAt(target);
@@ -119,7 +121,7 @@ void fit(const std::vector<std::string>& words) {
                     fit.flo, fit.slo, fit.fhi, fit.shi);
         return;
     }
-    const BandFit fit = fitBand(parameters, args.integer("--band"));
+    const BandFit fit = fittedBand(parameters, args.integer("--band"));
     const double vctrl = args.number("--vctrl");
     std::printf("frequency_hz = %.9g\ngain_hz_v = %.9g\n", fit.frequency(vctrl), fit.gain(vctrl));
 }
@@ -129,7 +131,7 @@ void step(const std::vector<std::string>& words) {
     const Parameters parameters = readParameters(args.file(), Needed::Loop);
     const Channel channel = Channel::nearest(args.number("--channel"));
     const int band = args.integer("--band");
-    fitBand(parameters, band);
+    fittedBand(parameters, band);
     const double stop = args.number("--stop");
     if (!(stop > 0))
         throw ModelError("option --stop must be positive");
@@ -161,6 +163,30 @@ void transient(const std::vector<std::string>& words) {
     }
 }
 
+// bands to measure across the control window, from a file whose bands may hold vmid alone
+void bands(const std::vector<std::string>& words) {
+    const Arguments args(words, {"--channel", "--target"});
+    const Parameters parameters = readParameters(args.file(), Needed::Loop);
+    std::vector<int> result;
+    if (args.has("--target")) {
+        if (args.has("--channel"))
+            throw ModelError("--target takes no --channel");
+        for (double target : args.numbers("--target"))
+            result.push_back(nearestBand(parameters, target));
+        std::sort(result.begin(), result.end());
+        result.erase(std::unique(result.begin(), result.end()), result.end());
+    } else {
+        std::vector<double> channels = args.numbers("--channel");
+        if (channels.empty())
+            channels = {24.96, 25.6, 26.24};
+        result = lockingBands(parameters, makeVerilatedLogic, channels);
+    }
+    std::printf("bands");
+    for (int band : result)
+        std::printf(" %d", band);
+    std::printf("\n");
+}
+
 void noise(const std::vector<std::string>& words) {
     const Arguments args(words, {"--channel"});
     const Parameters parameters = readParameters(args.file());
@@ -184,7 +210,8 @@ void noise(const std::vector<std::string>& words) {
 
 int main(int argc, char** argv) {
     const std::map<std::string, void (*)(const std::vector<std::string>&)> commands = {
-        {"figures", figures}, {"fit", fit}, {"step", step}, {"transient", transient}, {"noise", noise}};
+        {"figures", figures}, {"fit", fit}, {"step", step}, {"transient", transient}, {"noise", noise},
+        {"bands", bands}};
 
     if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
         std::fputs(usage, stdout);

@@ -4,7 +4,23 @@
 
 namespace lapel {
 
+namespace {
+
+// The band search holds vctrl at exactly vmid, and the filter keeps it there to round-off.
+constexpr double heldTolerance = 1e-9;
+
+[[noreturn]] void notFitted(int band, const std::string& use) {
+    throw ModelError("band " + std::to_string(band) + " was measured at vmid alone, and " + use);
+}
+
+}  // namespace
+
 double BandFit::frequency(double v) const {
+    if (!fitted) {
+        if (std::abs(v - vm) > heldTolerance)
+            notFitted(band, "is asked at " + std::to_string(v) + " V");
+        return f0;
+    }
     if (v < vlo)
         return flo + slo * (v - vlo);
     if (v > vhi)
@@ -14,6 +30,8 @@ double BandFit::frequency(double v) const {
 }
 
 double BandFit::gain(double v) const {
+    if (!fitted)
+        notFitted(band, "has no gain");
     if (v < vlo)
         return slo;
     if (v > vhi)
@@ -23,6 +41,8 @@ double BandFit::gain(double v) const {
 }
 
 double BandFit::voltageAt(double hz) const {
+    if (!fitted)
+        notFitted(band, "has no voltage for a frequency");
     if (hz < flo)
         return vlo + (hz - flo) / slo;
     if (hz > fhi)
@@ -52,6 +72,9 @@ BandFit fitBand(const Parameters& parameters, int band) {
     fit.k1 = points.gainHzV;
     fit.flo = points.lowHz;
     fit.fhi = points.highHz;
+    fit.fitted = points.fitted;
+    if (!fit.fitted)
+        return fit;
     if (!(fit.flo < fit.f0 && fit.f0 < fit.fhi && fit.k1 > 0))
         throw ModelError("band " + std::to_string(band) + " does not rise with vctrl");
 
@@ -71,6 +94,13 @@ BandFit fitBand(const Parameters& parameters, int band) {
     }
     fit.slo = fit.gain(fit.vlo);
     fit.shi = fit.gain(fit.vhi);
+    return fit;
+}
+
+BandFit fittedBand(const Parameters& parameters, int band) {
+    const BandFit fit = fitBand(parameters, band);
+    if (!fit.fitted)
+        notFitted(band, "has no fit across the control window");
     return fit;
 }
 

@@ -118,8 +118,17 @@ Parameters parseParameters(const std::string& text, const std::string& source, N
         table.fail(table.entry("vco_vmid_v").line, "vco_vlo_v, vco_vmid_v and vco_vhi_v must rise");
     for (int band = 0; band < bandCount; ++band) {
         const std::string prefix = "vco_b" + std::to_string(band) + "_";
-        result.bands[band] = {table.positive(prefix + "lo_hz"), table.positive(prefix + "mid_hz"),
-                              table.positive(prefix + "hi_hz"), table.number(prefix + "gain_hz_v")};
+        const double mid = table.positive(prefix + "mid_hz");
+        bool partial = false;
+        for (const char* suffix : {"lo_hz", "hi_hz", "gain_hz_v"})
+            partial = partial || table.entries().count(prefix + suffix) != 0;
+        if (!partial) {
+            const double none = std::numeric_limits<double>::quiet_NaN();
+            result.bands[band] = {none, mid, none, none, false};
+            continue;
+        }
+        result.bands[band] = {table.positive(prefix + "lo_hz"), mid, table.positive(prefix + "hi_hz"),
+                              table.number(prefix + "gain_hz_v")};
     }
 
     // pump and detector

@@ -14,11 +14,14 @@ public:
 
 constexpr int bandCount = 16;
 
+// A band measured at vmid alone has fitted false and no low, high or gain, because the band search
+// holds vctrl at vmid and only the bands that the loop locks in are measured across the window.
 struct BandPoints {
     double lowHz;
     double midHz;
     double highHz;
     double gainHzV;
+    bool fitted = true;
 };
 
 struct PumpPoints {

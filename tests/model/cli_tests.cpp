@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 using namespace harness;
@@ -172,4 +173,75 @@ MODEL_TEST(cli_figures_of_the_test_file) {
         },
         10e3, 50e6);
     expectNear(modulator, std::sqrt(squared) * 1e12, 0.15 * std::sqrt(squared) * 1e12, "modulator share, ps");
+}
+
+namespace {
+
+// the typical file with every band outside the set cut to its frequency at vmid
+std::string heldFile(const std::set<int>& fitted, const std::string& name) {
+    const std::string path = scratchFile(name);
+    std::ofstream out(path);
+    for (const std::string& line : lines(caseFile("typical.params"))) {
+        int band = -1;
+        char kind[16] = {};
+        if (std::sscanf(line.c_str(), "vco_b%d_%15[a-z]", &band, kind) == 2 && fitted.count(band) == 0 &&
+            std::string(kind) != "mid")
+            continue;
+        out << line << '\n';
+    }
+    return path;
+}
+
+std::set<int> listedBands(const Run& result) {
+    expect(result.status == 0 && result.err.empty() && result.out.size() == 1, "bands failed: " + describe(result));
+    std::istringstream in(result.out.front());
+    std::string word;
+    in >> word;
+    expect(word == "bands", "bands printed '" + result.out.front() + "'");
+    std::set<int> found;
+    int band = 0;
+    while (in >> band)
+        found.insert(band);
+    return found;
+}
+
+}  // namespace
+
+// the bands that figures locks in, found by the search alone, and figures again with only those fitted
+MODEL_TEST(cli_bands_that_figures_locks_in) {
+    const Run full = run("figures " + typical());
+    std::set<int> locked;
+    for (const std::string& line : full.out) {
+        double channel = 0;
+        int band = -1;
+        if (std::sscanf(line.c_str(), "channel %lf: band %d, loop released", &channel, &band) == 2 ||
+            std::sscanf(line.c_str(), "channel %lf, band %d: spur", &channel, &band) == 2)
+            locked.insert(band);
+    }
+    expect(locked.size() >= 2, std::to_string(locked.size()) + " bands locked in");
+    const std::set<int> listed = listedBands(run("bands " + typical()));
+    expect(listed == locked, "bands lists other bands than figures locks in");
+
+    const std::string held = quote(heldFile(listed, "held.params"));
+    expect(listedBands(run("bands " + held)) == listed, "bands differ on the file held at vmid");
+    const Run cut = run("figures " + held);
+    expect(cut.status == 0 && cut.out == full.out, "figures differ with the other bands at vmid alone");
+
+    std::set<int> shortOfOne = listed;
+    const int missing = *listed.rbegin();
+    shortOfOne.erase(missing);
+    // figures prints its lines as it goes, so the failure comes after some of them
+    const Run failed = run("figures " + quote(heldFile(shortOfOne, "short.params")));
+    const std::string fragment = "band " + std::to_string(missing) + " was measured at vmid alone";
+    expect(failed.status == 2 && failed.err.size() == 1 && failed.err.front().find(fragment) != std::string::npos,
+           "figures without the fit of band " + std::to_string(missing) + " gave " + describe(failed));
+}
+
+MODEL_TEST(cli_bands_at_targets) {
+    expect(listedBands(run("bands " + typical() + " --target 3.169e9 --target 3.2e9 --target 3.17e9")) ==
+               std::set<int>{9, 10},
+           "bands nearest 3.169, 3.2 and 3.17 GHz");
+    expectFailure("bands " + typical() + " --target 3.2e9 --channel 25.6", "--target takes no --channel");
+    expectFailure("fit " + quote(heldFile({9}, "target.params")) + " --target 3.169e9",
+                  "band 10 was measured at vmid alone");
 }

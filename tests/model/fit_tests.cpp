@@ -66,3 +66,18 @@ MODEL_TEST(fit_refuses_a_falling_band) {
     parameters.bands[3].lowHz = parameters.bands[3].midHz - 1e6;
     expectThrows([&] { lapel::fitBand(parameters, 3); }, "the fit of band 3 falls", "a cubic that turns over");
 }
+
+MODEL_TEST(fit_of_a_band_at_vmid_alone) {
+    lapel::Parameters parameters = typical();
+    parameters.bands[6].fitted = false;
+    const BandFit fit = lapel::fitBand(parameters, 6);
+    expect(!fit.fitted, "band 6 fitted");
+    expectNear(fit.frequency(0.6), parameters.bands[6].midHz, 0, "band 6 at vmid");
+    expectThrows([&] { fit.frequency(0.61); }, "band 6 was measured at vmid alone, and is asked at 0.61",
+                 "band 6 away from vmid");
+    expectThrows([&] { fit.gain(0.6); }, "band 6 was measured at vmid alone", "the gain of band 6");
+    expectThrows([&] { fit.voltageAt(3.2e9); }, "band 6 was measured at vmid alone", "a voltage in band 6");
+    expectThrows([&] { lapel::fittedBand(parameters, 6); }, "band 6 was measured at vmid alone",
+                 "a fit across the window of band 6");
+    expect(lapel::fittedBand(parameters, 7).fitted, "band 7 lost its fit");
+}

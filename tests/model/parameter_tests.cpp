@@ -122,3 +122,30 @@ MODEL_TEST(parameters_for_the_loop_alone) {
     expectThrows([] { lapel::parseParameters(replaced("vco_isf_rms", "vco_isf_rms garbled"), "case", lapel::Needed::Loop); },
                  "vco_isf_rms", "a garbled noise line read for the loop alone");
 }
+
+MODEL_TEST(parameters_band_at_vmid_alone) {
+    std::string text = replaced("vco_b4_lo_hz", "");
+    const Parameters full = lapel::readParameters(caseFile("typical.params"));
+    for (const char* key : {"vco_b4_hi_hz", "vco_b4_gain_hz_v"}) {
+        std::istringstream in(text);
+        std::string kept;
+        std::string raw;
+        while (std::getline(in, raw))
+            if (raw.rfind(std::string(key) + " ", 0) != 0)
+                kept += raw + "\n";
+        text = kept;
+    }
+    const Parameters parameters = lapel::parseParameters(text, "held.params");
+    expect(!parameters.bands[4].fitted, "band 4 read as fitted");
+    expect(std::isnan(parameters.bands[4].lowHz) && std::isnan(parameters.bands[4].gainHzV), "band 4 has a low end");
+    expectNear(parameters.bands[4].midHz, full.bands[4].midHz, 0, "vco_b4_mid_hz");
+    expect(parameters.bands[3].fitted && parameters.bands[5].fitted, "a neighbouring band lost its fit");
+    expect(full.bands[4].fitted, "band 4 of the whole file read as not fitted");
+}
+
+MODEL_TEST(parameters_band_half_measured_fails) {
+    expectThrows([] { lapel::parseParameters(replaced("vco_b4_gain_hz_v", ""), "cut.params"); },
+                 "cut.params: missing key vco_b4_gain_hz_v", "a band without its gain");
+    expectThrows([] { lapel::parseParameters(replaced("vco_b12_mid_hz", ""), "cut.params"); },
+                 "cut.params: missing key vco_b12_mid_hz", "a band without its middle");
+}

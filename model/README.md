@@ -22,7 +22,8 @@ The file holds one `key value` pair a line, and `#` starts a comment. Values are
 |---|---|
 | `corner`, `vdd_v`, `temp_c`, `reference_hz` | Corner, supply, temperature and reference frequency |
 | `vco_vlo_v`, `vco_vmid_v`, `vco_vhi_v` | Ends and middle of the control window |
-| `vco_b<k>_lo_hz`, `vco_b<k>_mid_hz`, `vco_b<k>_hi_hz`, `vco_b<k>_gain_hz_v` | For k = 0 to 15, the frequency at the three voltages and the slope at vmid |
+| `vco_b<k>_mid_hz` | For k = 0 to 15, the frequency at vmid |
+| `vco_b<k>_lo_hz`, `vco_b<k>_hi_hz`, `vco_b<k>_gain_hz_v` | The frequency at vlo and vhi and the slope at vmid, for the bands measured across the window |
 | `pump_up_a`, `pump_down_a`, `pump_up_lo_a`, `pump_down_lo_a`, `pump_up_hi_a`, `pump_down_hi_a` | Up and down magnitudes at vcp of vmid, vlo and vhi |
 | `pump_bleed_a` | Current into vcp at all times, positive when it charges vcp |
 | `pfd_reset_s` | Time from the later detector edge to the reset of up and down |
@@ -33,13 +34,13 @@ The file holds one `key value` pair a line, and `#` starts a comment. Values are
 | `vco_isf_rms`, `vco_isf_dc`, `vco_noise_a2_hz`, `vco_flicker_corner_hz`, `vco_qmax_c` | Oscillator impulse sensitivity, tank node noise, its 1/f corner and the node charge swing |
 | `power_<block>_w` | Supply power of one block, any number of keys |
 
-Every key but `power_<block>_w` is required by `figures`, which also needs at least one of those. `fit` and `step` read no noise, so they need only the keys above the noise keys in this table, and a noise key that is present must still be a number. A missing key, a line that is not exactly two words, a key given twice, a value that is not a number or is not finite (`nan`, `inf`), a negative capacitance, resistance, current magnitude, delay or noise density, and a window whose voltages do not rise are errors. The message names the file and the key, and the line where there is one.
+A band is measured across the window when any of its three window keys is present, and then all three are required. A band without them is held at vmid alone: the band search, which holds vctrl at exactly vmid, can run in it, and any other use of it is an error that names the band. Every other key but `power_<block>_w` is required by `figures`, which also needs at least one of those. `fit`, `step` and `bands` read no noise, so they need only the keys above the noise keys in this table, and a noise key that is present must still be a number. A missing key, a line that is not exactly two words, a key given twice, a value that is not a number or is not finite (`nan`, `inf`), a negative capacitance, resistance, current magnitude, delay or noise density, and a window whose voltages do not rise are errors. The message names the file and the key, and the line where there is one.
 
 The pump's up and down currents are linear in vcp between the three points and continue along the end segments beyond them, clamped at zero.
 
 ## Oscillator fit
 
-Each band is a cubic in x = vctrl - vmid through f(vlo), f(vmid) and f(vhi), with the measured slope k1 at vmid. Outside the window it continues along straight lines with the cubic's end slopes. This is the fit of `benches/loop/run.sh`, and its checks are the same. A band must rise through its three points with a positive slope at vmid, and the cubic's slope must stay positive at 101 points across the window. The lock voltage at a target is found by 60 bisection steps inside the window and on the end lines outside it.
+Each band measured across the window is a cubic in x = vctrl - vmid through f(vlo), f(vmid) and f(vhi), with the measured slope k1 at vmid. Outside the window it continues along straight lines with the cubic's end slopes. This is the fit of `benches/loop/run.sh`, and its checks are the same. A band must rise through its three points with a positive slope at vmid, and the cubic's slope must stay positive at 101 points across the window. The lock voltage at a target is found by 60 bisection steps inside the window and on the end lines outside it.
 
 ## Commands
 
@@ -50,6 +51,8 @@ lapel_model fit PARAMS --target HZ
 lapel_model step PARAMS --channel N --band K --vctrl V --phase-error S --stop T
 lapel_model transient PARAMS --channel N [--stop T]
 lapel_model noise PARAMS --channel N
+lapel_model bands PARAMS [--channel N]...
+lapel_model bands PARAMS --target HZ...
 ```
 
 | Command | Output |
@@ -59,6 +62,7 @@ lapel_model noise PARAMS --channel N
 | `fit --target` | Lines `band`, `vlock_v`, `gain_hz_v`, `f0`, `k1`, `k2`, `k3`, `vm`, `vlo`, `vhi`, `flo`, `slo`, `fhi`, `shi`, each as `name value` like the loop bench's `fit.txt`. The band is the one nearest the target at vmid, and a target outside that band's window is an error. |
 | `step` | One line `t_s error_s` for each reference edge from the step on |
 | `transient` | A header `t_s vctrl_v band lock`, then one line a reference period from the release of reset to T (40 µs unless given). It is the reset-to-lock run of `lock_time_us`, continued past lock. Above 4000 periods every k-th line is printed, and every change of band or lock. |
+| `bands` | One line `bands` followed by band numbers in rising order. With channels (24.96, 25.6 and 26.24 unless given), these are the bands that `figures` locks in: the band that the search chooses at each lock-time channel, and the band nearest each fractional-spur channel at vmid. With `--target`, they are the bands nearest each target at vmid. The file may hold any band at vmid alone, because each search run ends as the loop is released, with the pump held until then. |
 | `noise` | A header `offset_hz modulator pump resistors reference oscillator total`, then L(f) in dBc/Hz at the points over which `jitter_ps` is integrated. The modulator column is the mean of the Welch bins around each point. |
 
 A channel N is rounded to the nearest 1/2^20 and written to the registers as integer and fraction.
@@ -75,7 +79,7 @@ The logic is driven as follows. `rst_n` is released 2.25 reference periods after
 
 ### Locked start
 
-The `step` command and the locked runs force the band through the BAND register (override enable set). Their filter starts with vcp, vz and vctrl at the given voltage and is held there, with no pump current, until the logic has released the loop (`pump_en` high, `pump_hold` low) and four `div_clk` edges have passed, so that the modulator is running. At that fourth edge the reference is moved so that its next edge leads the next divider edge by the locked lead plus the step S. The detector is cleared and the pump released. The locked lead comes from the charge balance of one reference period at that vcp. With the reference first it is lead = (Idown·treset - Ibleed·Tref) / Iup - treset, and otherwise the matching expression with down first. A positive S means the reference is advanced.
+The `step` command and the locked runs force the band through the BAND register (override enable set). The oscillator runs in that band from the start, although the logic drives its reset and search bands until the write lands, so that no other band is run away from vmid. Their filter starts with vcp, vz and vctrl at the given voltage and is held there, with no pump current, until the logic has released the loop (`pump_en` high, `pump_hold` low) and four `div_clk` edges have passed, so that the modulator is running. At that fourth edge the reference is moved so that its next edge leads the next divider edge by the locked lead plus the step S. The detector is cleared and the pump released. The locked lead comes from the charge balance of one reference period at that vcp. With the reference first it is lead = (Idown·treset - Ibleed·Tref) / Iup - treset, and otherwise the matching expression with down first. A positive S means the reference is advanced.
 
 `step` prints the time from that first moved reference edge, and the output phase error at each reference edge in seconds. The error is the lead of the oscillator over an ideal clock at N times the reference, positive when the oscillator is early, with the ideal clock's phase set so that the error averages zero over the last 64 edges. This is the trajectory that `lapel_measure agreement` reads. A reference advanced by S therefore starts near -S and settles to zero. With a fractional channel the first error differs from -S by the modulator's phase at that edge, a fraction of an oscillator cycle.
 
