@@ -1,19 +1,27 @@
-LAPEL closed loop on transistors, ten reference cycles from lock
+LAPEL closed loop on transistors, ten reference cycles from the settled state
 
 .include $ROOT/circuits/mmd.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include channel.sp
 .include preset.sp
+.include snapshot.sp
 
 .param vdd = 1.2
 .param fref = 125e6
 
-* run length, reference delay and pump release, set by run.sh
+* run length, reference phase and measurement window, set by run.sh
+* a negative tref starts the reference part way through a cycle
 .param tstop = 100n
 .param tref = 2n
-.param tenable = 1
+.param measure_from = 0
+.param measure_to = 0
+.param first_edge_stop = 0
 .csparam tstop = {tstop}
 .csparam half = {vdd/2}
+.csparam measure_from = {measure_from}
+.csparam measure_to = {measure_to}
+.csparam first_edge_stop = {first_edge_stop}
+.csparam period = {1/fref}
 
 * band bits of the preset band
 .param band3 = {floor(band/8)}
@@ -25,7 +33,7 @@ LAPEL closed loop on transistors, ten reference cycles from lock
 vsupply vdd 0 {vdd}
 venable enable_source 0 {vdd}
 renable enable_source en 1k
-vpump_enable pump_enable_source 0 pwl(0 0 {tenable} 0 {tenable + 50p} {vdd})
+vpump_enable pump_enable_source 0 {vdd}
 rpump_enable pump_enable_source pump_en 1k
 vhold hold_source 0 0
 rhold hold_source hold 1k
@@ -58,7 +66,7 @@ xdiv_word lane word wordb vdd 0 div2_tspc
 clane lane 0 50f
 cword word 0 100f
 
-* modulator
+* modulator, ratio 16 until the first div_out edge (loop_modulator in feedback_count.sv)
 * run.sh compiles mash.vvp into the run folder; the path stays relative and in lower case,
 * because ngspice lowers the case of sim_args
 vreset reset_source 0 pwl(0 {vdd} 100p {vdd} 130p 0 1n 0 1.03n {vdd})
@@ -79,9 +87,9 @@ xp1 p1 pb1 vdd 0 sg13g2_inv_1
 xp2 p2 pb2 vdd 0 sg13g2_inv_1
 xp3 p3 pb3 vdd 0 sg13g2_inv_1
 
-* preset at lock, and the tank started from a 10 mV imbalance about its operating common mode,
-* which run.sh takes from the oscillator bench's operating point
-.ic v(vcp)={vlock} v(vctrl)={vlock} v(outp)={tank_cm + 5m} v(outn)={tank_cm - 5m}
+* the tank started from a 30 mV imbalance about its operating common mode, which run.sh takes from
+* the oscillator bench's operating point; snapshot.sp holds the rest of the state
+.ic v(outp)={tank_cm + 15m} v(outn)={tank_cm - 15m}
 * klu takes about a sixth off these runs, and gave the same edges and vctrl as sparse at tt
 .options method=trap klu
 .control
@@ -93,10 +101,40 @@ set numdgt=12
 * which halves the time points
 set xtrtol=7
 save v(clk) v(ref) v(div_out) v(vctrl) v(p0) v(p1) v(p2) v(p3)
+* the start run ends at the first div_out edge
+if first_edge_stop > 0
+  stop when v(div_out) > $&half
+end
 tran 6.25p $&tstop 0 6.25p
 meas tran fb_first when v(div_out)=$&half rise=1
-meas tran fb_second when v(div_out)=$&half rise=2
-meas tran ref_second when v(ref)=$&half rise=2
+
+* reference period, every cycle from the first edge
+if measure_to > 0
+  meas tran vctrl_mean avg v(vctrl) from=$&measure_from to=$&measure_to
+  let ref_edges = 0
+  let ref_worst = 0
+  let ref_last = 0
+  let edge = 1
+* a meas past the end of the run would fail the run, so the loop stops a period before it
+  while ref_last + 1.1 * period < tstop
+    let ref_edge = -1
+    meas tran ref_edge when v(ref)=$&half rise=$&edge
+    if ref_edge <= ref_last
+      break
+    end
+    if edge > 1
+      let ref_error = abs(ref_edge - ref_last - period)
+      if ref_error > ref_worst
+        let ref_worst = ref_error
+      end
+    end
+    let ref_last = ref_edge
+    let ref_edges = ref_edges + 1
+    let edge = edge + 1
+  end
+  echo "ref_edges = $&ref_edges"
+  echo "ref_period_worst = $&ref_worst"
+end
 * div_out rises within a few ps of a rising clk edge, so cycles are counted on clk's falling edges
 let clk_falling = 2 * half - v(clk)
 wrdata loop.data v(clk) clk_falling v(ref) v(div_out) v(vctrl) v(p0) v(p1) v(p2) v(p3)

@@ -51,7 +51,7 @@ target=$(calc "$ratio * $reference_frequency")
 echo "corner $corner, vdd $vdd V, channel $ratio, target $target Hz"
 
 # modulator images and channel bits
-iverilog -g2012 -s lapel_mash111 -o mash.vvp "$root/rtl/lapel_mash111.sv" \
+iverilog -g2012 -s loop_modulator -o mash.vvp "$root/rtl/lapel_mash111.sv" "$root/benches/loop/feedback_count.sv" \
   || fail "iverilog could not compile the modulator"
 iverilog -g2012 -s loop_feedback_count -o count.vvp "$root/rtl/lapel_mash111.sv" "$root/benches/loop/feedback_count.sv" \
   || fail "iverilog could not compile the feedback count"
@@ -99,7 +99,7 @@ simulate() {
   for file in mash.vvp count.vvp channel.sp; do
     ln -sf "../$file" "$name/$file"
   done
-  for file in fit.sp preset.sp; do
+  for file in fit.sp preset.sp snapshot.sp snapshot_nodes.sp mash_state.hex; do
     if [[ -e $file ]]; then cp --remove-destination "$file" "$name/$file"; fi
   done
   {
@@ -174,6 +174,75 @@ awk "BEGIN { exit !($vctrl_load_pf > 0.05 && $vctrl_load_pf < 20) }" \
 echo ".param fit_cload = ${vctrl_load_pf}p" >> fit.sp
 echo "run oscillator_load: $vctrl_load_pf pF on vctrl with the oscillator stopped"
 
+# nodes of ref_buf, bias_gen, pfd, pump and loop_filter, whose state the settling run hands on
+# to the transistor runs, and the nets between them
+# Nodes between resistors alone hold no state and are left out, because an .ic there stops KLU.
+snapshot_nodes=$(awk -v blocks="ref_buf:xref_buf,bias_gen:xbias_gen,pfd:xpfd,pump:xpump,loop_filter:xloop_filter" '
+  function flush(   n, i, k, last, node, resistor) {
+    if (line == "" || !inside) { line = ""; return }
+    n = split(line, word, " ")
+    resistor = 0
+    if (word[1] ~ /^[xX]/) {
+      last = n
+      while (last > 1 && word[last] ~ /=/) last--
+      k = last - 1
+      resistor = (tolower(word[last]) ~ /^r(ppd|sil|high)/)
+    } else if (word[1] ~ /^[mM]/) k = 5
+    else if (word[1] ~ /^[clCL]/) k = 3
+    else if (word[1] ~ /^[rR]/) { k = 3; resistor = 1 }
+    else k = 0
+    for (i = 2; i <= k; i++) {
+      node = tolower(word[i])
+      if (!(node in port) && node != "0" && !resistor && !((block, node) in seen)) {
+        seen[block, node] = 1
+        print instance[block] "." node
+      }
+    }
+    line = ""
+  }
+  BEGIN {
+    n = split(blocks, pair, ",")
+    for (i = 1; i <= n; i++) { split(pair[i], part, ":"); instance[part[1]] = part[2] }
+  }
+  { sub(/;.*/, ""); sub(/^[ \t]+/, "") }
+  /^\+/ { sub(/^\+/, " "); line = line " " $0; next }
+  { flush() }
+  tolower($1) == ".subckt" {
+    block = tolower($2)
+    inside = (block in instance)
+    delete port
+    for (i = 3; i <= NF && $i !~ /=/; i++) port[tolower($i)] = 1
+    next
+  }
+  tolower($1) == ".ends" { inside = 0; next }
+  /^[*.]/ || NF == 0 { next }
+  { line = $0 }
+  END { flush() }' "$netlist" | tr '\n' ' ')
+snapshot_nodes="ref iref vmid up upb dn dnb vcp vctrl $snapshot_nodes"
+node_count=$(wc -w <<< "$snapshot_nodes")
+(( node_count > 20 )) || fail "found only $node_count nodes to hand on in $netlist"
+{
+  echo "* nodes handed on to the transistor runs"
+  for node in $snapshot_nodes; do
+    echo ".save v($node)"
+  done
+  echo ".control"
+  echo "set snapshot_nodes = ( $snapshot_nodes )"
+  echo ".endc"
+} > snapshot_nodes.sp
+
+# first div_out edge of the transistor loop, with the reference held low
+{
+  echo "* preset at corner $corner: band and tank common mode from run model"
+  echo ".param band = $band"
+  echo ".param tank_cm = $tank_cm"
+} > preset.sp
+echo ".ic v(vcp)=$vlock_fit v(vctrl)=$vlock_fit" > snapshot.sp
+rm -f mash_state.hex
+simulate start loop.sp tstop=30e-9 tref=1 first_edge_stop=1
+fb_loop=$(meas_value start fb_first)
+echo "run start: first div_out edge at $fb_loop s"
+
 # settling run, with the fitted stand-in for the oscillator and dividers
 simulate settle_start settle.sp tstop=20e-9 tref=2e-9 tenable=1
 fb_first=$(meas_value settle_start fb_first)
@@ -192,10 +261,11 @@ reference_delay() {
 }
 
 # The settling run has the pump on from the operating point, so that its first edge pair already
-# meets a settled pump and carries the step, as the model's step does.
+# meets a settled pump and carries the step, as the model's step does. Its end state starts the
+# transistor runs.
 simulate settle settle.sp tstop="$settle_stop" \
   tref="$(reference_delay "$(calc "$lock_lead + $phase_error")" "$fb_second" "$enable")" tenable="$enable" \
-  pump_settled=1
+  pump_settled=1 fb_loop="$fb_loop" offset="$correction_offset"
 lock_from=$(calc "$settle_stop - $lock_window")
 lock_report=$("$measure" lock settle/loop.data 'v(phase)' 'v(ref)' --osc-phase --ratio "$ratio" --level "$half" --from "$lock_from") \
   || fail "lapel_measure lock failed on run settle"
@@ -236,43 +306,62 @@ agreement_report=$("$measure" agreement settle/loop.data 'v(phase)' 'v(ref)' --r
 model_error_pct=$(pick model_error_pct <<< "$agreement_report")
 echo "run settle against lapel_model step: largest difference $model_error_pct% of the step at $(pick worst_at_s <<< "$agreement_report") s, steps $(pick run_step_s <<< "$agreement_report") s in the run and $(pick model_step_s <<< "$agreement_report") s in the model"
 
-# ten cycles on transistors from the settled state
-preset() {
+# ten cycles on transistors from the settling run's end state
+# Each run goes on from one of the settling run's last whole edge pairs. It starts where the
+# reference stood the transistor loop's first div_out edge less that pair's lead (plus or minus the
+# offset) before the pair, with ref_buf, bias_gen, pfd, pump and loop_filter as they were there and
+# the pump on.
+lead_pair=$(meas_value settle snapshot_lead)
+measure_from=$(calc "$fb_loop - $lead_pair - 2e-9")
+measure_to=$(calc "$measure_from + 10 * $reference_period")
+stop=$(calc "$fb_loop + 10 * $reference_period + 1.5e-9")
+awk "BEGIN { exit !($measure_from > 0) }" || fail "the first div_out edge at $fb_loop s leaves no room for the first reference edge"
+ref_worst=0
+ten_cycle_run() {
+  local name=$1 side=$2 phase values
+  if grep -q "^snapshot $side fails" settle/ngspice.log; then
+    fail "run settle gives no state for run $name: $(grep "^snapshot $side fails" settle/ngspice.log | head -1)"
+  fi
+  phase=$(awk -v side="$side" '$1 == "snapshot_phase" && $2 == side { print $3 }' settle/ngspice.log | tail -1)
+  [[ $phase =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "run settle printed no state for run $name"
   {
-    echo "* preset at corner $corner: $2"
-    echo ".param band = $band"
-    echo ".param vlock = $1"
-    echo ".param tank_cm = $tank_cm"
-  } > preset.sp
+    echo "* state of run settle at corner $corner, $phase s into a reference cycle"
+    awk -v side="$side" '$1 == "snapshot" && $2 == side && NF == 4 { print ".ic v(" $3 ")=" $4 }' settle/ngspice.log
+  } > snapshot.sp
+  values=$(awk -v side="$side" '$1 == "snapshot" && $2 == side && NF == 4 && $4 > -0.5 { n++ } END { print n + 0 }' settle/ngspice.log)
+  (( values == node_count )) || fail "run settle gives $values of $node_count node voltages for run $name"
+  simulate "$name" loop.sp tstop="$stop" tref="$(calc "-$phase")" measure_from="$measure_from" measure_to="$measure_to"
+  local edges worst
+  edges=$(meas_value "$name" ref_edges)
+  worst=$(meas_value "$name" ref_period_worst)
+  awk "BEGIN { exit !($edges >= 11) }" || fail "run $name has $edges reference edges, too few for ten periods"
+  echo "run $name: reference period within $(calc "$worst * 1e12") ps of $reference_period s over $(calc "$edges - 1") cycles from the first"
+  ref_worst=$(awk -v run="$worst" -v worst="$ref_worst" 'BEGIN { print ((run > worst) ? run : worst) }')
 }
-preset "$vctrl_settled" "band from run model, vctrl from run settle"
-simulate start loop.sp tstop=20e-9 tref=2e-9 tenable=1
-fb_first=$(meas_value start fb_first)
-fb_second=$(meas_value start fb_second)
-ref_delay=$(calc "$(meas_value start ref_second) - 2e-9 - $reference_period")
-enable=$(calc "$fb_first + 1e-9")
-start_report=$("$measure" period start/loop.data 'v(clk)' --level "$half" --from "$enable" --to 20e-9) \
-  || fail "lapel_measure period failed on run start"
-frequency_start=$(calc "$(pick freq_ghz <<< "$start_report") * 1e9")
-fit_start=$("$model" fit model/params.txt --band "$band" --vctrl "$vctrl_settled" | pick frequency_hz) \
-  || fail "lapel_model fit failed at the settled vctrl"
-echo "run start: div_out edges at $fb_first s and $fb_second s; at the settled vctrl the oscillator runs at $frequency_start Hz, the fit gives $fit_start Hz"
 
-echo "runs hold, advance and retard: vctrl $vctrl_settled V as settled, reference lead $lead s, then plus and minus $correction_offset s"
+# the modulator's state at the snapshots, after as many clocks as div_out rose before them
+snapshot_time=$(awk '$1 == "snapshot_time" && $2 == "0" { print $3 }' settle/ngspice.log | tail -1)
+[[ $snapshot_time =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "run settle printed no snapshot time"
+clocks=$(awk -v level="$half" -v until="$snapshot_time" '
+  NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(div_out)") column = i; next }
+  $1 > until { exit }
+  { if (NR > 2 && previous < level && $column >= level) clocks++; previous = $column }
+  END { print clocks + 0 }' settle/loop.data)
+(( clocks > 100 )) || fail "run settle has only $clocks div_out edges before its snapshot"
+iverilog -g2012 -s loop_modulator_state -o state.vvp "$root/rtl/lapel_mash111.sv" "$root/benches/loop/feedback_count.sv" \
+  || fail "iverilog could not compile the modulator state"
+vvp -n state.vvp +integer=$integer +fraction=$fraction +clocks=$clocks > state.log 2>&1 && [[ -s mash_state.hex ]] \
+  || fail "the modulator state after $clocks clocks was not written, see $run_dir/state.log"
+echo "run settle: the modulator had $clocks clocks at the snapshot"
 
-delta_from=$enable
-delta_to=$(calc "$enable + 10 * $reference_period")
-stop=$(calc "$delta_to + 2e-9")
-simulate hold loop.sp tstop="$stop" \
-  tref="$(reference_delay "$lead" "$fb_second" "$enable")" tenable="$enable"
-simulate advance loop.sp tstop="$stop" \
-  tref="$(reference_delay "$(calc "$lead + $correction_offset")" "$fb_second" "$enable")" tenable="$enable"
-simulate retard loop.sp tstop="$stop" \
-  tref="$(reference_delay "$(calc "$lead - $correction_offset")" "$fb_second" "$enable")" tenable="$enable"
+echo "runs hold, advance and retard: reference lead $lead_pair s as in the edge pair of run settle that they go on from, then plus and minus $correction_offset s"
+ten_cycle_run hold 0
+ten_cycle_run advance 1
+ten_cycle_run retard -1
 
 # divider counts
 # circuits/mmd.sp reads p late in the interval that it sets, so the code is read at the closing edge
-count_from=$(calc "$fb_first - 20e-12")
+count_from=$(calc "$fb_loop - 20e-12")
 count_errors=0
 for side in hold advance retard; do
   report=$("$measure" counts "$side/loop.data" 'clk_falling' 'v(div_out)' --p 'v(p0),v(p1),v(p2),v(p3)' \
@@ -287,7 +376,7 @@ done
 # the three runs share the start and the modulator sequence, so the hold run's vctrl change is the
 # drift of the settled state, and the others less that drift are the offset's own effect
 vctrl_change() {
-  "$measure" delta "$1/loop.data" 'v(vctrl)' --from "$delta_from" --to "$delta_to" --span "$reference_period" | pick delta_v
+  "$measure" delta "$1/loop.data" 'v(vctrl)' --from "$measure_from" --to "$measure_to" --span "$reference_period" | pick delta_v
 }
 delta_hold=$(vctrl_change hold) || fail "lapel_measure delta failed on run hold"
 delta_advance=$(vctrl_change advance) || fail "lapel_measure delta failed on run advance"
@@ -297,6 +386,15 @@ response_retard=$(calc "$delta_retard - $delta_hold")
 echo "run hold: vctrl moved $delta_hold V over ten cycles; run advance: $delta_advance V; run retard: $delta_retard V"
 if awk "BEGIN { exit !($response_advance > 0 && $response_retard < 0) }"; then correction_sign=1; else correction_sign=0; fi
 
+# oscillator against the fit, over run hold
+vctrl_hold=$(meas_value hold vctrl_mean)
+hold_report=$("$measure" period hold/loop.data 'v(clk)' --level "$half" --from "$measure_from" --to "$measure_to") \
+  || fail "lapel_measure period failed on run hold"
+frequency_hold=$(calc "$(pick freq_ghz <<< "$hold_report") * 1e9")
+fit_hold=$("$model" fit model/params.txt --band "$band" --vctrl "$vctrl_hold" | pick frequency_hz) \
+  || fail "lapel_model fit failed at run hold's mean vctrl"
+echo "run hold: the oscillator runs at $frequency_hold Hz at a mean vctrl of $vctrl_hold V, the fit gives $fit_hold Hz"
+
 # figures
 echo "from run settle, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the oscillator and"
 echo "dividers as behavioural stand-ins fitted at corner $corner to run model:"
@@ -305,12 +403,13 @@ echo "lock_rms_ps = $lock_rms_ps"
 [[ -z $settled ]] || echo "settle_time_us = $(calc "$settled * 1e6")"
 echo "vctrl_settled_v = $vctrl_settled"
 echo "lead_ps = $(calc "$lead * 1e12")"
-echo "from runs hold, advance and retard, every block as transistors, ten cycles each from the settled state:"
+echo "from runs hold, advance and retard, every block as transistors, ten cycles each from the end state of run settle:"
 echo "count_errors = $count_errors"
 echo "correction_sign = $correction_sign"
 echo "drift_mv = $(calc "$delta_hold * 1e3")"
 echo "response_advance_mv = $(calc "$response_advance * 1e3")"
 echo "response_retard_mv = $(calc "$response_retard * 1e3")"
+echo "ref_period_error_ps = $(calc "$ref_worst * 1e12")"
 echo "from run settle and lapel_model step with the model bench's block measurements at corner $corner:"
 echo "model_error_pct = $model_error_pct"
 echo "from run model, the oscillator bench at corner $corner:"
@@ -319,7 +418,7 @@ echo "vctrl_fit_v = $vlock_fit"
 echo "gain_fit_mhz_v = $(calc "$gain_fit / 1e6")"
 echo "from run oscillator_load:"
 echo "vctrl_load_pf = $vctrl_load_pf"
-echo "from run start, every block as transistors, the oscillator against the fit at the settled vctrl:"
-echo "fit_error_mhz = $(calc "($frequency_start - $fit_start) / 1e6")"
+echo "from run hold, every block as transistors, the oscillator against the fit at its mean vctrl:"
+echo "fit_error_mhz = $(calc "($frequency_hold - $fit_hold) / 1e6")"
 echo "over every run:"
 echo "cpu_s = $total_cpu"

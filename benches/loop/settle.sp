@@ -4,6 +4,7 @@ LAPEL closed loop settling run, fitted oscillator and divider
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include channel.sp
 .include fit.sp
+.include snapshot_nodes.sp
 
 .param vdd = 1.2
 .param fref = 125e6
@@ -14,7 +15,13 @@ LAPEL closed loop settling run, fitted oscillator and divider
 .param tenable = 1
 .param pump_settled = 0
 .param tmax = 50p
+.param fb_loop = 0
+.param offset = 1n
 .csparam tstop = {tstop}
+.csparam tref = {tref}
+.csparam period = {1/fref}
+.csparam fb_loop = {fb_loop}
+.csparam offset = {offset}
 .csparam tmax = {tmax}
 .csparam half = {vdd/2}
 .csparam window_from = {tstop - 64/fref}
@@ -115,6 +122,65 @@ if window_from > 0
   if lead_found = 63
     let lead = lead_total / lead_found
     echo "lead = $&lead"
+
+* states for the transistor runs, whose first div_out edge comes fb_loop after their start
+* The transistor runs go on from one of the last whole edge pairs. Each state is taken where the
+* reference stands fb_loop less that pair's lead (plus or minus the offset for the early and late
+* runs) before the pair's reference edge. The latest pair is taken at which the detector has reset
+* after the div_out edge before each of the three states.
+    if fb_loop > 0
+      meas tran ref_last when v(ref)=$&half rise=last
+      let chosen = 0
+      let back = 1
+      while back < 9
+        let ref_from = ref_last - (back + 0.5) * period
+        let ref_pair = -1
+        meas tran ref_pair when v(ref)=$&half rise=1 td=$&ref_from
+        let fb_from = ref_pair - 4e-9
+        let fb_pair = -1
+        meas tran fb_pair when v(div_out)=$&half rise=1 td=$&fb_from
+        if ref_pair > ref_from
+        if fb_pair > fb_from
+          let lead_pair = fb_pair - ref_pair
+          let fits = 1
+          foreach side 0 1 -1
+            let snap_at = ref_pair - fb_loop + lead_pair + ($side) * offset
+            let before_from = snap_at - period
+            let fb_before = -1
+            meas tran fb_before when v(div_out)=$&half rise=1 td=$&before_from
+            if fb_before < before_from
+              let fits = 0
+            end
+            if snap_at - fb_before < 0.4e-9
+              let fits = 0
+            end
+          end
+          if fits = 1
+            let chosen = 1
+            break
+          end
+        end
+        end
+        let back = back + 1
+      end
+      if chosen = 0
+        echo "snapshot 0 fails: no edge pair among the last eight leaves the detector reset at every start"
+      else
+        echo "snapshot_lead = $&lead_pair"
+        echo "snapshot_pairs_back = $&back"
+        foreach side 0 1 -1
+          let snap_at = ref_pair - fb_loop + lead_pair + ($side) * offset
+          let snap_phase = snap_at - tref - period * floor((snap_at - tref) / period)
+          echo "snapshot_phase $side $&snap_phase"
+          echo "snapshot_time $side $&snap_at"
+          foreach node $snapshot_nodes
+            let snap = -1e3
+            meas tran snap find v($node) at=$&snap_at
+            echo "snapshot $side $node $&snap"
+          end
+        end
+      end
+    end
   end
 end
 echo "vlock = $&vlock"
