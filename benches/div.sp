@@ -214,18 +214,22 @@ let hins = hival / 1n
 echo "div_high_ns = $&hins"
 
 * modulus loop: clock edge that drops out1, to modout of cell 2 at modin of cell 1
-let qd31 = v(x31.xcell1.q_p) - v(x31.xcell1.q_n)
-let cd31 = v(clkp31) - v(clkn31)
-let tm = -1
-let to = -1
-let tq = -1
-let tc = -1
-meas tran tm when v(x31.mod2)=vhalf rise=6
-meas tran to when v(x31.out1)=vhalf fall=last to=$&tm
-meas tran tq when qd31=0 fall=last to=$&to
-meas tran tc when cd31=0 rise=last to=$&tq
-let loop = (tm - tc) / 1p
-echo "loop_ps = $&loop"
+* Read only when ratio 31 counts right. A chain that never swallows has no modulus edge, and its
+* failed measures would void the run instead of letting divider_ratio_31 judge the count.
+if err31 < 0.5
+  let qd31 = v(x31.xcell1.q_p) - v(x31.xcell1.q_n)
+  let cd31 = v(clkp31) - v(clkn31)
+  let tm = -1
+  let to = -1
+  let tq = -1
+  let tc = -1
+  meas tran tm when v(x31.mod2)=vhalf rise=6
+  meas tran to when v(x31.out1)=vhalf fall=last to=$&tm
+  meas tran tq when qd31=0 fall=last to=$&to
+  meas tran tc when cd31=0 rise=last to=$&tq
+  let loop = (tm - tc) / 1p
+  echo "loop_ps = $&loop"
+end
 
 * ratio 21 and 26, read up to the 12th rising edge (75.2 ns at slow)
 alterparam ratio=21
