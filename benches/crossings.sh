@@ -198,7 +198,7 @@ while read -r bench corner; do
       status="failed, not measured: $unmeasured"
     elif [[ -n $missed ]]; then
       status="failed, missed: $missed"
-    elif [[ $rc != 0 ]]; then
+    elif [[ $rc != 0 && -z $stretch_missed ]]; then
       status="failed, run fault"
     elif [[ -n $stretch_missed ]]; then
       status="rows met, stretch missed: $stretch_missed"
