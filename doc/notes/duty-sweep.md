@@ -31,3 +31,20 @@ One run of `DUTY_CASES="trim0 trim1 trim2 trim3" make duty-sweep DUTY_CORNER=tt 
 | 3 | 34 | 0 | 31.74 | 50.07 | 66.47 | 2.28 | 272 | 1810 |
 
 Every trim code holds the 4-point row at tt. The error grows with the trim, since the fine step grows with it (a period of 34 fine steps at trim 3 against 56 at trim 0), so the half step of the correction weighs more. Detection at a 70 % input (in70_detect) has not run yet.
+
+## One-cycle tests: slow case in50, tt case in70_detect
+
+Two runs of benches/duty/run.sh with DUTY_SWEEP=1, one case each, made as `make duty-sweep` makes them (`DUTY_CASES=in50 make duty-sweep DUTY_CORNER=slow` and `DUTY_CASES=in70_detect make duty-sweep DUTY_CORNER=tt`), on the schematic at commit 1b072f9, with the sequencer's one-cycle tests and the path correction folded into the period (doc/notes/duty-path-correction.md). Other simulations shared the machine.
+
+| Figure | in50 at slow | in70_detect at tt |
+|---|---|---|
+| duty error, points | 2.15 | 1.70 |
+| ready, ns | 160.1 | 176.1 |
+| trim, P, C (quarter steps) | 0, 40, -5 | 0, 56, -7 |
+| set width, ps | 388.1 to 389.3 | 287.8 to 290.2 |
+| reset width, ps | 390.5 to 394.9 | 285.1 to 295.6 |
+| CPU, s | 438.5 | 674.8 |
+
+At slow, codes 5 and 11 read 30.80 and 66.60 %. The set line's pulse is 389 ps wide there, wider than the one-shot's 375 ps, and at code 5 it is still high when the reset edge arrives (about 385 ps after the set edge). The output flop's reset clears its set stage, so the duty is right, but the window that the case is meant to check is missed by about 4 ps at the set line. At code 11 the reset line falls about 27 ps before the next set edge.
+
+Detection at a 70 % input read P = 56, one step more than at a 30 % input in the sign-off case (P = 55), and the check read C = -7 against -3. Both give 4P + 2 + C = 219 quarter steps, so every code reads within 0.01 points of the sign-off case's 70 % pass. The 70 % codes of the sign-off case, which reuse the detection made at 30 %, thus stand for detection at 70 %.
