@@ -5,13 +5,35 @@ xpi x in p1 vdd sg13_lv_pmos w=4.4u l=0.13u ng=4         ; as dcc_coarse
 xni x in n1 vss sg13_lv_nmos w=2.2u l=0.13u ng=2         ; as dcc_coarse
 xne n1 vdd vss vss sg13_lv_nmos w=2.2u l=0.13u ng=2      ; as dcc_coarse, always on
 xpo out x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3         ; as dcc_coarse
-xno out x vss vss sg13_lv_nmos w=1.75u l=0.13u ng=2      ; as dcc_coarse
+
+* output stage with a least width
+* Once out has risen, xph holds it high until rd, out delayed through ob, rises too, so that a
+* pulse narrowed by the loaded cells leaves the cell at full swing and at least as wide as the rd
+* delay, which grows with the trim code like the cell's own load. A wider pulse still ends with x.
+* The rising edge is driven by xpo alone as before, so the fine step stays as it was.
+xno s x vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2         ; 2x dcc_coarse, stacked under xnr and xnk
+xnr out rd s vss sg13_lv_nmos w=3.5u l=0.13u ng=2        ; as xno, ends the pulse once rd is high
+xnk out ob s vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; holds out low between pulses, loses to xph
+xph out ob h vdd sg13_lv_pmos w=2u l=0.13u ng=1          ; brings a partial swing up on the rst load
+xphr h rd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; as xph, releases out once rd is high
+xpb ob out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1      ; light load on out
+xnb ob out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; half of xpb
+xpd rd ob vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1       ; least width under the pulse at ss, trim 0
+xnd rd ob vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; minimum, rearms as out falls
+xrs0 rd t0 r0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; passes the low part of rd, where xnr turns on
+xrc0 vdd r0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2       ; trim lsb on rd, pmos to load it from 0 V
+xrs1 rd t1 r1 vss sg13_lv_nmos w=1u l=0.13u ng=1         ; 2x xrs0
+xrc1 vdd r1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4       ; 2x xrc0
+
+* load trim, as dcc_coarse
 xs0n x t0 y0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1        ; as dcc_coarse
 xs0p x t0b y0 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2       ; as dcc_coarse
-xl0 vss y0 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=8      ; as dcc_coarse
+xl0 vss y0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=4      ; as dcc_coarse
+xl0p vdd y0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=4     ; as dcc_coarse
 xs1n x t1 y1 vss sg13_lv_nmos w=2.4u l=0.13u ng=2        ; as dcc_coarse
 xs1p x t1b y1 vdd sg13_lv_pmos w=4.8u l=0.13u ng=4       ; as dcc_coarse
-xl1 vss y1 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=16     ; as dcc_coarse
+xl1 vss y1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=8      ; as dcc_coarse
+xl1p vdd y1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=8     ; as dcc_coarse
 
 * full step load
 * The trim part sits behind the step switch, so it moves only while the step is on. Its 5 and 10
@@ -20,20 +42,24 @@ xsfn x full yf vss sg13_lv_nmos w=2.4u l=0.13u ng=2      ; switch junctions alon
 xsfp x fullb yf vdd sg13_lv_pmos w=4.8u l=0.13u ng=4     ; 2x nmos
 xsf0n yf t0 yf0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; a quarter of the coarse lsb switch
 xsf0p yf t0b yf0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; 2x nmos
-xlf0 vss yf0 vss vss sg13_lv_nmos w=2u l=0.13u ng=5      ; 5 units, see above
+xlf0 vss yf0 vss vss sg13_lv_nmos w=1u l=0.13u ng=3      ; 5 units with xlf0p, see above
+xlf0p vdd yf0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=3     ; pmos half, as dcc_coarse
 xsf1n yf t1 yf1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1     ; a quarter of the coarse msb switch
 xsf1p yf t1b yf1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; 2x nmos
-xlf1 vss yf1 vss vss sg13_lv_nmos w=4u l=0.13u ng=10     ; 2x the lsb part
+xlf1 vss yf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=5      ; 2x the lsb part
+xlf1p vdd yf1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=5     ; pmos half
 
 * half step load, half of the full step
 xshn x half yh vss sg13_lv_nmos w=1.2u l=0.13u ng=1      ; half of xsfn
 xshp x halfb yh vdd sg13_lv_pmos w=2.4u l=0.13u ng=2     ; 2x nmos
 xsh0n yh t0 yh0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1    ; half of xsf0n, minimum width
 xsh0p yh t0b yh0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; 2x nmos
-xlh0 vss yh0 vss vss sg13_lv_nmos w=1u l=0.13u ng=2      ; half of xlf0
+xlh0 vss yh0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; half of xlf0
+xlh0p vdd yh0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; half of xlf0p
 xsh1n yh t1 yh1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; half of xsf1n
 xsh1p yh t1b yh1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; 2x nmos
-xlh1 vss yh1 vss vss sg13_lv_nmos w=2u l=0.13u ng=5      ; half of xlf1
+xlh1 vss yh1 vss vss sg13_lv_nmos w=1u l=0.13u ng=3      ; half of xlf1
+xlh1p vdd yh1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=3     ; half of xlf1p
 
 cw_out out vss 2f                                        ; wire estimate, 10 um to the next cell
 .ends

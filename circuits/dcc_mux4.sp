@@ -18,8 +18,16 @@ xpi3 a3 i3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1        ; as input 0
 xni3 b3 i3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; as input 0
 xne3 m s3 b3 vss sg13_lv_nmos w=1u l=0.13u ng=1          ; as input 0
 
-xpo out m vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2         ; drives a fine cell or a mux input and a buffer
-xno out m vss vss sg13_lv_nmos w=2u l=0.13u ng=1         ; half of xpo
+* output taper
+* m drives a small inverter instead of the output stage. With the output stage on m, m did not
+* swing fully on a narrowed pulse at ff, 1.14 V and 125 C, and a 167 ps pulse from tap 15 left MUX2
+* as a 43 ps runt.
+xpb mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; a quarter of the old load on m
+xnb mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; half of xpb
+xpc mc mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; 2x taper
+xnc mc mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; half of xpc
+xpo out mc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        ; drives a fine cell or a mux input and a buffer
+xno out mc vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; half of xpo
 
 cw_out out vss 4f                                        ; wire estimate, 20 um
 .ends
