@@ -26,11 +26,26 @@ LAPEL oscillator bench: 16 bands at five control voltages behind the loop filter
 .csparam dv={dv}
 .csparam vdd_level={vdd}
 
-* loop bench mode
-* With a target above zero, every band runs at vmid alone, and the band nearest the target at vmid
-* then runs at the other four control voltages. Only that band's figures are printed.
-.param loop_target_ghz=0
-.csparam loop_target_ghz={loop_target_ghz}
+* settled run and presets
+* vctrl and the varactors' coupled nodes take tens of ns to settle after start-up, so every run
+* but the settled one starts them offset by the kick that the settled run shows in the read
+* window. The settled run starts from the operating point and is read over its last 30 cycles.
+.param settle_band=7 settle_stop=200n
+.param vctrl_start={vmid} w_start=0
+.csparam settle_band={settle_band}
+.csparam settle_stop={settle_stop}
+
+* runs
+* mode 0 is the bench: the settled run, then every band at the five control voltages. Mode 1 is
+* the settled run and every band at vmid. Mode 2 runs the bands of band_mask at the other four
+* control voltages, with the presets and node level that a mode 1 run printed.
+.param mode=0 band_mask=0 preset_vctrl=0 preset_w=0 w_settled=0 settle_slope=0
+.csparam mode={mode}
+.csparam band_mask={band_mask}
+.csparam preset_vctrl={preset_vctrl}
+.csparam preset_w={preset_w}
+.csparam w_settled={w_settled}
+.csparam settle_slope={settle_slope}
 
 * supplies
 vdd_vco vdd_vco 0 {vdd}
@@ -88,6 +103,7 @@ iprobe outn outp dc 0 ac 1
 * The operating point holds the 10 mV imbalance across the coil's 1.5 ohm halves, so the coil
 * currents also start 3.3 mA apart and the tank's first swing is about 0.1 V.
 .ic v(outp)={tank_cm + imbalance/2} v(outn)={tank_cm - imbalance/2}
+.ic v(vctrl)={vctrl_start} v(xvco.wp)={w_start} v(xvco.wn)={w_start}
 
 .options method=trap
 .control
@@ -97,6 +113,7 @@ set wr_vecnames
 let f_run = vector(80) * 0
 let v_run = vector(80) * 0
 let startup = vector(80) * 0
+let measured = vector(80) * 0
 let gain = vector(5) * 0
 let amp = vector(16) * 0
 let i_vco = vector(16) * 0
@@ -107,158 +124,261 @@ let clk_hi = vector(16) * 0
 let clk_lo = vector(16) * 0
 let divide = vector(32) * 0
 
-* tank common mode, the same in every band and at every control voltage
+* values that must outlive destroy all are made here and set by index
+let kick_vctrl = preset_vctrl
+let kick_w = preset_w
+let w_ref = w_settled
+let slope_ref = settle_slope
+let f_settled = 0
+let w_op = 0
+
+* tank common mode and coupled node level, the same in every band and at every control voltage
 op
 let common = (v(outp) + v(outn)) / 2
 set tank = $&common
 echo tank_cm_v = $tank
+let w_op[0] = (v(xvco.wp) + v(xvco.wn)) / 2
+set w_level = $&w_op
 alterparam tank_cm = $tank
+alterparam w_start = $w_level
 reset
 destroy all
 
-* control voltages, and the band bits' levels
+* control voltages, band bits and the bands to run
 let set_voltage = vector(5) * dv + vmid - 2 * dv
 let set_voltage[0] = vlo
 let set_voltage[4] = vhi
 let bit_level = vector(4) * 0
-
-let loop_band = -1
-foreach p 2 1 3 0 4
-  if loop_target_ghz > 0 and $p = 1
-    let f_vmid = vector(16) * 0
-    foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-      let run = $b * 5 + 2
-      let f_vmid[$b] = f_run[$&run]
-    end
-    let miss = abs(f_vmid - loop_target_ghz)
-    let loop_band = 0
-    foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-      if miss[$b] < miss[$&loop_band]
-        let loop_band = $b
-      end
-    end
-  end
+let use_band = vector(16) * 0 + 1
+if mode = 2
+  let mask = band_mask
   foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-    if loop_band < 0 or $b = loop_band
-      let bit_level[0] = ($b - 2 * floor($b / 2)) * vdd_level
-      let bit_level[1] = (floor($b / 2) - 2 * floor($b / 4)) * vdd_level
-      let bit_level[2] = (floor($b / 4) - 2 * floor($b / 8)) * vdd_level
-      let bit_level[3] = floor($b / 8) * vdd_level
-      alter vbit0 dc = bit_level[0]
-      alter vbit1 dc = bit_level[1]
-      alter vbit2 dc = bit_level[2]
-      alter vbit3 dc = bit_level[3]
-      alter vcp dc = set_voltage[$p]
+    let use_band[$b] = mask - 2 * floor(mask / 2)
+    let mask = floor(mask / 2)
+  end
+end
 
-      * loop gain at band 15
-      * The pair's differential conductance is -gm/2, so the tank's own loss is Re(Y) + gm/2 where
-      * the admittance across the tank Y is real, and the loop gain is gm/2 over that loss.
-      if $b = 15 and loop_target_ghz = 0
-        op
-        let gm_pair = @n.xvco.xm1.nsg13_lv_nmos[gm]
-        set pair = $&gm_pair
-        ac lin 301 2g 5g
-        let y = 1 / (v(outp) - v(outn))
-        let y_re = real(y)
-        let y_im = imag(y)
-        meas ac f_resonance when y_im=0 cross=1
-        meas ac g_resonance find y_re at=f_resonance
-        let gain[$p] = $pair / 2 / (g_resonance + $pair / 2)
-        destroy all
-      end
+* settled run, from the operating point at vmid
+let preset_trim = vector(5) * 0
+let trim_vctrl = vector(2) * 0
+let trim_w = vector(2) * 0
+if mode < 2
+  let bit_level[0] = (settle_band - 2 * floor(settle_band / 2)) * vdd_level
+  let bit_level[1] = (floor(settle_band / 2) - 2 * floor(settle_band / 4)) * vdd_level
+  let bit_level[2] = (floor(settle_band / 4) - 2 * floor(settle_band / 8)) * vdd_level
+  let bit_level[3] = floor(settle_band / 8) * vdd_level
+  alter vbit0 dc = bit_level[0]
+  alter vbit1 dc = bit_level[1]
+  alter vbit2 dc = bit_level[2]
+  alter vbit3 dc = bit_level[3]
+  tran 5p $&settle_stop
+  let vd = v(outp) - v(outn)
+  let w_wave = (v(xvco.wp) + v(xvco.wn)) / 2
+  meas tran t_open when vd=0 rise=1 td=$&window_start
+  meas tran t_close when vd=0 rise=4 td=$&window_start
+  meas tran early_vctrl avg v(vctrl) from=$&t_open to=$&t_close
+  meas tran early_w avg w_wave from=$&t_open to=$&t_close
+  let settle_from = settle_stop - 12e-9
+  meas tran t_first when vd=0 rise=1 td=$&settle_from
+  meas tran t_last when vd=0 rise=31 td=$&settle_from
+  meas tran final_vctrl avg v(vctrl) from=$&t_first to=$&t_last
+  meas tran final_w avg w_wave from=$&t_first to=$&t_last
+  let f_settled[0] = 30e-9 / (t_last - t_first)
+  let kick_vctrl[0] = final_vctrl - early_vctrl
+  let kick_w[0] = final_w - early_w
+  let w_ref[0] = final_w
+  let slope_ref[0] = (3e-9 / (t_close - t_open) - f_settled) / (early_vctrl - vmid - early_w + final_w)
+  destroy all
+  let x = f_settled
+  echo settled_ghz = $&x
+  let x = kick_vctrl
+  echo preset_vctrl_v = $&x
+  let x = kick_w
+  echo preset_w_v = $&x
+  let x = w_ref
+  echo w_settled_v = $&x
+  let x = slope_ref
+  echo settle_slope_ghz_v = $&x
+end
 
+foreach p 2 1 3 0 4
+  let take = (mode eq 0) + (mode eq 1) * ($p eq 2) + (mode eq 2) * ($p ne 2)
+  if take > 0
+
+    * presets at this control voltage
+    * The start-up kick changes with the control voltage and the band, so trial runs of bands 0
+    * and 15 from the settled run's presets give what is left of it at each end of the bank, and
+    * each band's presets take its share of that.
+    let start = set_voltage[$p] + kick_vctrl
+    set start_level = $&start
+    alterparam vctrl_start = $start_level
+    let start = w_op + kick_w
+    set start_level = $&start
+    alterparam w_start = $start_level
+    reset
+    alter vcp dc = set_voltage[$p]
+    foreach e 0 1
+      let level = $e * vdd_level
+      alter vbit0 dc = level
+      alter vbit1 dc = level
+      alter vbit2 dc = level
+      alter vbit3 dc = level
       tran 5p $&run_stop
       let vd = v(outp) - v(outn)
+      let w_wave = (v(xvco.wp) + v(xvco.wn)) / 2
       meas tran t_open when vd=0 rise=1 td=$&window_start
       meas tran t_close when vd=0 rise=4 td=$&window_start
-      meas tran vd_max max vd from=$&t_open to=$&t_close
-      meas tran vd_min min vd from=$&t_open to=$&t_close
-      meas tran vctrl_mean avg v(vctrl) from=$&t_open to=$&t_close
-      let rise_level = 0.45 * (vd_max - vd_min)
-      let fall_level = -rise_level
-      meas tran t_rise when vd=$&rise_level rise=1
-      meas tran t_fall when vd=$&fall_level fall=1
-
-      let run = $b * 5 + $p
-      let f_run[$&run] = 3e-9 / (t_close - t_open)
-      let v_run[$&run] = vctrl_mean
-      let startup[$&run] = ((t_rise lt t_fall) * t_rise + (t_rise ge t_fall) * t_fall) * 1e9
-
-      if $p = 2
-        meas tran i_v avg i(vdd_vco) from=$&t_open to=$&t_close
-        meas tran i_b avg i(vdd_buf) from=$&t_open to=$&t_close
-        meas tran mp_max max v(mmd_p) from=$&t_open to=$&t_close
-        meas tran mp_min min v(mmd_p) from=$&t_open to=$&t_close
-        meas tran ck_max max v(clk) from=$&t_open to=$&t_close
-        meas tran ck_min min v(clk) from=$&t_open to=$&t_close
-        let half = vdd_level / 2
-        meas tran cml_first when v(div_clk)=$&half rise=1 td=$&window_start
-        meas tran cml_second when v(div_clk)=$&half rise=2 td=$&window_start
-        meas tran lane_first when v(lane)=$&half rise=1 td=$&window_start
-        meas tran lane_second when v(lane)=$&half rise=2 td=$&window_start
-        let divide[$b] = (cml_second - cml_first) / (t_close - t_open) * 3
-        let lane_index = $b + 16
-        let divide[$&lane_index] = (lane_second - lane_first) / (t_close - t_open) * 3
-        let amp[$b] = (vd_max - vd_min) / 2
-        let i_vco[$b] = -1e3 * i_v
-        let i_buf[$b] = -1e3 * i_b
-        let mmd_amp[$b] = (mp_max - mp_min) / 2
-        let mmd_cm[$b] = (mp_max + mp_min) / 2
-        let clk_hi[$b] = ck_max
-        let clk_lo[$b] = ck_min
-      end
-
-      * every net on an sg13_lv terminal of vco and vco_buf, for lapel_measure stress
-      * The list follows the present cells, and the measure stops on a net that a new cell adds.
-      if loop_target_ghz = 0
-        wrdata stress_b{$b}_p{$p}.data v(outp) v(outn) v(ibias_vco) v(xvco.pdiode) v(xvco.ngate) v(vdd_vco)
-        + v(xvco.ctap) v(xvco.pgate) v(xvco.wp) v(vctrl) v(xvco.wn) v(xvco.n1) v(xvco.vbw) v(xvco.n2)
-        + v(xvco.bandb0) v(band0) v(xvco.vhalf) v(xvco.sw0p) v(xvco.swg0) v(xvco.sw0n) v(xvco.bandb1)
-        + v(band1) v(xvco.sw1p) v(xvco.swg1) v(xvco.sw1n) v(xvco.bandb2) v(band2) v(xvco.sw2p) v(xvco.swg2)
-        + v(xvco.sw2n) v(xvco.bandb3) v(band3) v(xvco.sw3p) v(xvco.swg3) v(xvco.sw3n) v(xbuf.nbias) v(mmd_n)
-        + v(xbuf.cg_p) v(xbuf.cml_tail) v(mmd_p) v(xbuf.cg_n) v(xbuf.c1) v(xbuf.ci) v(vdd_buf) v(xbuf.c2)
-        + v(clk) v(xbuf.d1) v(xbuf.di) v(xbuf.d2)
-      end
+      meas tran trial_vctrl avg v(vctrl) from=$&t_open to=$&t_close
+      meas tran trial_w avg w_wave from=$&t_open to=$&t_close
+      let trim_vctrl[$e] = set_voltage[$p] - trial_vctrl
+      let trim_w[$e] = w_ref - trial_w
       destroy all
+    end
+    let trim = vecmax(abs(trim_vctrl - trim_w)) * 1e3
+    let preset_trim[$p] = trim
+
+    foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+      if use_band[$b] > 0
+        let share = $b / 15
+        let start = set_voltage[$p] + kick_vctrl + trim_vctrl[0] + share * (trim_vctrl[1] - trim_vctrl[0])
+        set start_level = $&start
+        alterparam vctrl_start = $start_level
+        let start = w_op + kick_w + trim_w[0] + share * (trim_w[1] - trim_w[0])
+        set start_level = $&start
+        alterparam w_start = $start_level
+        reset
+        let bit_level[0] = ($b - 2 * floor($b / 2)) * vdd_level
+        let bit_level[1] = (floor($b / 2) - 2 * floor($b / 4)) * vdd_level
+        let bit_level[2] = (floor($b / 4) - 2 * floor($b / 8)) * vdd_level
+        let bit_level[3] = floor($b / 8) * vdd_level
+        alter vbit0 dc = bit_level[0]
+        alter vbit1 dc = bit_level[1]
+        alter vbit2 dc = bit_level[2]
+        alter vbit3 dc = bit_level[3]
+        alter vcp dc = set_voltage[$p]
+
+        * loop gain at band 15
+        * The pair's differential conductance is -gm/2, so the tank's own loss is Re(Y) + gm/2 where
+        * the admittance across the tank Y is real, and the loop gain is gm/2 over that loss.
+        if $b = 15 and mode = 0
+          op
+          let gm_pair = @n.xvco.xm1.nsg13_lv_nmos[gm]
+          set pair = $&gm_pair
+          ac lin 301 2g 5g
+          let y = 1 / (v(outp) - v(outn))
+          let y_re = real(y)
+          let y_im = imag(y)
+          meas ac f_resonance when y_im=0 cross=1
+          meas ac g_resonance find y_re at=f_resonance
+          let gain[$p] = $pair / 2 / (g_resonance + $pair / 2)
+          destroy all
+        end
+
+        tran 5p $&run_stop
+        let vd = v(outp) - v(outn)
+        let w_wave = (v(xvco.wp) + v(xvco.wn)) / 2
+        meas tran t_open when vd=0 rise=1 td=$&window_start
+        meas tran t_close when vd=0 rise=4 td=$&window_start
+        meas tran vd_max max vd from=$&t_open to=$&t_close
+        meas tran vd_min min vd from=$&t_open to=$&t_close
+        meas tran vctrl_mean avg v(vctrl) from=$&t_open to=$&t_close
+        meas tran w_mean avg w_wave from=$&t_open to=$&t_close
+        let rise_level = 0.45 * (vd_max - vd_min)
+        let fall_level = -rise_level
+        meas tran t_rise when vd=$&rise_level rise=1
+        meas tran t_fall when vd=$&fall_level fall=1
+
+        * the varactors see vctrl less their coupled node, so the control voltage of a run is
+        * taken as that difference against the settled run's
+        let run = $b * 5 + $p
+        let f_run[$&run] = 3e-9 / (t_close - t_open)
+        let v_run[$&run] = vctrl_mean - w_mean + w_ref
+        let startup[$&run] = ((t_rise lt t_fall) * t_rise + (t_rise ge t_fall) * t_fall) * 1e9
+        let measured[$&run] = 1
+
+        if $p = 2 and mode = 0
+          meas tran i_v avg i(vdd_vco) from=$&t_open to=$&t_close
+          meas tran i_b avg i(vdd_buf) from=$&t_open to=$&t_close
+          meas tran mp_max max v(mmd_p) from=$&t_open to=$&t_close
+          meas tran mp_min min v(mmd_p) from=$&t_open to=$&t_close
+          meas tran ck_max max v(clk) from=$&t_open to=$&t_close
+          meas tran ck_min min v(clk) from=$&t_open to=$&t_close
+          let half = vdd_level / 2
+          meas tran cml_first when v(div_clk)=$&half rise=1 td=$&window_start
+          meas tran cml_second when v(div_clk)=$&half rise=2 td=$&window_start
+          meas tran lane_first when v(lane)=$&half rise=1 td=$&window_start
+          meas tran lane_second when v(lane)=$&half rise=2 td=$&window_start
+          let divide[$b] = (cml_second - cml_first) / (t_close - t_open) * 3
+          let lane_index = $b + 16
+          let divide[$&lane_index] = (lane_second - lane_first) / (t_close - t_open) * 3
+          let amp[$b] = (vd_max - vd_min) / 2
+          let i_vco[$b] = -1e3 * i_v
+          let i_buf[$b] = -1e3 * i_b
+          let mmd_amp[$b] = (mp_max - mp_min) / 2
+          let mmd_cm[$b] = (mp_max + mp_min) / 2
+          let clk_hi[$b] = ck_max
+          let clk_lo[$b] = ck_min
+        end
+
+        * every net on an sg13_lv terminal of vco and vco_buf, for lapel_measure stress
+        * The list follows the present cells, and the measure stops on a net that a new cell adds.
+        if mode = 0
+          wrdata stress_b{$b}_p{$p}.data v(outp) v(outn) v(ibias_vco) v(xvco.pdiode) v(xvco.ngate) v(vdd_vco)
+          + v(xvco.ctap) v(xvco.pgate) v(xvco.wp) v(vctrl) v(xvco.wn) v(xvco.n1) v(xvco.vbw) v(xvco.n2)
+          + v(xvco.bandb0) v(band0) v(xvco.vhalf) v(xvco.sw0p) v(xvco.swg0) v(xvco.sw0n) v(xvco.bandb1)
+          + v(band1) v(xvco.sw1p) v(xvco.swg1) v(xvco.sw1n) v(xvco.bandb2) v(band2) v(xvco.sw2p) v(xvco.swg2)
+          + v(xvco.sw2n) v(xvco.bandb3) v(band3) v(xvco.sw3p) v(xvco.swg3) v(xvco.sw3n) v(xbuf.nbias) v(mmd_n)
+          + v(xbuf.cg_p) v(xbuf.cml_tail) v(mmd_p) v(xbuf.cg_n) v(xbuf.c1) v(xbuf.ci) v(vdd_buf) v(xbuf.c2)
+          + v(clk) v(xbuf.d1) v(xbuf.di) v(xbuf.d2)
+        end
+        destroy all
+      end
     end
   end
 end
 
 * frequencies at the set control voltages
-* The varactors pump charge into vctrl while the tank starts, and R3 with the vctrl load
-* returns it over about 10 ns, so vctrl's mean is still tens of mV above the source in the
-* window. Each frequency is moved to its set voltage along the band's slope there: the chord
-* from vmid - dv to vmid + dv for the three middle points, and the chord to the neighbouring
-* point for the two ends.
+* The presets leave the varactors a few mV from their settled bias in the window, so each
+* frequency is moved to its set voltage along the band's slope there: the chord from vmid - dv to
+* vmid + dv for those two points, the chord to the neighbouring point for the two ends, and the
+* settled run's slope at vmid.
 let f_lo = vector(16) * 0
 let f_mid = vector(16) * 0
 let f_hi = vector(16) * 0
 let kvco = vector(16) * 0
 let offset = vector(16) * 0
 foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  if loop_band < 0 or $b = loop_band
-    let first = $b * 5
-    let last = first + 4
-    let fr = f_run[$&first,$&last]
-    let vr = v_run[$&first,$&last]
+  let first = $b * 5
+  let last = first + 4
+  let fr = f_run[$&first,$&last]
+  let vr = v_run[$&first,$&last]
+  let made = measured[$&first,$&last]
+  if made[2] > 0
+    let f_mid[$b] = fr[2] - slope_ref * (vr[2] - vmid)
+  end
+  if made[0] > 0
     let slope = (fr[3] - fr[1]) / (vr[3] - vr[1])
     let slope_lo = (fr[1] - fr[0]) / (vr[1] - vr[0])
     let slope_hi = (fr[4] - fr[3]) / (vr[4] - vr[3])
     let f_lo[$b] = fr[0] - slope_lo * (vr[0] - vlo)
-    let f_mid[$b] = fr[2] - slope * (vr[2] - vmid)
     let f_hi[$b] = fr[4] - slope_hi * (vr[4] - vhi)
     let kvco[$b] = slope * 1e3
-    let offset_band = vecmax(abs(vr - set_voltage))
-    let offset[$b] = offset_band
   end
+  let offset[$b] = vecmax(abs(vr - set_voltage) * made)
 end
 
 foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  if loop_band < 0 or $b = loop_band
+  let first = $b * 5
+  if measured[$&first] > 0
     let x = f_lo[$b]
     echo f_b{$b}_lo_ghz = $&x
+  end
+  let index = first + 2
+  if measured[$&index] > 0
     let x = f_mid[$b]
     echo f_b{$b}_mid_ghz = $&x
+  end
+  if measured[$&first] > 0
     let x = f_hi[$b]
     echo f_b{$b}_hi_ghz = $&x
     let x = kvco[$b]
@@ -266,9 +386,13 @@ foreach b 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   end
 end
 
-if loop_band >= 0
-  echo loop_band = $&loop_band
-else
+if mode = 0
+
+  * the short read against the settled run at the same band and voltage
+  let x = (f_mid[settle_band] - f_settled) * 1e3
+  echo settled_error_mhz = $&x
+  let x = vecmax(abs(preset_trim))
+  echo preset_trim_mv = $&x
 
   * band 0 is the highest, band 15 the lowest
   let fmin = vecmin(f_lo)

@@ -95,45 +95,52 @@ meas_value() {
   echo "$value"
 }
 
-# oscillator bench at this corner, every band at every control voltage
-# Its stress dump is dropped, because only the vco bench reads it. The header goes last, so that
-# its supply wins.
-mkdir -p oscillator
-{
-  sed -e '/^\.lib[[:space:]]/d' -e '/^\.include[[:space:]]/d' -e '/^\.end$/d' \
-    -e '/^[[:space:]]*wrdata stress_/,/^[[:space:]]*end$/{/^[[:space:]]*end$/!d}' "$root/benches/vco.sp"
-  echo ".include $netlist"
-  echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-  echo ".include $header"
-  echo ".end"
-} > oscillator/deck.sp
-echo "run oscillator: benches/vco.sp, every band at the five control voltages"
-run_deck oscillator
+# a run of the oscillator bench, with .param lines from name=value arguments
+# Its .lib and .include lines give way to the corner's, and the header goes last, so that its
+# supply wins.
+oscillator() {
+  local name=$1
+  shift
+  mkdir -p "$name"
+  {
+    sed -e '/^\.lib[[:space:]]/d' -e '/^\.include[[:space:]]/d' -e '/^\.end$/d' "$root/benches/vco.sp"
+    echo ".include $netlist"
+    echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    for setting in "$@"; do
+      echo ".param ${setting%%=*} = ${setting#*=}"
+    done
+    echo ".include $header"
+    echo ".end"
+  } > "$name/deck.sp"
+  echo "run $name: benches/vco.sp, $*"
+  run_deck "$name"
+}
 
-# band table in Hz and Hz/V, and the band nearest the target at vmid
+# oscillator: the settled run, then every band at vmid for the band search
+# The settled run stops at 100 ns, where its coupled nodes are within about 0.5 mV of their
+# level at 200 ns, because its end gives the presets alone here and no frequency.
+oscillator oscillator mode=1 settle_stop=100n
+for name in preset_vctrl_v preset_w_v w_settled_v settle_slope_ghz_v tank_cm_v settled_ghz; do
+  value=$(meas_value oscillator "$name")
+  printf -v "$name" '%s' "$value"
+done
+tank_cm=$tank_cm_v
+echo "run oscillator: settled at $settled_ghz GHz, presets $preset_vctrl_v V on vctrl and $preset_w_v V on the coupled nodes"
 awk -v target="$target_frequency" '
-  $2 == "=" && $1 ~ /^f_b[0-9]+_(lo|mid|hi)_ghz$/ {
-    split($1, part, "_"); band = substr(part[2], 2) + 0; value[band, part[3]] = $3 * 1e9; found[band]++
-  }
-  $2 == "=" && $1 ~ /^kvco_b[0-9]+_mhz_v$/ {
-    split($1, part, "_"); band = substr(part[2], 2) + 0; value[band, "gain"] = $3 * 1e6; found[band]++
+  $2 == "=" && $1 ~ /^f_b[0-9]+_mid_ghz$/ {
+    split($1, part, "_"); band = substr(part[2], 2) + 0; mid[band] = $3 * 1e9; found[band] = 1
   }
   END {
     chosen = -1
     for (band = 0; band < 16; band++) {
-      if (found[band] != 4) { print "error band " band " lacks a figure"; exit 1 }
-      if (!(value[band, "lo"] < value[band, "mid"] && value[band, "mid"] < value[band, "hi"] && value[band, "gain"] > 0)) {
-        print "error band " band " does not rise with vctrl"; exit 1
-      }
-      miss = value[band, "mid"] - target; if (miss < 0) miss = -miss
+      if (!found[band] || !(mid[band] > 0)) { print "error band " band " has no frequency at vmid"; exit 1 }
+      miss = mid[band] - target; if (miss < 0) miss = -miss
       if (chosen < 0 || miss < best) { chosen = band; best = miss }
-      printf "vco_b%d_lo_hz %.9g\nvco_b%d_mid_hz %.9g\nvco_b%d_hi_hz %.9g\nvco_b%d_gain_hz_v %.9g\n",
-        band, value[band, "lo"], band, value[band, "mid"], band, value[band, "hi"], band, value[band, "gain"]
+      printf "vco_b%d_mid_hz %.9g\n", band, mid[band]
     }
     printf "band %d\n", chosen
   }' oscillator/ngspice.log > bands.txt || fail "no band table from run oscillator: $(grep '^error' bands.txt | sed 's/^error //')"
 band=$(awk '$1 == "band" { print $2 }' bands.txt)
-tank_cm=$(meas_value oscillator tank_cm_v)
 echo "run oscillator: band $band is nearest $target_frequency Hz at vmid, $(awk -v b="vco_b${band}_mid_hz" '$1 == b { print $2 }' bands.txt) Hz"
 
 # pump currents, detector overlap at lock and reference delay
@@ -187,7 +194,7 @@ awk "BEGIN { exit !($delay_spread < 1e-12) }" \
   || fail "run divider: the delay moves by $delay_spread s between div_out edges"
 
 # parameter file
-{
+parameters() {
   echo "# loop model parameters at corner $corner, measured by benches/model/run.sh"
   echo "corner $corner"
   echo "vdd_v $vdd"
@@ -204,8 +211,58 @@ awk "BEGIN { exit !($delay_spread < 1e-12) }" \
   echo "# filter_c3_f with the oscillator stopped: $filter_c3_stopped_f"
   echo "divider_delay_s $divider_delay_s"
   echo "reference_delay_s $reference_delay_s"
-} > params.txt
-echo "runs oscillator, pump, filter, control_load and divider: $total_cpu s of CPU"
+}
+
+# bands to fit across the control window
+# The loop bench fits the band nearest its target at vmid. The model locks in the bands that the
+# search chooses at its channels, which depend on every band at vmid and on the loop's keys.
+parameters > search.txt
+if [[ ${MODEL_LOOP_ONLY:-0} == 1 ]]; then
+  [[ -n ${MODEL_LOOP_TARGET:-} ]] || fail "MODEL_LOOP_ONLY needs the loop's target in MODEL_LOOP_TARGET"
+  "$model" bands search.txt --target "$MODEL_LOOP_TARGET" > fitted.txt 2> fitted.err \
+    || fail "lapel_model bands failed on $run_dir/search.txt: $(cat fitted.err)"
+else
+  "$model" bands search.txt > fitted.txt 2> fitted.err \
+    || fail "lapel_model bands failed on $run_dir/search.txt: $(cat fitted.err)"
+fi
+fitted=$(awk '$1 == "bands" { $1 = ""; print }' fitted.txt)
+[[ -n ${fitted// /} ]] || fail "lapel_model bands named no band"
+mask=0
+for fit_band in $fitted; do
+  [[ $fit_band =~ ^([0-9]|1[0-5])$ ]] || fail "lapel_model bands named band '$fit_band'"
+  mask=$(( mask | (1 << fit_band) ))
+done
+echo "bands to fit:$fitted"
+
+# oscillator at the other four control voltages, from the presets of run oscillator
+oscillator oscillator_fit mode=2 band_mask="$mask" preset_vctrl="$preset_vctrl_v" preset_w="$preset_w_v" \
+  w_settled="$w_settled_v" settle_slope="$settle_slope_ghz_v"
+awk -v fitted="$fitted" '
+  FILENAME == ARGV[1] { if ($1 ~ /^vco_b[0-9]+_mid_hz$/) { split($1, part, "_"); mid[substr(part[2], 2) + 0] = $2 }; next }
+  $2 == "=" && $1 ~ /^f_b[0-9]+_(lo|hi)_ghz$/ {
+    split($1, part, "_"); value[substr(part[2], 2) + 0, part[3]] = $3 * 1e9
+  }
+  $2 == "=" && $1 ~ /^kvco_b[0-9]+_mhz_v$/ {
+    split($1, part, "_"); value[substr(part[2], 2) + 0, "gain"] = $3 * 1e6
+  }
+  END {
+    count = split(fitted, list, " ")
+    for (i = 1; i <= count; i++) {
+      band = list[i]
+      if (!((band, "lo") in value && (band, "hi") in value && (band, "gain") in value)) {
+        print "error band " band " lacks a figure"; exit 1
+      }
+      if (!(value[band, "lo"] < mid[band] && mid[band] < value[band, "hi"] && value[band, "gain"] > 0)) {
+        print "error band " band " does not rise with vctrl"; exit 1
+      }
+      printf "vco_b%d_lo_hz %.9g\nvco_b%d_hi_hz %.9g\nvco_b%d_gain_hz_v %.9g\n",
+        band, value[band, "lo"], band, value[band, "hi"], band, value[band, "gain"]
+    }
+  }' bands.txt oscillator_fit/ngspice.log > fits.txt \
+  || fail "no fits from run oscillator_fit: $(grep '^error' fits.txt | sed 's/^error //')"
+grep -v '^error' fits.txt >> bands.txt
+parameters > params.txt
+echo "runs oscillator, oscillator_fit, pump, filter, control_load and divider: $total_cpu s of CPU"
 
 # the loop bench needs the loop's keys alone, for the fit of its stand-in and the model's step
 if [[ ${MODEL_LOOP_ONLY:-0} == 1 ]]; then
