@@ -130,10 +130,10 @@ pick() {
 }
 
 # block measurements of the model bench at this corner, in their own folder
-# The loop's keys alone are measured, and the model reads its oscillator fit from them.
+# The loop's keys alone are measured, with the fit of the band nearest the target at vdd/2.
 [[ -x $model ]] || fail "$model is missing; run make build first"
 echo "run model: benches/model/run.sh, the loop's keys alone"
-MODEL_LOOP_ONLY=1 SIGNOFF_DIR="$run_dir/model" bash "$root/benches/model/run.sh" > model.log 2>&1 \
+MODEL_LOOP_ONLY=1 MODEL_LOOP_TARGET="$target" SIGNOFF_DIR="$run_dir/model" bash "$root/benches/model/run.sh" > model.log 2>&1 \
   || { tail -5 model.log >&2; fail "benches/model/run.sh failed, see $run_dir/model.log"; }
 [[ -r model/params.txt ]] || fail "benches/model/run.sh wrote no model/params.txt"
 model_cpu=$(awk '$1 == "cpu_s" && $2 == "=" { print $3 }' model.log | tail -1)
