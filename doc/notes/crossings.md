@@ -41,12 +41,12 @@ The restorer decks preset a time to -1 and count a measure that finds no edge as
 
 One run of `make crossings CROSSINGS_JOBS=4` on 2026-12-21 at commit 375a583, on the schematic with estimated wire loads, beside other simulations on the 8-core machine. It took 1810 s of wall time and 7237 s of CPU summed over the 40 runs (vco about 580 s a corner, dcc_paths 500 s, div 250 s, pump 190 s, pfd 130 s, the rest under 90 s). Two runs failed, both of bench div. Every run's deck carried the corner's MOS, resistor, capacitor and HBT libraries, temperature and supply.
 
-After the converter of div23_cml and the divider bench were mended, bench div was run again with `make crossings CROSSINGS_BENCHES=div` at commit 4cf54f5 (2 runs at a time, 256 s of wall time, 445 s of CPU, 109 s to 115 s a corner), and every divider row and figure below comes from that run. All four runs met their rows.
+After the converter of div23_cml and the divider bench were mended, bench div was run again with `make crossings CROSSINGS_BENCHES=div` at commit 9bc6d34 (2 runs at a time, 257 s of wall time, 441 s of CPU, 109 s to 114 s a corner), and every divider row and figure below comes from that run. All four runs met their rows.
 
 | Bench | slow_cold | fast_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
 | vco | rows met | rows met | rows met | rows met |
-| div (commit 4cf54f5) | rows met | rows met | rows met | rows met |
+| div (commit 9bc6d34) | rows met | rows met | rows met | rows met |
 | pump | row met | row met | row met | row met |
 | pfd, ref_buf, bias_gen, div2, dcc_div2 | ran | ran | ran | ran |
 | dcc_paths | ran, no missing edge | ran, 5 missing edges | ran, no missing edge | ran, 1 missing edge |
@@ -54,7 +54,7 @@ After the converter of div23_cml and the divider bench were mended, bench div wa
 
 ### Rows
 
-The tt, slow and fast columns are those of the README, except the divider's, which come from bench div at commit 4cf54f5 with signoff/lapel.toml. The README's pump figures were made before the pump's replica and the pump bench's vctrl load were changed, so they are not repeated here.
+The tt, slow and fast columns are those of the README, except the divider's, which come from bench div at commit 9bc6d34 with signoff/lapel.toml (107 s to 114 s of CPU a corner). The README's pump figures were made before the pump's replica and the pump bench's vctrl load were changed, so they are not repeated here.
 
 | Row | Limit | slow_cold | fast_hot | ss_bcs | ff_wcs | tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|

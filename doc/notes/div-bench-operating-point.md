@@ -14,4 +14,4 @@ Each of the three runs now starts from zero (`uic`) with the supplies ramped fro
 
 ## Run
 
-Bench `div` (benches/div.sp) at slow_cold, fast_hot, ss_bcs and ff_wcs with `make crossings CROSSINGS_BENCHES=div`, and at tt, slow and fast with signoff/lapel.toml, at commit 4cf54f5, schematic.
+Bench `div` (benches/div.sp) at slow_cold, fast_hot, ss_bcs and ff_wcs with `make crossings CROSSINGS_BENCHES=div`, and at tt, slow and fast with signoff/lapel.toml, at commit 9bc6d34, schematic.

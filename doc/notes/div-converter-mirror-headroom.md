@@ -24,4 +24,4 @@ The wider mirror moves the converter's rising edge ahead of its falling edge, so
 
 ## Run
 
-Bench `div` (benches/div.sp) at tt, slow and fast with signoff/lapel.toml, and at the four crossings with `make crossings CROSSINGS_BENCHES=div`, at commit 4cf54f5, schematic. The before figures at slow come from the same bench with the cell of commit 8ea09de. The pair's steering, the resting levels and the converter alone on a CML source come from hand runs that are not kept in the repository. The bench now prints out1's least and largest high time, its least peak and largest low level (`out1_high_min_ps`, `out1_high_max_ps`, `out1_peak_min_v`, `out1_low_max_v`) and `q_swing_min_mv`, so that a weak converter shows as a figure before it shows as a miscount.
+Bench `div` (benches/div.sp) at tt, slow and fast with signoff/lapel.toml, and at the four crossings with `make crossings CROSSINGS_BENCHES=div`, at commit 9bc6d34, schematic. The before figures at slow come from the same bench with the cell of commit 8ea09de. The pair's steering, the resting levels and the converter alone on a CML source come from hand runs that are not kept in the repository. The bench now prints out1's least and largest high time, its least peak and largest low level (`out1_high_min_ps`, `out1_high_max_ps`, `out1_peak_min_v`, `out1_low_max_v`) and `q_swing_min_mv`, so that a weak converter shows as a figure before it shows as a miscount. With tests/faults/mmd_modin_tied_low.patch applied the bench still counts 9 bad cycles at ratio 31 at tt, and divider_ratio_31 now reads missed on that count instead of not measured, because the modulus loop is read only when ratio 31 counts right.
