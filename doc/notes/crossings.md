@@ -43,6 +43,8 @@ One run of `make crossings CROSSINGS_JOBS=4` on 2026-12-21 at commit 375a583, on
 
 After the converter of div23_cml and the divider bench were mended, bench div was run again with `make crossings CROSSINGS_BENCHES=div` at commit 9bc6d34 (2 runs at a time, 257 s of wall time, 441 s of CPU, 109 s to 114 s a corner), and every divider row and figure below comes from that run. All four runs met their rows.
 
+Bench vco, which loads the oscillator buffer with the first div23_cml, was run at ss_bcs at commit 4cf54f5 with the mended cell and again with the cell of commit 8ea09de (222 s of CPU each). Its rows did not move beyond the fourth digit (low end 3.051 GHz, high end 3.720 GHz, band overlap 54.42%, stress 1.268 V in both runs), as the cell's clock inputs were not changed. The other blocks' decks were not run again.
+
 | Bench | slow_cold | fast_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
 | vco | rows met | rows met | rows met | rows met |
