@@ -9,18 +9,15 @@ LAPEL closed loop on transistors, ten reference cycles from the settled state
 .param vdd = 1.2
 .param fref = 125e6
 
-* run length, reference phase and measurement window, set by run.sh
+* run length, reference phase, end of the measured cycles and pump enable, set by run.sh
 * a negative tref starts the reference part way through a cycle
 .param tstop = 100n
 .param tref = 2n
-.param measure_from = 0
 .param measure_to = 0
-.param first_edge_stop = 0
+.param pump_on = 1
 .csparam tstop = {tstop}
 .csparam half = {vdd/2}
-.csparam measure_from = {measure_from}
 .csparam measure_to = {measure_to}
-.csparam first_edge_stop = {first_edge_stop}
 .csparam period = {1/fref}
 
 * band bits of the preset band
@@ -33,7 +30,7 @@ LAPEL closed loop on transistors, ten reference cycles from the settled state
 vsupply vdd 0 {vdd}
 venable enable_source 0 {vdd}
 renable enable_source en 1k
-vpump_enable pump_enable_source 0 {vdd}
+vpump_enable pump_enable_source 0 {pump_on*vdd}
 rpump_enable pump_enable_source pump_en 1k
 vhold hold_source 0 0
 rhold hold_source hold 1k
@@ -101,16 +98,11 @@ set numdgt=12
 * which halves the time points
 set xtrtol=7
 save v(clk) v(ref) v(div_out) v(vctrl) v(p0) v(p1) v(p2) v(p3)
-* the start run ends at the first div_out edge
-if first_edge_stop > 0
-  stop when v(div_out) > $&half
-end
 tran 6.25p $&tstop 0 6.25p
 meas tran fb_first when v(div_out)=$&half rise=1
 
 * reference period, every cycle from the first edge
 if measure_to > 0
-  meas tran vctrl_mean avg v(vctrl) from=$&measure_from to=$&measure_to
   let ref_edges = 0
   let ref_worst = 0
   let ref_last = 0

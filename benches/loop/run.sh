@@ -231,7 +231,9 @@ node_count=$(wc -w <<< "$snapshot_nodes")
   echo ".endc"
 } > snapshot_nodes.sp
 
-# first div_out edge of the transistor loop, with the reference held low
+# first div_out edge of the transistor loop, and its oscillator against the fit once settled,
+# with the reference held low and the pump off
+# The tank's coupled varactor nodes settle over about 30 ns, so the frequency is read after that.
 {
   echo "* preset at corner $corner: band and tank common mode from run model"
   echo ".param band = $band"
@@ -239,9 +241,16 @@ node_count=$(wc -w <<< "$snapshot_nodes")
 } > preset.sp
 echo ".ic v(vcp)=$vlock_fit v(vctrl)=$vlock_fit" > snapshot.sp
 rm -f mash_state.hex
-simulate start loop.sp tstop=30e-9 tref=1 first_edge_stop=1
+simulate start loop.sp tstop=45e-9 tref=1 pump_on=0
 fb_loop=$(meas_value start fb_first)
-echo "run start: first div_out edge at $fb_loop s"
+start_report=$("$measure" period start/loop.data 'v(clk)' --level "$half" --from 30e-9 --to 45e-9) \
+  || fail "lapel_measure period failed on run start"
+frequency_start=$(calc "$(pick freq_ghz <<< "$start_report") * 1e9")
+fit_start=$("$model" fit model/params.txt --band "$band" --vctrl "$vlock_fit" | pick frequency_hz) \
+  || fail "lapel_model fit failed at the preset vctrl"
+fit_error=$(calc "$frequency_start - $fit_start")
+vctrl_shift=$(calc "-($fit_error) / $gain_fit")
+echo "run start: first div_out edge at $fb_loop s; from 30 to 45 ns the oscillator runs at $frequency_start Hz, the fit gives $fit_start Hz"
 
 # settling run, with the fitted stand-in for the oscillator and dividers
 simulate settle_start settle.sp tstop=20e-9 tref=2e-9 tenable=1
@@ -310,7 +319,9 @@ echo "run settle against lapel_model step: largest difference $model_error_pct% 
 # Each run goes on from one of the settling run's last whole edge pairs. It starts where the
 # reference stood the transistor loop's first div_out edge less that pair's lead (plus or minus the
 # offset) before the pair, with ref_buf, bias_gen, pfd, pump and loop_filter as they were there and
-# the pump on.
+# the pump on. The filter, vcp and the pump nodes that follow vcp are moved by run start's frequency
+# error over the fitted gain, because the transistor loop locks where its own oscillator meets the
+# target, not where the fit does.
 lead_pair=$(meas_value settle snapshot_lead)
 measure_from=$(calc "$fb_loop - $lead_pair - 2e-9")
 measure_to=$(calc "$measure_from + 10 * $reference_period")
@@ -326,11 +337,15 @@ ten_cycle_run() {
   [[ $phase =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "run settle printed no state for run $name"
   {
     echo "* state of run settle at corner $corner, $phase s into a reference cycle"
-    awk -v side="$side" '$1 == "snapshot" && $2 == side && NF == 4 { print ".ic v(" $3 ")=" $4 }' settle/ngspice.log
+    awk -v side="$side" -v shift="$vctrl_shift" '$1 == "snapshot" && $2 == side && NF == 4 {
+      value = $4
+      if ($3 ~ /^(vcp|vctrl|xloop_filter\..*|xpump\.vd|xpump\.vr)$/) value += shift
+      printf ".ic v(%s)=%.9g\n", $3, value
+    }' settle/ngspice.log
   } > snapshot.sp
   values=$(awk -v side="$side" '$1 == "snapshot" && $2 == side && NF == 4 && $4 > -0.5 { n++ } END { print n + 0 }' settle/ngspice.log)
   (( values == node_count )) || fail "run settle gives $values of $node_count node voltages for run $name"
-  simulate "$name" loop.sp tstop="$stop" tref="$(calc "-$phase")" measure_from="$measure_from" measure_to="$measure_to"
+  simulate "$name" loop.sp tstop="$stop" tref="$(calc "-$phase")" measure_to="$measure_to"
   local edges worst
   edges=$(meas_value "$name" ref_edges)
   worst=$(meas_value "$name" ref_period_worst)
@@ -354,7 +369,7 @@ vvp -n state.vvp +integer=$integer +fraction=$fraction +clocks=$clocks > state.l
   || fail "the modulator state after $clocks clocks was not written, see $run_dir/state.log"
 echo "run settle: the modulator had $clocks clocks at the snapshot"
 
-echo "runs hold, advance and retard: reference lead $lead_pair s as in the edge pair of run settle that they go on from, then plus and minus $correction_offset s"
+echo "runs hold, advance and retard: reference lead $lead_pair s as in the edge pair of run settle that they go on from, then plus and minus $correction_offset s; filter moved by $vctrl_shift V"
 ten_cycle_run hold 0
 ten_cycle_run advance 1
 ten_cycle_run retard -1
@@ -386,15 +401,6 @@ response_retard=$(calc "$delta_retard - $delta_hold")
 echo "run hold: vctrl moved $delta_hold V over ten cycles; run advance: $delta_advance V; run retard: $delta_retard V"
 if awk "BEGIN { exit !($response_advance > 0 && $response_retard < 0) }"; then correction_sign=1; else correction_sign=0; fi
 
-# oscillator against the fit, over run hold
-vctrl_hold=$(meas_value hold vctrl_mean)
-hold_report=$("$measure" period hold/loop.data 'v(clk)' --level "$half" --from "$measure_from" --to "$measure_to") \
-  || fail "lapel_measure period failed on run hold"
-frequency_hold=$(calc "$(pick freq_ghz <<< "$hold_report") * 1e9")
-fit_hold=$("$model" fit model/params.txt --band "$band" --vctrl "$vctrl_hold" | pick frequency_hz) \
-  || fail "lapel_model fit failed at run hold's mean vctrl"
-echo "run hold: the oscillator runs at $frequency_hold Hz at a mean vctrl of $vctrl_hold V, the fit gives $fit_hold Hz"
-
 # figures
 echo "from run settle, transistor ref_buf, pfd, pump, bias_gen and loop_filter with the oscillator and"
 echo "dividers as behavioural stand-ins fitted at corner $corner to run model:"
@@ -418,7 +424,8 @@ echo "vctrl_fit_v = $vlock_fit"
 echo "gain_fit_mhz_v = $(calc "$gain_fit / 1e6")"
 echo "from run oscillator_load:"
 echo "vctrl_load_pf = $vctrl_load_pf"
-echo "from run hold, every block as transistors, the oscillator against the fit at its mean vctrl:"
-echo "fit_error_mhz = $(calc "($frequency_hold - $fit_hold) / 1e6")"
+echo "from run start, every block as transistors, the oscillator against the fit at the preset vctrl:"
+echo "fit_error_mhz = $(calc "$fit_error / 1e6")"
+echo "vctrl_shift_mv = $(calc "$vctrl_shift * 1e3")"
 echo "over every run:"
 echo "cpu_s = $total_cpu"
