@@ -2,27 +2,36 @@
 
 ## What failed
 
-Read 4 to 5.5 ns after start-up, the frequency at band 7 was 11 to 12 MHz above its settled value at vdd/2 and 4 to 6 MHz above it at 0.3 V, at each corner. The reach read that way is about 5 MHz too large.
+Bench vco read each frequency 4 to 5.5 ns after the tank started from the operating point. Against runs of 200 ns its frequencies read 6 to 12 MHz high, most at vdd/2, so the reach down from vdd/2 read about 3.5 MHz large and the reach up about 3.5 MHz small at tt. The model bench took its gain from the same read.
 
 ## Cause
 
-When the tank starts, the varactors' mean charge shifts. That pulls vctrl through R3 (10 kohm) against C3 and the varactor load (about 2 pF), and pulls the coupled varactor nodes through their 1 kohm bias, so the frequency settles with a time constant of about 27 ns.
+The varactors see vctrl less their coupled node (`wp`, `wn`). When the tank starts, the mean charge on the varactors shifts. The coupled nodes fall by about 60 mV and vctrl moves by about +10 mV at vdd/2 and -20 mV at 0.3 V. Both return through R3 against C3 and the varactor load and through the 2 kohm bias resistors against the coupling caps, with a time constant of about 27 ns. Once settled, their means are back at the operating point, because R3 and the bias resistors carry no mean current. The old bench moved each frequency along the band's slope by vctrl's offset alone and missed the larger offset of the coupled nodes.
 
 ## Fix
 
-The frequency must be read after the control node settles. Read at 60 to 65 ns the error is at most 1.2 MHz, and at 100 ns at most 0.3 MHz, against a run of 200 ns.
+The bench first runs band 7 at vdd/2 for 200 ns from the operating point (the settled run) and reads it over its last 30 cycles. The difference between its means in the read window and over those cycles is the start-up kick, and every later run starts vctrl and the coupled nodes offset by it (`.ic`). The kick also changes with the control voltage and the band. At each control voltage, trial runs of bands 0 and 15 from those presets give what is left of it at each end of the bank, and each band's presets take its share by band number. In the read window the varactors' bias is then within about 3 mV of its settled value. Each frequency is moved from that bias (mean vctrl less mean coupled node, against the settled run's node level) to its set voltage along the band's slope: the chord between vdd/2 - 50 mV and vdd/2 + 50 mV for those two points, the chord to the neighbouring point for the window's ends, and the settled run's own slope at vdd/2.
 
-| Corner, band 7 | Control (V) | 4 to 5.5 ns | 20 to 25 ns | 40 to 45 ns | 60 to 65 ns | 100 to 105 ns |
-|---|---|---|---|---|---|---|
-| tt | 0.3 | +6.0 | +3.1 | +1.5 | +0.7 | +0.2 |
-| tt | 0.6 | +11.9 | +5.8 | +2.5 | +1.1 | +0.2 |
-| slow | 0.3 | +6.2 | +3.4 | +1.7 | +0.8 | +0.1 |
-| slow | 0.57 | +10.7 | +5.9 | +2.8 | +1.2 | +0.2 |
-| fast | 0.3 | +4.4 | +2.1 | +1.1 | +0.6 | +0.3 |
-| fast | 0.63 | +12.0 | +5.2 | +2.1 | +0.9 | +0.3 |
+The bench prints the settled run's frequency (`settled_ghz`) and its own read of band 7 at vdd/2 less it (`settled_error_mhz`), which must stay within 1 MHz.
 
-Errors are in MHz against 190 to 200 ns.
+| Corner | Band, control | 200 ns run, GHz | Old read, MHz off | New read, MHz off |
+|---|---|---|---|---|
+| tt | 7, 0.6 V | 3.20455 | +10.4 | +0.03 |
+| tt | 0, 0.3 V | 3.46122 | +8.2 | +0.74 |
+| tt | 0, 0.9 V | 3.58434 | +8.2 | +0.15 |
+| tt | 15, 0.3 V | 2.90533 | +7.3 | +0.04 |
+| tt | 15, 0.9 V | 2.98259 | +6.0 | -0.60 |
+| slow | 7, 0.57 V | 3.11468 | not run | -0.58 |
+| slow | 0, 0.3 V | 3.37099 | not run | -0.08 |
+| slow | 15, 0.84 V | 2.88833 | not run | -0.86 |
+| fast | 7, 0.63 V | 3.31133 | not run | +0.50 |
 
-## Run
+## What is left
 
-Hand run `runs/settle_final` in `/tmp/lapel_runs/osc` (200 ns from the operating point, vctrl behind 10 kohm), schematic.
+The bank switches' nodes settle through their 21 kohm resistors in about 20 ns and the tail current's bias filter in about 100 ns, and neither is preset. In a hand run of band 15 at 0.9 V from the bench's presets, the varactors' bias was settled by 4 ns while the frequency still rose by 0.5 MHz over the next 190 ns. These nodes set the remaining errors in the table.
+
+The bench costs more CPU than before, because of the settled run (about 100 s), the ten trial runs and a reset before each run for its presets. Under a machine load of about 9 on 8 cores it took 373, 348 and 401 s at tt, slow and fast, against 244 s at tt for the old bench under the same load.
+
+## Runs
+
+Bench vco at commit f967893, `signoff sim signoff/lapel.toml vco --corner tt` (and slow and fast), schematic. The 200 ns runs of bands 0 and 15 are hand runs of the bench's settled run with the band bits and vcp changed, and are not kept in the repository.
