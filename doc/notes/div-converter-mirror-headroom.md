@@ -22,6 +22,8 @@ No device on clkp or clkn was changed, so the clock input load that the oscillat
 
 The wider mirror moves the converter's rising edge ahead of its falling edge, so out1 is high for 247 ps to 310 ps of its 526 ps period over the corners, against 77 ps to 293 ps before. Cell 2 counts correctly over that range. The modulus loop shortens from 397 ps to 391 ps at slow, and the clock to div_out delay from 867 ps to 778 ps.
 
+The window for p changes that circuits/mmd.sp states still holds. With p moved 2.70 ns to 2.81 ns after the rising div_out edge, the alternating 21 and 26 run counts correctly at tt, slow, fast and the four crossings, and with p at 3.0 ns to 3.1 ns it miscounts at every one of them. The early end is the bench's own case (0.22 ns at fast and ff_wcs).
+
 ## Run
 
-Bench `div` (benches/div.sp) at tt, slow and fast with signoff/lapel.toml, and at the four crossings with `make crossings CROSSINGS_BENCHES=div`, at commit 9bc6d34, schematic. The before figures at slow come from the same bench with the cell of commit 8ea09de. The pair's steering, the resting levels and the converter alone on a CML source come from hand runs that are not kept in the repository. The bench now prints out1's least and largest high time, its least peak and largest low level (`out1_high_min_ps`, `out1_high_max_ps`, `out1_peak_min_v`, `out1_low_max_v`) and `q_swing_min_mv`, so that a weak converter shows as a figure before it shows as a miscount. With tests/faults/mmd_modin_tied_low.patch applied the bench still counts 9 bad cycles at ratio 31 at tt, and divider_ratio_31 now reads missed on that count instead of not measured, because the modulus loop is read only when ratio 31 counts right.
+Bench `div` (benches/div.sp) at tt, slow and fast with signoff/lapel.toml, and at the four crossings with `make crossings CROSSINGS_BENCHES=div`, at commit 9bc6d34, schematic. The before figures at slow come from the same bench with the cell of commit 8ea09de. The pair's steering, the resting levels, the converter alone on a CML source and the late p (bench div's alternating run with an XSPICE delay between the toggle flop and the p buffers) come from hand runs that are not kept in the repository. The bench now prints out1's least and largest high time, its least peak and largest low level (`out1_high_min_ps`, `out1_high_max_ps`, `out1_peak_min_v`, `out1_low_max_v`) and `q_swing_min_mv`, so that a weak converter shows as a figure before it shows as a miscount. With tests/faults/mmd_modin_tied_low.patch applied the bench still counts 9 bad cycles at ratio 31 at tt, and divider_ratio_31 now reads missed on that count instead of not measured, because the modulus loop is read only when ratio 31 counts right.
