@@ -10,7 +10,7 @@ The design review suspected the current density of the converter's input pair on
 
 At 3.8 GHz the q latch does not reach its static swing. Its least differential peak is 170 mV to 178 mV at ss and 125 °C and 297 mV at fast (`q_swing_min_mv`), so the converter never sees 0.33 V.
 
-The 6 µm pmos diode of the converter's mirror needs most of the supply at 200 µA to 400 µA. At ss_bcs it rested oq_d at 0.40 V with the tail node at 0.23 V, so xoq_1 went into triode as it took the current, and oq_o peaked at 0.89 V, close to the threshold of the inverter behind it. bcs passives raise every tail current by 11% over typical (rppd sheet resistance 234 Ω against 260 Ω), which pushed the pair further into triode.
+The 6 µm pmos diode of the converter's mirror dropped 0.74 V at the balanced 180 µA at ss_bcs. oq_d rested at 0.40 V with the tail node at 0.23 V, so xoq_1 went into triode as it took the rest of the tail current, and oq_o peaked at 0.89 V, close to the threshold of the inverter behind it. bcs passives raise every tail current by 11% over typical (rppd sheet resistance 234 Ω against 260 Ω), which pushed the pair further into triode.
 
 Widening the input pair does not help. At ±0.17 V a 12 µm pair at 400 µA steers 71% of the tail current against 70% for the 6 µm pair with the same mirror, because at 125 °C the devices stay in moderate inversion at any practical width, and its gate load on q stretched the delay until out1's high time spread from 161 ps to 225 ps. No simple pair of sg13_lv devices steers the whole tail on 0.17 V at 125 °C.
 
