@@ -38,6 +38,22 @@ Bench model at commit c158d08, tt, under a machine load of about 9 on 8 cores, a
 
 The bands at vdd/2 read about 10 MHz lower than before, so the search chooses band 9 at N 24.96 where it chose band 10.
 
+At slow and fast, with the same decks and load:
+
+| | slow | fast |
+|---|---|---|
+| bands fitted across the window | 3, 5 and 7 | 8, 9, 10 and 12 |
+| bands chosen at N 24.96, 25.6 and 26.24 | 7, 5, 3 | 12, 10, 8 |
+| bandwidth_mhz | 1.693 | 1.846 |
+| phase_margin_deg | 55.35 | 55.82 |
+| lock_time_us | 16.58 | 16.59 |
+| jitter_ps | 1.016 | 0.940 |
+| frac_spur_dbc | -71.10 | -68.38 |
+| CPU of the oscillator runs, s | 170 | 185 |
+| CPU of the bench, s | 369 | 404 |
+
+With `tests/faults/pump_output_mirror_halved.patch` applied, bench model at tt gives a bandwidth of 0.833 MHz, so loop_bandwidth still fails, in 401 s of CPU.
+
 ## Run
 
 `signoff sim signoff/lapel.toml model --corner tt`, schematic. Bench loop's call was made by hand with `MODEL_LOOP_ONLY=1 MODEL_LOOP_TARGET=3.169107e9` on the same corner files, and `lapel_model fit --target` and `step` ran on its parameter file.

@@ -25,10 +25,12 @@ The bench prints the settled run's frequency (`settled_ghz`) and its own read of
 | slow | 0, 0.3 V | 3.37099 | not run | -0.08 |
 | slow | 15, 0.84 V | 2.88833 | not run | -0.86 |
 | fast | 7, 0.63 V | 3.31133 | not run | +0.50 |
+| fast | 0, 0.3 V | 3.57384 | not run | +0.83 |
+| fast | 15, 0.96 V | 3.08827 | not run | -0.33 |
 
 ## What is left
 
-The bank switches' nodes settle through their 21 kohm resistors in about 20 ns and the tail current's bias filter in about 100 ns, and neither is preset. In a hand run of band 15 at 0.9 V from the bench's presets, the varactors' bias was settled by 4 ns while the frequency still rose by 0.5 MHz over the next 190 ns. These nodes set the remaining errors in the table.
+The bank switches' nodes settle through their 21 kohm resistors in about 20 ns and the tail current's bias filter in about 100 ns, and neither is preset. In a hand run of band 15 at 0.9 V from the bench's presets at tt, the varactors' bias was within 1 mV of its settled value from 4 ns on, while the frequency rose by 0.3 MHz over the next 70 ns and by 0.5 MHz up to the 200 ns run's read. These nodes are the likely source of the remaining errors in the table, which reach 0.86 MHz at the ends of the bank.
 
 The bench costs more CPU than before, because of the settled run (about 100 s), the ten trial runs and a reset before each run for its presets. Under a machine load of about 9 on 8 cores it took 373, 348 and 401 s at tt, slow and fast, against 244 s at tt for the old bench under the same load.
 
