@@ -10,7 +10,7 @@ At fast a cell's rising output edge is slower than its falling edge, so a pulse 
 
 ## Fix
 
-Not made. The trim search stops at trim 2 at fast, where tap 15 comes about 1330 ps after the line input, and a forced trim 3 at fast puts the period at about 12 coarse cells, so the settings in use stay well short of tap 15. A trial that split each load capacitor into equal NMOS and PMOS halves (the PMOS to vdd) cut the narrowing at fast, trim 3, to about 3 ps a coarse cell and 10 to 16 ps a loaded fine cell. It moves the trim steps and tau_c/tau_f, which would then have to be set again at all three corners.
+The trim and step loads are now split into equal nmos and pmos halves, and every fine cell holds a narrowed pulse for a least width, as described in dcc-reset-pulse-crossings.md. At fast, trim 3, the longest setting now reaches `rst` 215 ps wide at full swing, and benches/dcc/paths.sp at fast has no missing edge at commit ce7f417.
 
 ## Runs
 

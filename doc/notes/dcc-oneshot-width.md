@@ -14,13 +14,14 @@ The lines now carry the rising edge, and the output flop acts on rising edges on
 
 | Trim code | 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| Pulse at tt | 260 ps | 310 ps | 357 ps | 405 ps |
-| Three line cells at tt | 265 ps | 321 ps | 371 ps | 425 ps |
-| Pulse at slow | 363 ps | 434 ps | 499 ps | 548 ps |
-| Pulse at fast | 190 ps | 229 ps | 265 ps | 304 ps |
+| Pulse at tt | 260 ps | 308 ps | 351 ps | 396 ps |
+| Pulse at slow | 363 ps | 430 ps | 492 ps | 541 ps |
+| Pulse at fast | 190 ps | 227 ps | 261 ps | 296 ps |
 
-At tau_c of 124 ps (tt, trim 2) the pulse is 357 ps, under the 375 ps limit. At slow the trim search stops at trim 0 (363 ps). At tt and slow the pulse widens on its way to the output flop, by 16 to 34 ps on the shortest path. At fast it narrows, which is described in dcc-line-narrowing-fast.md.
+Three line cells take 270 ps at tt, trim 0, and 423 ps at trim 3. At tau_c of 124 ps (tt, trim 2) the pulse is 351 ps, under the 375 ps limit. At slow the trim search stops at trim 0 (363 ps). At tt and slow the pulse widens on its way to the output flop, by about 26 ps on the shortest path. At fast and at ff, 1.14 V, 125 °C it narrows, and the fine cells restore it (dcc-reset-pulse-crossings.md).
+
+The figures above are from commit ce7f417, after the trim loads were split into nmos and pmos halves, which took 2 to 9 ps off the pulse at trims 1 to 3.
 
 ## Runs
 
-Hand runs of a five-cell coarse chain with the one-shot beside it at tt, and of benches/dcc/paths.sp at tt, slow and fast, schematic. The earlier figures are from the first landing and its review.
+Hand runs of a five-cell coarse chain with the one-shot beside it at tt, and benches/dcc/paths.sp at tt, slow and fast at commit ce7f417 for the table, schematic. The earlier figures are from the first landing and its review.
