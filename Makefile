@@ -121,14 +121,15 @@ CROSSINGS_BENCHES ?=
 crossings: build
 	CROSSINGS_JOBS=$(CROSSINGS_JOBS) CROSSINGS_BENCHES="$(CROSSINGS_BENCHES)" bash benches/crossings.sh
 
-# plots of the model fed by the model bench's parameter files, gnuplot installed when missing
+# plots of the model fed by the model bench's tt parameter file, and bench vco's tuning curves from its run
+# folders (spec/vco/CORNER) at the three corners, gnuplot installed when missing
 .PHONY: plots
 plots: $(BUILD)/bin/lapel_model
-	@test -n "$(PARAMS_TT)" && test -n "$(PARAMS_SLOW)" && test -n "$(PARAMS_FAST)" \
-	  || { echo "usage: make plots PARAMS_TT=... PARAMS_SLOW=... PARAMS_FAST=..."; exit 1; }
+	@test -n "$(PARAMS_TT)" && test -n "$(VCO_TT)" && test -n "$(VCO_SLOW)" && test -n "$(VCO_FAST)" \
+	  || { echo "usage: make plots PARAMS_TT=... VCO_TT=... VCO_SLOW=... VCO_FAST=..."; exit 1; }
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox \
 	  || { apt-get update && apt-get install -y gnuplot-nox; }
-	LAPEL_MODEL=$(abspath $(BUILD)/bin/lapel_model) bash doc/plots/plot.sh "$(PARAMS_TT)" "$(PARAMS_SLOW)" "$(PARAMS_FAST)"
+	LAPEL_MODEL=$(abspath $(BUILD)/bin/lapel_model) bash doc/plots/plot.sh "$(PARAMS_TT)" "$(VCO_TT)" "$(VCO_SLOW)" "$(VCO_FAST)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,16 +1,19 @@
 #!/usr/bin/env bash
-# usage: plot.sh PARAMS_TT PARAMS_SLOW PARAMS_FAST
+# usage: plot.sh PARAMS_TT VCO_TT VCO_SLOW VCO_FAST
 set -euo pipefail
 
-if [ $# -ne 3 ]; then
-    echo "usage: $0 PARAMS_TT PARAMS_SLOW PARAMS_FAST" >&2
+if [ $# -ne 4 ]; then
+    echo "usage: $0 PARAMS_TT VCO_TT VCO_SLOW VCO_FAST" >&2
     exit 2
 fi
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 model=${LAPEL_MODEL:-$root/build/bin/lapel_model}
-for file in "$@"; do
-    [ -r "$file" ] || { echo "$0: cannot read $file" >&2; exit 2; }
+[ -r "$1" ] || { echo "$0: cannot read $1" >&2; exit 2; }
+for folder in "$2" "$3" "$4"; do
+    for file in run.log run.sp; do
+        [ -r "$folder/$file" ] || { echo "$0: cannot read $folder/$file" >&2; exit 2; }
+    done
 done
 [ -x "$model" ] || { echo "$0: no lapel_model at $model" >&2; exit 2; }
 command -v gnuplot > /dev/null || { echo "$0: gnuplot is not installed" >&2; exit 2; }
@@ -24,35 +27,39 @@ key() {
 }
 
 corner_tt=$(key "$1" corner)
-corner_slow=$(key "$2" corner)
-corner_fast=$(key "$3" corner)
 
 terminal='set terminal pngcairo size 640,400 font "DejaVu Sans,9" linewidth 1.2
 set encoding utf8'
 
-# tuning curves, 25 points a band across each corner's own control window
+# tuning curves as bench vco measured them, each band at 0.3 V, vdd/2 and vdd - 0.3 V
+# The deck's last vdd line is the corner's.
 tuning() {
-    local params=$1 data=$2 vlo vhi band step vctrl
-    vlo=$(key "$params" vco_vlo_v)
-    vhi=$(key "$params" vco_vhi_v)
-    for band in $(seq 0 15); do
-        for step in $(seq 0 24); do
-            vctrl=$(awk -v lo="$vlo" -v hi="$vhi" -v i="$step" 'BEGIN { printf "%.6f", lo + (hi - lo) * i / 24 }')
-            "$model" fit "$params" --band "$band" --vctrl "$vctrl" \
-                | awk -v v="$vctrl" '$1 == "frequency_hz" { printf "%s %.9g\n", v, $3 / 1e9 }'
-        done
-        printf '\n\n'
-    done > "$data"
+    local folder=$1 data=$2 vdd
+    vdd=$(awk -F= 'tolower($1) == ".param vdd" { v = $2 } END { print v }' "$folder/run.sp")
+    [ -n "$vdd" ] || { echo "$0: $folder/run.sp sets no vdd" >&2; exit 2; }
+    awk -v vdd="$vdd" '
+        $2 == "=" && $1 ~ /^f_b[0-9]+_(lo|mid|hi)_ghz$/ {
+            split($1, part, "_"); band = substr(part[2], 2) + 0; f[band, part[3]] = $3; n[band]++
+        }
+        END {
+            for (band = 0; band < 16; band++) {
+                if (n[band] < 3) { print "band " band " lacks a frequency" > "/dev/stderr"; exit 1 }
+                printf "%.4f %s\n%.4f %s\n%.4f %s\n\n\n", 0.3, f[band, "lo"], vdd / 2, f[band, "mid"], vdd - 0.3, f[band, "hi"]
+            }
+        }' "$folder/run.log" > "$data" || { echo "$0: bench vco in $folder printed too few frequencies" >&2; exit 1; }
 }
 
-tuning "$1" "$work/tuning_tt.txt"
-tuning "$2" "$work/tuning_slow.txt"
-tuning "$3" "$work/tuning_fast.txt"
+tuning "$2" "$work/tuning_tt.txt"
+tuning "$3" "$work/tuning_slow.txt"
+tuning "$4" "$work/tuning_fast.txt"
+name_tt=$(basename "$2")
+name_slow=$(basename "$3")
+name_fast=$(basename "$4")
 
 gnuplot <<EOF
 $terminal
 set output "$here/tuning_curves.png"
-set title "Tuning curves of bands 0 to 15, model from bench model parameters, $corner_tt, $corner_slow and $corner_fast"
+set title "Tuning curves of bands 0 to 15, bench vco, $name_tt, $name_slow and $name_fast"
 set xlabel "vctrl (V)"
 set ylabel "frequency (GHz)"
 set grid
@@ -60,9 +67,9 @@ set key bottom right box opaque
 set offsets 0, 0, 0, 0.25
 set object 1 rect from graph 0, first 3.12 to graph 1, first 3.28 fillcolor rgb "#d8e8d8" fillstyle solid noborder behind
 plot NaN with boxes fillcolor rgb "#d8e8d8" fillstyle solid noborder title "3.12 to 3.28 GHz", \
-     "$work/tuning_tt.txt" using 1:2 with lines linecolor rgb "#202020" title "$corner_tt", \
-     "$work/tuning_slow.txt" using 1:2 with lines linecolor rgb "#1f5fbf" title "$corner_slow", \
-     "$work/tuning_fast.txt" using 1:2 with lines linecolor rgb "#c03020" title "$corner_fast"
+     "$work/tuning_tt.txt" using 1:2 with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#202020" title "$name_tt", \
+     "$work/tuning_slow.txt" using 1:2 with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#1f5fbf" title "$name_slow", \
+     "$work/tuning_fast.txt" using 1:2 with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#c03020" title "$name_fast"
 EOF
 
 # lock transient at 25.6, marks at the loop release and the first lock

@@ -86,7 +86,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | `make signoff` | builds the measurement tool, the loop model and the logic bench, and runs `signoff run signoff/lapel.toml`, every bench at the tt, slow and fast corners; this is the main job |
 | `make test` | the tests of the measurement code (signals with known answers, and garbled or truncated files that must fail), the self-checking Icarus tests of the logic, and the loop model's tests (a linear loop with a closed-form bandwidth and phase margin, a phase step of known sign, and missing or garbled parameter files that must fail) |
 | `make logic` | the logic bench alone, into `build/logic` |
-| `make plots PARAMS_TT=... PARAMS_SLOW=... PARAMS_FAST=...` | the model's plots in `doc/plots/` from the model bench's parameter files at the three corners (doc/plots/README.md) |
+| `make plots PARAMS_TT=... VCO_TT=... VCO_SLOW=... VCO_FAST=...` | the plots in `doc/plots/`: the tuning curves from bench vco's run folders at the three corners, and the lock transient and phase noise from the model bench's parameter file at tt (doc/plots/README.md) |
 | `make crossings CROSSINGS_JOBS=2` | the shortest bench of every block at the crossings of the ranges (ss at 1.14 V and -40 °C, ff at 1.14 V and 125 °C, ss with bcs passives, ff with wcs passives); results in doc/notes/crossings.md |
 | `make duty-sweep DUTY_CORNER=tt` | the duty bench's longer cases outside sign-off: detection at a 70% input, the four forced trim codes, and a 50% input at codes 5 and 11; results in doc/notes/duty-sweep.md |
 

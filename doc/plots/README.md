@@ -1,16 +1,16 @@
 # Model plots
 
-The plots are drawn from `lapel_model`, which is fed the parameter file that the model bench (`benches/model/run.sh`) writes from its block measurements at one corner. Each plot names its corner in the title or key. All three are made by
+The lock transient and the phase noise are drawn from `lapel_model`, which is fed the parameter file that the model bench (`benches/model/run.sh`) writes from its block measurements at tt. The tuning curves are bench vco's own measurements. Each plot names its corner in the title or key. All three are made by
 
 ```
-make plots PARAMS_TT=tt/params.txt PARAMS_SLOW=slow/params.txt PARAMS_FAST=fast/params.txt
+make plots PARAMS_TT=tt/params.txt VCO_TT=vco/tt VCO_SLOW=vco/slow VCO_FAST=vco/fast
 ```
 
-which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and runs `doc/plots/plot.sh` on the three files. The slow and fast files are used for the tuning curves only. The committed plots were drawn from the parameter files that bench model wrote in the sign-off run of `.ci/run` at commit d8a58b1 (2026-12-21, schematic), so they come from the model fed by schematic block runs.
+which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and runs `doc/plots/plot.sh`. PARAMS_TT is the parameter file that bench model wrote at tt, and each VCO_ folder is the run folder of bench vco at that corner (`spec/vco/CORNER` under the signoff run's output), which holds its deck and log. The committed plots were drawn from the parameter files that bench model wrote in the sign-off run of `.ci/run` at commit d8a58b1 (2026-12-21, schematic), so they come from the model fed by schematic block runs.
 
 ## Tuning curves
 
-`tuning_curves.png` shows the oscillator frequency against vctrl for the 16 bands at tt, slow and fast, from the model bench parameters at each corner. Every band is evaluated at 25 points across its own corner's control window (`vco_vlo_v` to `vco_vhi_v`) with `lapel_model fit PARAMS --band K --vctrl V`, which is the fit that the model simulates. The shaded band is the output range from 3.12 to 3.28 GHz.
+`tuning_curves.png` shows the oscillator frequency against vctrl for the 16 bands at tt, slow and fast, as bench vco measured them on the transistors behind the loop filter: each band at 0.3 V, vdd/2 and vdd - 0.3 V of its corner, joined by straight lines. The shaded band is the output range from 3.12 to 3.28 GHz. The model bench measures every band at vdd/2 alone and fits only the bands that the loop locks in, so its parameter files no longer hold whole curves.
 
 ## Lock transient
 
