@@ -49,3 +49,16 @@ The error falls about as the square of the step (13.8 ps at tap 14 from 20 to 10
 ## Decision
 
 The bench runs at 10 ps with xtrtol 7, and the miss stands. The sign-off case ran 577 ns at tt in 3337 s of CPU at 10 ps (58181 time points), and at 5 ps it would take about 1.7 times as long, about 95 minutes a corner. The 3-hour CPU budget of the sign-off run cannot hold that. A decision with less than about 3 ps of margin at tt may read differently in the bench than in a converged run.
+
+## Slow and fast, one-cycle tests
+
+The sign-off case was run again at slow and at fast with a 5 ps step (DUTY_STEP=5p, by hand as `make duty-sweep` runs its cases, with the corner's header and netlist from signoff), and compared with the sign-off runs at 10 ps of the same corners. Both pairs used the sequencer and bench of commit 1b072f9 and the circuits before commit ce7f417, on the schematic, with other simulations on the machine.
+
+| Corner | Step | Trim, P, C | duty_error_pts | Largest duty change of a code window, points | CPU, s |
+|---|---|---|---|---|---|
+| slow | 10 ps | 0, 40, -5 | 2.218 | | 942 |
+| slow | 5 ps | 0, 40, -5 | 2.288 | 0.077 | 1518 |
+| fast | 10 ps | 2, 52, 1 | 0.899 | | 1024 |
+| fast | 5 ps | 2, 52, 1 | 1.001 | 0.152 | 1709 |
+
+Every detection and check took the same decisions at both steps, and each code's duty at 5 ps is 0.03 to 0.15 points (0.4 to 1.9 ps) lower than at 10 ps. Only the duty was compared, not the detector margins of the tt runs above, so the 1 ps criterion on the decisions is not shown at slow and fast. The 10 ps step reads the duty up to 0.15 points high, which is small against the 4-point row.
