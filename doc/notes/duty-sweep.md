@@ -48,3 +48,16 @@ Two runs of benches/duty/run.sh with DUTY_SWEEP=1, one case each, made as `make 
 At slow, codes 5 and 11 read 30.80 and 66.60 %. The set line's pulse is 389 ps wide there, wider than the one-shot's 375 ps, and at code 5 it is still high when the reset edge arrives (about 385 ps after the set edge). The output flop's reset clears its set stage, so the duty is right, but the window that the case is meant to check is missed by about 4 ps at the set line. At code 11 the reset line falls about 27 ps before the next set edge.
 
 Detection at a 70 % input read P = 56, one step more than at a 30 % input in the sign-off case (P = 55), and the check read C = -7 against -3. Both give 4P + 2 + C = 219 quarter steps, so every code reads within 0.01 points of the sign-off case's 70 % pass. The 70 % codes of the sign-off case, which reuse the detection made at 30 %, thus stand for detection at 70 %.
+
+## tt, the four forced trim codes with one-cycle tests
+
+One run of `DUTY_CASES="trim0 trim1 trim2 trim3" make duty-sweep DUTY_CORNER=tt DUTY_JOBS=1` (made by hand in the same way), with the sequencer and bench of commit 1b072f9 and the circuits before commit ce7f417, on the schematic, 30 % input, codes 5, 8 and 11, with other simulations on the machine.
+
+| Trim | P, fine steps | C, quarter steps | Code 5, % | Code 8, % | Code 11, % | Worst error, points | Ready, ns | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 55 | -3 | 31.04 | 49.56 | 67.04 | 1.71 | 160 | 488 |
+| 1 | 46 | -3 | 30.99 | 50.14 | 68.03 | 0.72 | 160 | 481 |
+| 2 | 40 | -5 | 30.98 | 49.25 | 66.62 | 2.13 | 176 | 497 |
+| 3 | 34 | 1 | 31.74 | 50.07 | 67.93 | 0.82 | 144 | 440 |
+
+Against the two-cycle run above, the worst error fell at trim codes 1 to 3 (1.37, 2.55 and 2.28 points before) and rose at trim 0 (1.10 before), where detection now reads P = 55 rather than 56 (doc/notes/duty-path-correction.md).
