@@ -29,6 +29,6 @@ The settling run now has the pump on at the operating point (`pump_settled` in b
 
 With that change the largest difference is 7.1% at tt, 6.3% at slow and 7.3% at fast (`signoff sim` of bench loop at each corner, 2026-12-21, schematic). The settling run's lock error over its last 64 cycles moved by under 0.1 ps at tt and slow (4.80 and 5.69 ps). The run's step is 0.95 ns from its settled lead and the model's 0.78 ns, so the two still differ in how far the first edge pair moves the detector from its lead, and the comparison normalises that out.
 
-The ten-cycle transistor runs still release the pump 1 ns after the first div_out edge, so their responses to an early and a late reference are made with a pump that is still coming up. That stands in the pending list.
+The ten-cycle transistor runs now start from the settling run's state with the pump on (`loop-ten-cycle-state.md`).
 
 In the product the pump is released in the same way when the band search lets the loop go, so the first 40 to 60 ns of acquisition have little up current at slow. That is 5 to 8 reference cycles of a lock time of about 16.6 µs, and the model's lock time leaves it out.

@@ -27,3 +27,5 @@ Hand runs of the transistor start, advance and retard decks at tt before and aft
 ## Later
 
 With C3 at the oscillator's control input and bench vco driving vctrl through the loop filter, the correction was removed. The ten-cycle runs start from the settled vctrl, and a third run with no offset gives the drift that the other two are judged against.
+
+The correction has since come back in another form (`loop-ten-cycle-state.md`). Run start reads the transistor oscillator from 30 to 45 ns after its start against the fit at the preset vctrl, and the ten-cycle runs' filter state is moved by that error over the fitted gain. With the model bench of commit c158d08 the error is +2.6 to +2.7 MHz at every corner.

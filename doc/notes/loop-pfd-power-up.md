@@ -6,4 +6,4 @@ The bench now keeps the pump disabled through the first edge pair and enables it
 
 Runs: a hand run of the loop's start with every block but div2_tspc as transistors, tt, on the circuits of commit a077121, and two probe decks made from it, all kept outside the repository.
 
-ref_buf has since been skewed to rest low (`ref-buf-rest-level.md`). The bench still releases the pump after the first edge pair, in the settling run and in the transistor runs, so that the phase error falls on the first edge pair that the pump acts on.
+ref_buf has since been skewed to rest low (`ref-buf-rest-level.md`), and the pump is no longer held off. The settling run starts with the pump on at its operating point (`loop-model-agreement.md`), and the transistor runs start from the settling run's state between two edge pairs (`loop-ten-cycle-state.md`).

@@ -28,25 +28,23 @@ Keeping only the oscillator and dividers behavioural did not help while the stan
 
 ## Two-run bench
 
-Bench `loop` through `signoff sim`, one corner a process and two corners at a time on the 8-core host, schematic. CPU is user plus system time of each ngspice run.
+Bench `loop` through `signoff sim`, one corner a process and two corners at a time beside other work on the 8-core host, commit 0bf2c4f, schematic. CPU is user plus system time of each ngspice run, and the model bench's share is its own `cpu_s`.
 
 | Run | tt | slow | fast |
 |---|---|---|---|
-| oscillator (`benches/vco.sp`, 16 bands) | 114.2 s | 79.9 s | 124.8 s |
-| oscillator_load | 0.3 s | 0.4 s | 0.4 s |
-| settle_start, 20 ns | 3.4 s | 3.7 s | 4.6 s |
-| settle, 3 µs | 317.7 s | 293.2 s | 334.7 s |
-| start, 20 ns of transistors | 100.7 s | 63.9 s | 106.3 s |
-| advance, 82 ns of transistors | 342.4 s | 235.8 s | 367.4 s |
-| retard, 82 ns of transistors | 391.3 s | 280.3 s | 434.4 s |
-| every run (`cpu_s`) | 1270 s | 957 s | 1373 s |
-| wall time of the bench | 1291 s | 970 s | 1396 s |
+| model (`benches/model/run.sh`, the loop's keys) | 202.3 s | 176.6 s | 202.5 s |
+| oscillator_load | 0.2 s | 0.2 s | 0.2 s |
+| start, 45 ns of transistors | 63.0 s | 54.4 s | 56.8 s |
+| settle_start, 20 ns | 2.6 s | 2.4 s | 2.6 s |
+| settle, 3 µs | 186.1 s | 166.7 s | 176.9 s |
+| hold, about 86 ns of transistors | 113.1 s | 93.3 s | 103.3 s |
+| advance | 115.3 s | 91.3 s | 106.0 s |
+| retard | 108.3 s | 99.2 s | 115.0 s |
+| every run (`cpu_s`) | 791 s | 684 s | 763 s |
 
-The three corners ran at the same time with other work on the host, and CPU times moved with the load. An earlier tt run of the same bench and cells, beside the slow run alone, took 1105 s of CPU and 1120 s of wall time, and gave the same figures.
+The plan allows bench loop 20 minutes of CPU a corner under CI's load, which runs about 30% over a quiet host. At that rate the three corners would take about 1030, 890 and 990 s. The settling run and the four transistor runs take 589, 507 and 561 s of them.
 
-The settling run takes about 4.4 ms a time point (71,600 points at tt). The transistor runs take 12 to 17 ms a point with KLU (25,000 to 30,000 points for the ten-cycle runs), which saved about a sixth against the default solver at tt (377 s against 451 s for run advance, with the same vctrl change to 7 µV). KLU gave no gain in the settling run.
-
-Runs: `signoff sim signoff/lapel.toml loop` at each corner, on commit a077121.
+At tt the settling run took 2.6 ms a time point (71,637 points) and run hold 8.0 ms a point with KLU (14,056 points). KLU saved about a sixth against the default solver at tt in an earlier version of the bench (377 s against 451 s for run advance, with the same vctrl change to 7 µV), and gave no gain in the settling run.
 
 ## Kit cells on the code path
 

@@ -6,12 +6,12 @@ Bench `loop` (`benches/loop/run.sh`) closes the loop in ngspice at every corner 
 
 | Run | Deck | Blocks | Length | Gives |
 |---|---|---|---|---|
-| oscillator | `benches/vco.sp`, whole | vco, vco_buf | every band | band, fit of f(vctrl) |
+| model | `benches/model/run.sh`, the loop's keys | vco, vco_buf and the other blocks alone | as that bench | band, fit of f(vctrl) |
 | oscillator_load | `oscillator_load.sp` | vco, vco_buf | AC at 1 MHz | varactor load on vctrl |
+| start | `loop.sp` | every block | 45 ns, reference held low, pump off | first div_out edge, oscillator against the fit once settled |
 | settle_start | `settle.sp` | as settle | 20 ns, pump off | stand-in's first div_out edges, reference buffer delay |
-| settle | `settle.sp` | ref_buf, pfd, pump, bias_gen, loop_filter; fitted stand-in | 3 µs | lock_error_ps, settled vctrl, detector lead |
-| start | `loop.sp` | every block | 20 ns, pump off | div_out edges, oscillator frequency at the settled vctrl |
-| advance, retard | `loop.sp` | every block | ten cycles from pump release | count_errors, correction_sign |
+| settle | `settle.sp` | ref_buf, pfd, pump, bias_gen, loop_filter; fitted stand-in | 3 µs | lock_error_ps, settled vctrl, detector lead, the state that starts the transistor runs |
+| hold, advance, retard | `loop.sp` | every block | ten cycles from the settled state | count_errors, correction_sign, drift, reference period |
 
 The channel is N = 25 + 370005/2^20 = 25.352864, which keeps all three accumulators active. The modulator runs in Icarus through d_cosim in every loop run.
 
@@ -29,7 +29,7 @@ The stand-in loads the filter with the varactor capacitance from run oscillator_
 
 ## Settling run
 
-The reference is a 0.8 V pulse from 50 Ω into the transistor ref_buf. The pump is released 1 ns after the first div_out edge, because the detector can start with up set (`loop-pfd-power-up.md`). The second reference edge leads the second div_out edge by 0.96 ns plus the 1 ns phase error, where 0.96 ns is the plan's lock lead (12 µA of bleed against 100 µA over 8 ns). The maximum step is 50 ps. `LOOP_SETTLE_STOP` shortens the run for hand runs, and 20 µs is the most that the 16-bit count holds.
+The reference is a 0.8 V pulse from 50 Ω into the transistor ref_buf. The pump is on at its operating point from the start, and the detector resets on its first edge pair before the pump has moved vcp (`loop-model-agreement.md`). The second reference edge leads the second div_out edge by 0.96 ns plus the 1 ns phase error, where 0.96 ns is the plan's lock lead (12 µA of bleed against 100 µA over 8 ns). The maximum step is 50 ps. `LOOP_SETTLE_STOP` shortens the run for hand runs, and 20 µs is the most that the 16-bit count holds.
 
 `lock_error_ps` is the largest deviation of the oscillator's edges from an ideal clock at N times the reference, mean removed, over the last 64 reference cycles (`lapel_measure lock --osc-phase`). The edges are the times at which the phase node passes whole cycles. The run also prints when every later 64-cycle window first stays within 20 ps, and the mean vctrl and detector lead over its last 64 cycles.
 
@@ -37,12 +37,19 @@ The maximum step was checked at tt over the first 600 ns against a run at 12.5 p
 
 ## Ten-cycle runs
 
-The transistor runs use the band from the fit and every block of the cell list, with `circuits/mmd.sp` for the divider and the oscillator bench's current kick to start the tank. Run start (pump off) gives the first div_out edges and the oscillator's frequency at the settled vctrl. The oscillator in the loop runs faster than the fit predicts (`loop-oscillator-in-loop.md`), so runs advance and retard start from the settled vctrl less that frequency error over the fitted gain. Their second reference edge leads the second div_out edge by the settled lead plus or minus 1 ns.
+The transistor runs use the band from the fit and every block of the cell list, with `circuits/mmd.sp` for the divider. They go on from the settling run's last whole edge pair (`loop-ten-cycle-state.md`). The settling run saves every node of ref_buf, bias_gen, pfd, pump and loop_filter that holds state, and the nets between them, and prints them at three times. Each run takes one of these as initial conditions, with its reference source started at the same phase and the pump on. The modulator takes the state that the settling run's modulator had there (`loop_modulator` and `loop_modulator_state` in `feedback_count.sv`), so the code sequence goes on unchanged.
+
+The transistor oscillator, once settled, runs off the fit that the stand-in uses, so the transistor loop locks at another vctrl than the stand-in loop. Run start reads the oscillator from 30 to 45 ns, and the runs' filter nodes, vcp and the pump nodes that follow vcp (vd, vr) are moved by that frequency error over the fitted gain (`vctrl_shift_mv`).
+
+The transistor loop needs its first div_out edge inside one reference period of the start, because the detector must see no reference edge without a div_out edge. `loop_modulator` therefore holds p at 0 until that edge, so that the first interval counts 16 cycles, and the tank starts from a 30 mV imbalance. Run start, with the reference held low and the pump off, gives the time of that edge. The states are then taken where the settling run's reference stood that time, less the last pair's lead, before the pair's reference edge. Runs advance and retard take theirs 1 ns later and earlier, so that their first reference edge comes 1 ns early or late.
 
 | Figure | Definition |
 |---|---|
-| `count_errors` | Divider cycles over both runs, ten each from the first div_out edge, whose count of `clk` edges differs from 16 + p. The code is read at each interval's closing edge (`lapel_measure counts --latency -1`), because `circuits/mmd.sp` reads p late in the interval that p sets. |
-| `correction_sign` | 1 when vctrl, as one-period means, rises more over the ten cycles with the early reference than with the late one, else 0. Both runs share the start and the modulator sequence, so the difference is the offset's own effect. |
+| `count_errors` | Divider cycles over the three runs, ten each from the first div_out edge, whose count of `clk` edges differs from 16 + p. The code is read at each interval's closing edge (`lapel_measure counts --latency -1`), because `circuits/mmd.sp` reads p late in the interval that p sets. |
+| `drift_mv` | Change of vctrl in run hold, as one-period means, from the period that holds the first edge pair to the period ten cycles on. |
+| `response_advance_mv`, `response_retard_mv` | The same change in runs advance and retard, less the drift. |
+| `correction_sign` | 1 when the early reference raises vctrl and the late one lowers it, each against the drift, else 0. |
+| `ref_period_error_ps` | Largest difference of the reference buffer's output period from 8 ns, over every cycle of the three runs from the first. |
 
 ## Figures
 
@@ -53,32 +60,35 @@ The bench prints each figure after a line naming the run that made it, and exits
 | `lock_error_ps`, `lock_rms_ps` | settle | peak and RMS deviation over the last 64 cycles |
 | `settle_time_us` | settle | start of the first 64-cycle window after which all hold 20 ps (printed only if one does) |
 | `vctrl_settled_v`, `lead_ps` | settle | mean vctrl and detector lead over the last 64 cycles |
-| `count_errors`, `correction_sign` | advance, retard | as above |
-| `vctrl_preset_v` | start | vctrl preset of runs advance and retard |
-| `band`, `vctrl_fit_v`, `gain_fit_mhz_v` | oscillator | chosen band, preset vctrl and gain there |
+| `count_errors`, `correction_sign`, `drift_mv`, `response_advance_mv`, `response_retard_mv`, `ref_period_error_ps` | hold, advance, retard | as above |
+| `band`, `vctrl_fit_v`, `gain_fit_mhz_v` | model | chosen band, preset vctrl and gain there |
 | `vctrl_load_pf` | oscillator_load | varactor load on vctrl, oscillator stopped |
-| `fit_error_mhz` | start | transistor oscillator less the fit at the settled vctrl |
+| `fit_error_mhz`, `vctrl_shift_mv` | start | transistor oscillator less the fit at the preset vctrl, from 30 to 45 ns, and the move of the filter state that it gives |
 | `cpu_s` | all | CPU time summed over every run |
 
 ## Results
 
-Bench `loop` through `signoff sim signoff/lapel.toml loop --corner CORNER`, schematic. The settling figures come from the transistor ref_buf, pfd, pump, bias_gen and loop_filter around the fitted behavioural stand-in, and the count and correction figures from every block as transistors.
+Bench `loop` through `signoff sim signoff/lapel.toml loop --corner CORNER`, commit 0bf2c4f, schematic. The settling figures come from the transistor ref_buf, pfd, pump, bias_gen and loop_filter around the fitted behavioural stand-in, and the count and correction figures from every block as transistors.
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
-| lock_error_ps | settle | 6.41 | 3.70 | 3.85 |
-| lock_rms_ps | settle | 3.14 | 1.32 | 1.60 |
-| settle_time_us | settle | 0.875 | 0.75 | 1.25 |
-| vctrl_settled_v | settle | 0.672 | 0.591 | 0.695 |
-| lead_ps | settle | 1006 | 936 | 1069 |
-| count_errors | advance, retard | 0 of 20 | 0 of 20 | 0 of 20 |
-| correction_sign | advance, retard | 1 | 1 | 1 |
-| vctrl change, early and late reference | advance, retard | +205, -118 mV | +154, -84 mV | +107, -141 mV |
-| band | oscillator | 10 | 7 | 13 |
-| vctrl_fit_v | oscillator | 0.672 | 0.591 | 0.695 |
-| gain_fit_mhz_v | oscillator | 178.6 | 195.8 | 163.4 |
-| vctrl_load_pf | oscillator_load | 0.964 | 0.991 | 1.069 |
-| fit_error_mhz | start | +20.0 | +19.2 | +23.5 |
-| cpu_s | all | 1270 | 957 | 1373 |
+| lock_error_ps | settle | 4.52 | 5.86 | 3.46 |
+| lock_rms_ps | settle | 1.93 | 3.13 | 1.83 |
+| settle_time_us | settle | 1.0 | 0.875 | 1.0 |
+| vctrl_settled_v | settle | 0.619 | 0.673 | 0.658 |
+| lead_ps | settle | 937 | 910 | 947 |
+| model_error_pct | settle | 7.76 | 6.71 | 7.78 |
+| count_errors | hold, advance, retard | 0 of 30 | 0 of 30 | 0 of 30 |
+| correction_sign | hold, advance, retard | 1 | 1 | 1 |
+| drift_mv | hold | -2.1 | +5.5 | -13.4 |
+| response_advance_mv, response_retard_mv | advance, retard | +92.1, -87.2 | +78.8, -76.6 | +103.8, -97.3 |
+| ref_period_error_ps | hold, advance, retard | 0.04 | 0.39 | 0.08 |
+| band | model | 8 | 6 | 11 |
+| vctrl_fit_v | model | 0.619 | 0.673 | 0.658 |
+| gain_fit_mhz_v | model | 168.8 | 163.9 | 171.0 |
+| vctrl_load_pf | oscillator_load | 2.02 | 1.85 | 1.99 |
+| fit_error_mhz | start | +2.70 | +2.62 | +2.65 |
+| vctrl_shift_mv | start | -16.0 | -16.0 | -15.5 |
+| cpu_s | all | 791 | 684 | 763 |
 
-Every divider interval counted 24 to 26 oscillator cycles. Run time is in `loop-timing.md`. The runs were `signoff sim signoff/lapel.toml loop` at each corner on commit a077121.
+Every divider interval counted 24 to 27 oscillator cycles. Run time is in `loop-timing.md`.
