@@ -59,12 +59,38 @@ benches/dcc/paths.sp, narrowest of three pulses, 50 % input.
 
 At the setting of code 11 at slow, trim 0 (tap 6, three fine loads, half step), `set` is 388 ps wide and `rst` 380 ps, against 394 and 400 ps before, so both lines are now low by the other line's next edge at codes 5 and 11. At ss, 1.14 V, -40 °C both lines stay wider than the window, as they were before the change (at tap 15, 416 ps at `set` and 470 ps at `rst` before, 412 and 449 ps after). The output flop tolerates this, since it acts on rising edges only (dcc-outff-edge-reset.md).
 
+## Set and reset paths against the setting
+
+Delays from the one-shot's rising edge, in generation with no fine loads and the half step off, at the trim code that each corner chooses. The set path takes 877 ps at tt, 1246 ps at slow and 724 ps at fast at every tap. The excess is the reset path less the set path less the tap's own delay from the line input, that is, how late the reset edge is against the setting.
+
+| Tap | tt, trim 0: tap, reset path, excess, ps | slow, trim 0 | fast, trim 2 |
+|---|---|---|---|
+| 0 | 0, 881, +4.3 | 0, 1251, +5.7 | 0, 726, +2.3 |
+| 1 | 92, 973, +3.9 | 128, 1379, +4.6 | 93, 820, +3.7 |
+| 2 | 182, 1061, +2.0 | 253, 1502, +2.3 | 186, 912, +2.1 |
+| 3 | 269, 1144, -2.0 | 376, 1619, -2.9 | 277, 1000, -0.2 |
+| 4 | 359, 1238, +1.9 | 501, 1749, +2.0 | 370, 1096, +2.4 |
+| 5 | 451, 1329, +1.5 | 628, 1875, +0.8 | 464, 1190, +2.1 |
+| 6 | 540, 1420, +2.3 | 753, 2001, +1.9 | 557, 1283, +2.8 |
+| 7 | 628, 1504, -1.1 | 876, 2119, -2.6 | 648, 1373, +1.2 |
+| 8 | 718, 1599, +4.5 | 1001, 2251, +4.5 | 741, 1468, +3.9 |
+| 9 | 810, 1689, +3.7 | 1129, 2376, +1.3 | 835, 1561, +3.0 |
+| 10 | 899, 1779, +3.9 | 1254, 2501, +1.8 | 928, 1654, +4.6 |
+| 11 | 987, 1863, -0.6 | 1376, 2621, -0.1 | 1019, 1743, +1.5 |
+| 12 | 1077, 1958, +5.0 | 1502, 2751, +4.5 | 1111, 1839, +4.2 |
+| 13 | 1169, 2048, +1.9 | 1629, 2876, +1.6 | 1206, 1932, +2.2 |
+| 14 | 1258, 2137, +1.7 | 1754, 2998, -0.4 | 1299, 2026, +3.7 |
+| 15 | 1351, 2233, +5.2 | 1882, 3131, +3.7 | 1394, 2121, +3.3 |
+
+In generation the reset edge follows the line's own taps within -3 to +6 ps at every tap and corner, with no trend along the line, and the same run on the cells of commit 8ea09de at tt gives -2.3 to +5.4 ps, so the change leaves the matching as it was. The reset path's lateness of about 11 ps at code 5 and 28 ps at one period in the design review (finding 28) does not show in these paths. It probably lies between them and the period as detection reads it, through the detector buffers and flops, which was not run.
+
 ## Runs
 
 | Run | Corners | Commit | Result |
 |---|---|---|---|
 | benches/dcc/paths.sp | tt, slow, fast, ss 1.14 V -40 °C, ff 1.14 V 125 °C, ss with bcs passives, ff with wcs passives | ce7f417 | no missing edge at any corner, 243 to 285 s of CPU each |
 | benches/dcc/paths.sp | ff 1.14 V 125 °C | 8ea09de | 5 missing edges (the failure) |
+| copy of paths.sp at each tap, no loads | tt, slow, fast | ce7f417, and 8ea09de at tt | 300 to 390 s of CPU each |
 | bench duty, sign-off case | ff 1.14 V 125 °C | ce7f417 | duty error 1.234 points, ready at 144.07 ns, trim 0, period 58 fine steps, correction -0.5 half steps, set 212 to 215 ps and reset 202 to 204 ps wide, 1031 s of CPU |
 
 The crossing corners were run as in `make crossings`, from a configuration that includes signoff/lapel.toml. The widths at each stage and the steps come from a copy of paths.sp that runs one setting and prints every node of both paths, on the cells of each commit. All runs are on the schematic with estimated wire loads.
