@@ -57,7 +57,7 @@ benches/dcc/paths.sp, narrowest of three pulses, 50 % input.
 | ff, 1.14 V, 125 °C, 0 | 214, 215 | 212, 197 |
 | ss, 1.14 V, -40 °C, 0 | 414, 415 | 412, 445 |
 
-At the setting of code 11 at slow, trim 0 (tap 6, three fine loads, half step), `set` is 388 ps wide and `rst` 380 ps, against 394 and 400 ps before, so both lines are now low by the other line's next edge at codes 5 and 11. At ss, 1.14 V, -40 °C both lines stay wider than the window, as they were before the change (at tap 15, 416 ps at `set` and 470 ps at `rst` before, 412 and 449 ps after). The output flop tolerates this, since it acts on rising edges only (dcc-outff-edge-reset.md).
+At the setting of code 11 at slow, trim 0 (tap 6, three fine loads, half step), `set` is 388 ps wide and `rst` 380 ps, 3 and 11 ps under the nominal 391 ps window of codes 5 and 11, where before they were 394 and 400 ps. Against the reset edge as placed at code 5, which the path correction moves earlier at slow, the set line has no margin before or after. At the code 11 settings of the other corners the lines are well inside the window: 290 and 283 ps at tt (tap 9, two loads), 244 and 209 ps at fast (trim 2, tap 8, three loads), and 215 and 200 ps at ff, 1.14 V, 125 °C (tap 9, three loads). At ss, 1.14 V, -40 °C both lines stay wider than the window, as they were before the change (at tap 15, 416 ps at `set` and 470 ps at `rst` before, 412 and 449 ps after). The output flop tolerates this, since it acts on rising edges only (dcc-outff-edge-reset.md).
 
 ## Set and reset paths against the setting
 
