@@ -132,7 +132,7 @@ The largest time step is 10 ps, with `set xtrtol=7` in the deck. It does not mee
 
 ## Running
 
-Sign-off runs the sign-off case alone (`signoff sim signoff/lapel.toml duty --corner tt` for one corner). It simulates about 420 ns, ready included, and took 942 to 1024 s of CPU a corner with the three corners side by side and other work on the machine (doc/notes/duty-path-correction.md). Its time-out is 35 minutes. `make duty-sweep DUTY_CORNER=slow` runs the sweep at one corner, two cases at a time (DUTY_JOBS). Its cases took 35 to 55 minutes of CPU each at tt with the earlier two-cycle tests, and have not run with one-cycle tests. The sweep only has signoff write the corner's header, netlist and .spiceinit to build/duty-sweep/CORNER/corner, and its cases run beside it in the same environment. The figures are left in build/duty-sweep/CORNER/figures.txt, to be recorded in doc/notes/duty-sweep.md.
+Sign-off runs the sign-off case alone (`signoff sim signoff/lapel.toml duty --corner tt` for one corner). It simulates about 400 to 430 ns, ready included, and took 942 to 1084 s of CPU a corner with the three corners side by side and other simulations on the machine (doc/notes/duty-path-correction.md). Its time-out is 35 minutes. `make duty-sweep DUTY_CORNER=slow` runs the sweep at one corner, two cases at a time (DUTY_JOBS). Its cases took 35 to 55 minutes of CPU each at tt with the earlier two-cycle tests, and have not run with one-cycle tests. The sweep only has signoff write the corner's header, netlist and .spiceinit to build/duty-sweep/CORNER/corner, and its cases run beside it in the same environment. The figures are left in build/duty-sweep/CORNER/figures.txt, to be recorded in doc/notes/duty-sweep.md.
 
 For a hand run, set SIGNOFF_DIR to a run folder, SIGNOFF_HEADER to a corner header (the kit's .lib lines, `.temp` and `.param vdd`), SIGNOFF_NETLIST to the leaf cells concatenated, and SPICE_USERINIT_DIR to a folder with the kit's .spiceinit, then run `bash benches/duty/run.sh` from the project root.
 

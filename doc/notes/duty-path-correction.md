@@ -29,3 +29,15 @@ Error of each code at a 30 % and a 70 % input, in points:
 | 11 | -1.71, -1.70 | -2.22, -2.19 | +0.20, +0.23 |
 
 duty_error_pts is under 3 points at every corner, which is what finding 28 asks of the schematic. The low codes now read within 0.6 points at tt, but codes 9 to 11 read 1 to 1.7 points low there, where the earlier run read about 1.1. Detection read P = 55 at tt, one step less than the earlier runs (56), which shortens code 11 by about 0.7 fine steps (about 1.3 points). The codes from tap 7 upwards also sit about 15 ps earlier than the codes below them after rounding is taken out, a step at the MUX1 quarter change that the check at one period cannot see. Both lie within the quantisation and line nonlinearity of the plan's duty budget, so no second attempt was made.
+
+## Attempt 1 with the restorer's circuits of commit ce7f417
+
+Commit ce7f417 changed the coarse, fine, mux4 and one-shot cells for the reset pulse at ff, 1.14 V, 125 C. Bench duty ran again at each corner on the schematic (sequencer of commit a998fc9, bench of commit 1b072f9, circuits of commit ce7f417), the three corners side by side with other simulations on the machine.
+
+| Corner | Trim | P | C | Worst error at 30 %, points | Worst error at 70 %, points | Ready, ns | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 55 | -3 | 1.59 | 1.61 | 144.1 | 1032 |
+| slow | 0 | 40 | -5 | 2.06 | 2.04 | 176.1 | 1060 |
+| fast | 2 | 53 | -1 | 0.87 | 0.90 | 160.1 | 1084 |
+
+The codes keep the shape of the first run: within 0.6 points up to code 8 at tt and fast, and 1.3 to 2.1 points low at codes 10 and 11 at tt and slow.
