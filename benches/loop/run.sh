@@ -249,7 +249,6 @@ frequency_start=$(calc "$(pick freq_ghz <<< "$start_report") * 1e9")
 fit_start=$("$model" fit model/params.txt --band "$band" --vctrl "$vlock_fit" | pick frequency_hz) \
   || fail "lapel_model fit failed at the preset vctrl"
 fit_error=$(calc "$frequency_start - $fit_start")
-vctrl_shift=$(calc "-($fit_error) / $gain_fit")
 echo "run start: first div_out edge at $fb_loop s; from 30 to 45 ns the oscillator runs at $frequency_start Hz, the fit gives $fit_start Hz"
 
 # settling run, with the fitted stand-in for the oscillator and dividers
@@ -319,9 +318,8 @@ echo "run settle against lapel_model step: largest difference $model_error_pct% 
 # Each run goes on from one of the settling run's last whole edge pairs. It starts where the
 # reference stood the transistor loop's first div_out edge less that pair's lead (plus or minus the
 # offset) before the pair, with ref_buf, bias_gen, pfd, pump and loop_filter as they were there and
-# the pump on. The filter, vcp and the pump nodes that follow vcp are moved by run start's frequency
-# error over the fitted gain, because the transistor loop locks where its own oscillator meets the
-# target, not where the fit does.
+# the pump on. No node is moved by the fit's error, so the runs start from a state that the loop
+# reached.
 lead_pair=$(meas_value settle snapshot_lead)
 measure_from=$(calc "$fb_loop - $lead_pair - 2e-9")
 measure_to=$(calc "$measure_from + 10 * $reference_period")
@@ -337,11 +335,7 @@ ten_cycle_run() {
   [[ $phase =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "run settle printed no state for run $name"
   {
     echo "* state of run settle at corner $corner, $phase s into a reference cycle"
-    awk -v side="$side" -v shift="$vctrl_shift" '$1 == "snapshot" && $2 == side && NF == 4 {
-      value = $4
-      if ($3 ~ /^(vcp|vctrl|xloop_filter\..*|xpump\.vd|xpump\.vr)$/) value += shift
-      printf ".ic v(%s)=%.9g\n", $3, value
-    }' settle/ngspice.log
+    awk -v side="$side" '$1 == "snapshot" && $2 == side && NF == 4 { printf ".ic v(%s)=%.9g\n", $3, $4 }' settle/ngspice.log
   } > snapshot.sp
   values=$(awk -v side="$side" '$1 == "snapshot" && $2 == side && NF == 4 && $4 > -0.5 { n++ } END { print n + 0 }' settle/ngspice.log)
   (( values == node_count )) || fail "run settle gives $values of $node_count node voltages for run $name"
@@ -369,7 +363,7 @@ vvp -n state.vvp +integer=$integer +fraction=$fraction +clocks=$clocks > state.l
   || fail "the modulator state after $clocks clocks was not written, see $run_dir/state.log"
 echo "run settle: the modulator had $clocks clocks at the snapshot"
 
-echo "runs hold, advance and retard: reference lead $lead_pair s as in the edge pair of run settle that they go on from, then plus and minus $correction_offset s; filter moved by $vctrl_shift V"
+echo "runs hold, advance and retard: reference lead $lead_pair s as in the edge pair of run settle that they go on from, then plus and minus $correction_offset s"
 ten_cycle_run hold 0
 ten_cycle_run advance 1
 ten_cycle_run retard -1
@@ -426,6 +420,5 @@ echo "from run oscillator_load:"
 echo "vctrl_load_pf = $vctrl_load_pf"
 echo "from run start, every block as transistors, the oscillator against the fit at the preset vctrl:"
 echo "fit_error_mhz = $(calc "$fit_error / 1e6")"
-echo "vctrl_shift_mv = $(calc "$vctrl_shift * 1e3")"
 echo "over every run:"
 echo "cpu_s = $total_cpu"

@@ -39,7 +39,7 @@ The maximum step was checked at tt over the first 600 ns against a run at 12.5 p
 
 The transistor runs use the band from the fit and every block of the cell list, with `circuits/mmd.sp` for the divider. They go on from the settling run's last whole edge pair (`loop-ten-cycle-state.md`). The settling run saves every node of ref_buf, bias_gen, pfd, pump and loop_filter that holds state, and the nets between them, and prints them at three times. Each run takes one of these as initial conditions, with its reference source started at the same phase and the pump on. The modulator takes the state that the settling run's modulator had there (`loop_modulator` and `loop_modulator_state` in `feedback_count.sv`), so the code sequence goes on unchanged.
 
-The transistor oscillator, once settled, runs off the fit that the stand-in uses, so the transistor loop locks at another vctrl than the stand-in loop. Run start reads the oscillator from 30 to 45 ns, and the runs' filter nodes, vcp and the pump nodes that follow vcp (vd, vr) are moved by that frequency error over the fitted gain (`vctrl_shift_mv`).
+The transistor oscillator runs slightly off the fit that the stand-in uses, so the transistor loop would lock at another vctrl than the stand-in loop. Run start reads the oscillator from 30 to 45 ns against the fit (`fit_error_mhz`). No node of the ten-cycle runs is moved by that error, so they start from a state that the settling run reached.
 
 The transistor loop needs its first div_out edge inside one reference period of the start, because the detector must see no reference edge without a div_out edge. `loop_modulator` therefore holds p at 0 until that edge, so that the first interval counts 16 cycles, and the tank starts from a 30 mV imbalance. Run start, with the reference held low and the pump off, gives the time of that edge. The states are then taken where the settling run's reference stood that time, less the last pair's lead, before the pair's reference edge. Runs advance and retard take theirs 1 ns later and earlier, so that their first reference edge comes 1 ns early or late.
 
@@ -63,12 +63,12 @@ The bench prints each figure after a line naming the run that made it, and exits
 | `count_errors`, `correction_sign`, `drift_mv`, `response_advance_mv`, `response_retard_mv`, `ref_period_error_ps` | hold, advance, retard | as above |
 | `band`, `vctrl_fit_v`, `gain_fit_mhz_v` | model | chosen band, preset vctrl and gain there |
 | `vctrl_load_pf` | oscillator_load | varactor load on vctrl, oscillator stopped |
-| `fit_error_mhz`, `vctrl_shift_mv` | start | transistor oscillator less the fit at the preset vctrl, from 30 to 45 ns, and the move of the filter state that it gives |
+| `fit_error_mhz` | start | transistor oscillator less the fit at the preset vctrl, from 30 to 45 ns |
 | `cpu_s` | all | CPU time summed over every run |
 
 ## Results
 
-Bench `loop` through `signoff sim signoff/lapel.toml loop --corner CORNER`, commit 0bf2c4f, schematic. The settling figures come from the transistor ref_buf, pfd, pump, bias_gen and loop_filter around the fitted behavioural stand-in, and the count and correction figures from every block as transistors.
+Bench `loop` through `signoff sim signoff/lapel.toml loop --corner CORNER`, on the commit that follows 0bf2c4f and takes its preset correction out, schematic. The settling figures come from the transistor ref_buf, pfd, pump, bias_gen and loop_filter around the fitted behavioural stand-in, and the count and correction figures from every block as transistors.
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
@@ -80,15 +80,14 @@ Bench `loop` through `signoff sim signoff/lapel.toml loop --corner CORNER`, comm
 | model_error_pct | settle | 7.76 | 6.71 | 7.78 |
 | count_errors | hold, advance, retard | 0 of 30 | 0 of 30 | 0 of 30 |
 | correction_sign | hold, advance, retard | 1 | 1 | 1 |
-| drift_mv | hold | -2.1 | +5.5 | -13.4 |
-| response_advance_mv, response_retard_mv | advance, retard | +92.1, -87.2 | +78.8, -76.6 | +103.8, -97.3 |
-| ref_period_error_ps | hold, advance, retard | 0.04 | 0.39 | 0.08 |
+| drift_mv | hold | -5.9 | +3.7 | -18.0 |
+| response_advance_mv, response_retard_mv | advance, retard | +92.5, -87.3 | +78.5, -77.0 | +104.0, -96.8 |
+| ref_period_error_ps | hold, advance, retard | 0.08 | 0.39 | 0.11 |
 | band | model | 8 | 6 | 11 |
 | vctrl_fit_v | model | 0.619 | 0.673 | 0.658 |
 | gain_fit_mhz_v | model | 168.8 | 163.9 | 171.0 |
 | vctrl_load_pf | oscillator_load | 2.02 | 1.85 | 1.99 |
 | fit_error_mhz | start | +2.70 | +2.62 | +2.65 |
-| vctrl_shift_mv | start | -16.0 | -16.0 | -15.5 |
-| cpu_s | all | 791 | 684 | 763 |
+| cpu_s | all | 752 | 698 | 770 |
 
 Every divider interval counted 24 to 27 oscillator cycles. Run time is in `loop-timing.md`.
