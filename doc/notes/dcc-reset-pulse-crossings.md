@@ -92,5 +92,7 @@ In generation the reset edge follows the line's own taps within -3 to +6 ps at e
 | benches/dcc/paths.sp | ff 1.14 V 125 °C | 8ea09de | 5 missing edges (the failure) |
 | copy of paths.sp at each tap, no loads | tt, slow, fast | ce7f417, and 8ea09de at tt | 300 to 390 s of CPU each |
 | bench duty, sign-off case | ff 1.14 V 125 °C | ce7f417 | duty error 1.234 points, ready at 144.07 ns, trim 0, period 58 fine steps, correction -0.5 half steps, set 212 to 215 ps and reset 202 to 204 ps wide, 1031 s of CPU |
+| bench duty, sign-off case | tt | ce7f417 | duty error 1.606 points, ready at 144.07 ns, trim 0, period 55, set 282 to 287 ps and reset 274 to 289 ps wide, 1060 s of CPU |
+| bench duty, sign-off case | slow | ce7f417 | duty error 2.063 points, ready at 176.07 ns, trim 0, period 40, set 341 to 382 ps and reset 333 to 380 ps wide, 1097 s of CPU |
 
 The crossing corners were run as in `make crossings`, from a configuration that includes signoff/lapel.toml. The widths at each stage and the steps come from a copy of paths.sp that runs one setting and prints every node of both paths, on the cells of each commit. All runs are on the schematic with estimated wire loads.
