@@ -37,7 +37,7 @@ module lapel_dcc_seq (
     FAIL
   } state_t;
 
-  localparam logic signed [3:0] CalReach = 4'sd4;
+  localparam logic signed [3:0] CalReach = 4'sd6;
 
   state_t            state;
   logic              sampled;
@@ -94,7 +94,8 @@ module lapel_dcc_seq (
 
   // delay setting in half fine steps
   // The reset path's lateness grows with its delay, so the check at one period is folded into the
-  // period itself: code * (4P + 2 + corr) / 32, with corr in quarter steps, by shifts and adds.
+  // period itself: code * (4P + 2 + C) / 32, with C = 2 corr + 1 in quarter steps, by shifts and adds.
+  logic signed [4:0] quarter_corr;
   logic [6:0]  odd_period;
   logic [8:0]  path_period;
   logic [12:0] product;
@@ -103,7 +104,8 @@ module lapel_dcc_seq (
   logic [6:0]  half_steps;
 
   assign odd_period  = {bc, bf, 1'b1};
-  assign path_period = 9'({odd_period, 1'b0}) + 9'(signed'(corr));
+  assign quarter_corr = {corr, 1'b1};
+  assign path_period  = 9'({odd_period, 1'b0}) + 9'(quarter_corr);
   assign product     = (code_q[0] ? 13'(path_period)      : 13'd0)
                      + (code_q[1] ? 13'(path_period) << 1 : 13'd0)
                      + (code_q[2] ? 13'(path_period) << 2 : 13'd0)
@@ -233,17 +235,17 @@ module lapel_dcc_seq (
           end
 
           // Reset pulse against the next set edge, stepping the setting around one period. The
-          // boundary lies between the last two settings, so corr is set to their midpoint in
-          // quarter steps.
+          // boundary lies between the last two settings, and corr is the lower one, so that
+          // 2 corr + 1 quarter steps is their midpoint.
           CAL: begin
             if (cal_step == 4'sd0) begin
               cal_up   <= cal_s;
               cal_step <= cal_s ? 4'sd1 : -4'sd1;
             end else if (cal_up && (!cal_s || cal_step == CalReach)) begin
-              corr  <= 4'((cal_step <<< 1) - 4'sd1);
+              corr  <= cal_step - 4'sd1;
               state <= RUN;
             end else if (!cal_up && cal_s) begin
-              corr  <= 4'((cal_step <<< 1) + 4'sd1);
+              corr  <= cal_step;
               state <= RUN;
             end else if (!cal_up && cal_step == -CalReach) begin
               // cal never read 1 on the way down, so no reset reached the output flop

@@ -167,7 +167,7 @@ tran $&step_max $&stop_max
 wrdata out.txt v(clk_in) v(wclk) v(xdcc.set) v(xdcc.rst)
 
 let word = v(p5)*32 + v(p4)*16 + v(p3)*8 + v(p2)*4 + v(p1)*2 + v(p0)
-let off = (v(o3)*(-8) + v(o2)*4 + v(o1)*2 + v(o0)) / 2
+let off = v(o3)*(-8) + v(o2)*4 + v(o1)*2 + v(o0) + 0.5
 let trimcode = v(tr1)*2 + v(tr0)
 let last = length(time) - 1
 let word_last = word[last]

@@ -306,8 +306,8 @@ module lapel_dcc_seq_tb;
       check(ready && cycles <= ReadyCycles, $sformatf("tau %.1f: ready after %0d cycles", tau, cycles));
       check(int'(period) == expected_period(tau),
             $sformatf("tau %.1f: period read as %0d steps, expected %0d", tau, period, expected_period(tau)));
-      check(offset == 4'd1 || offset == 4'hf,
-            $sformatf("tau %.1f: offset %0d quarter steps with matched paths", tau, $signed(offset)));
+      check(offset == 4'd0 || offset == 4'hf,
+            $sformatf("tau %.1f: offset %0d with matched paths", tau, $signed(offset)));
       sweep_codes(QuantisationPs, $sformatf("tau %.1f", tau));
     end
 
@@ -328,7 +328,7 @@ module lapel_dcc_seq_tb;
           start(cycles, $sformatf("skew %.1f %% tau %.1f", skew * sign, tau));
           check(ready && cycles <= ReadyCycles,
                 $sformatf("skew %.1f %% tau %.1f: ready after %0d cycles", skew * sign, tau, cycles));
-          if (skew > 2.0) check($signed(offset) * sign < -1,
+          if (skew > 2.0) check((2 * $signed(offset) + 1) * sign < -1,
                                 $sformatf("skew %.1f %% tau %.1f: offset %0d", skew * sign, tau, $signed(offset)));
           sweep_codes(QuantisationPs, $sformatf("skew %.1f %% tau %.1f", skew * sign, tau));
         end
@@ -336,15 +336,15 @@ module lapel_dcc_seq_tb;
     end
 
     // a late reset first seen at the lower end of the walk still calibrates
-    reset_ratio = 0.041;
+    reset_ratio = 0.063;
     tau_trim0 = 100.6;
     start(cycles, "late reset");
-    check(ready && !cal_fail && $signed(offset) == -7,
+    check(ready && !cal_fail && $signed(offset) == -6,
           $sformatf("late reset: ready %b, cal_fail %b, offset %0d", ready, cal_fail, $signed(offset)));
     sweep_codes(QuantisationPs, "late reset");
 
     // a reset later than the walk reaches reads as missing
-    reset_ratio = 0.06;
+    reset_ratio = 0.09;
     start(cycles, "reset out of reach");
     check(!ready && !out_en && cal_fail,
           $sformatf("reset out of reach: ready %b, out_en %b, cal_fail %b", ready, out_en, cal_fail));

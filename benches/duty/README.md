@@ -61,7 +61,7 @@ rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. Controls change on the rising e
 | det, line_en[3:0], mux1_sel[3:0], mux2_sel[3:0], fine_load[2:0], half_step, trim[1:0], out_en | out | restorer controls, one polarity |
 | ready | out | the output carries the coded duty and has been seen to toggle |
 | cal_fail | out | the offset check never saw the reset, and the output is held low |
-| period[5:0], offset[3:0] | out | P = {Bc, Bf} and the path correction at one period in quarter fine steps, for status |
+| period[5:0], offset[3:0] | out | P = {Bc, Bf} and the path correction at one period as corr, with C = 2 corr + 1 quarter fine steps, for status |
 
 | State | Test | Decision |
 |---|---|---|
@@ -75,11 +75,11 @@ rtl/lapel_dcc_seq.sv runs on the 62.5 MHz clock. Controls change on the rising e
 
 The period reads by truncation as P = {Bc[3:0], Bf[1:0]} fine steps, so it lies between P and P + 1. The check in CAL reads it again through the reset path, and gives the correction C in quarter steps. The delay is set in half steps as D2 = round(code (4P + 2 + C) / 32), with the product formed by shifts and adds. D is D2 / 2 rounded up, and the half step on the matching line takes back half a step when D2 is odd.
 
-The CAL state steps the setting from 2P + 1 half steps, one half step a test for at most four steps, until the cal detector changes its answer. The boundary lies between the last two settings, so C is set to their midpoint: C = 2E - 1 after a walk upwards that first reads 0 at E half steps, and C = 2E + 1 after a walk downwards that first reads 1 at E. C is odd and lies between -7 and 7. The reset path's lateness grows with its delay in the restorer (about 11 ps at code 5 and 28 ps at one period at tt), so a correction measured at one period is folded into the period rather than added to every code, and scales with the code. A walk downwards that reaches -4 half steps without cal ever reading 1 means that no reset reached the output flop (or that it is later than the walk can reach). The sequencer then enters FAIL and raises cal_fail instead of RUN. A reset first seen at the last step still calibrates, with C = -7.
+The CAL state steps the setting from 2P + 1 half steps, one half step a test for at most six steps, until the cal detector changes its answer. The boundary lies between the last two settings, so C is set to their midpoint: C = 2E - 1 after a walk upwards that first reads 0 at E half steps, and C = 2E + 1 after a walk downwards that first reads 1 at E. C is odd and lies between -11 and 11. The reset path's lateness grows with its delay in the restorer (about 11 ps at code 5 and 28 ps at one period at tt), so a correction measured at one period is folded into the period rather than added to every code, and scales with the code. A walk downwards that reaches -6 half steps without cal ever reading 1 means that no reset reached the output flop (or that it is later than the walk can reach). The sequencer then enters FAIL and raises cal_fail instead of RUN. A reset first seen at the last step still calibrates, with C = -11. A reach of four half steps was too short for a mismatch sample at tt whose detection read the period one step long.
 
 RUN raises out_en at once and ready only after the sampled count differs from its value one cycle before. Both compared samples are taken at least 8 ns after out_en rises, so the first comparison comes two cycles into RUN. A counter is used rather than a sample of the output, because at N = 26 the word clock is exactly 13 sequencer periods and a synchronised sample of the output reads one level every cycle. The count advances N/2 steps a sequencer period, so it is blind only when N is a multiple of 8, which is outside the channel range of 24.96 to 26.24. A stuck output never raises ready.
 
-With a forced trim, detection takes four tests and CAL two to five, so RUN starts 6 to 9 cycles after the first falling edge after reset release. Ready follows two or three cycles later for N from 24.96 to 26.24. Each step of the trim search adds a cycle. The typical case (trim 0, P = 55, matched paths) is in RUN after 6 cycles and ready after 8 (128 ns).
+With a forced trim, detection takes four tests and CAL two to seven, so RUN starts 6 to 11 cycles after the first falling edge after reset release. Ready follows two or three cycles later for N from 24.96 to 26.24. Each step of the trim search adds a cycle. The typical case (trim 0, P = 55, matched paths) is in RUN after 6 cycles and ready after 8 (128 ns).
 
 A rising edge of redetect or lock starts detection again at TRIM, which clears ready, out_en and cal_fail. The lock input is registered, so out_en and ready fall at the first rising edge of clk after lock falls.
 
