@@ -41,3 +41,7 @@ Commit ce7f417 changed the coarse, fine, mux4 and one-shot cells for the reset p
 | fast | 2 | 53 | -1 | 0.87 | 0.90 | 160.1 | 1084 |
 
 The codes keep the shape of the first run: within 0.6 points up to code 8 at tt and fast, and 1.3 to 2.1 points low at codes 10 and 11 at tt and slow.
+
+## Final runs at commit 96e8413
+
+Bench duty at each corner at commit 96e8413 (walk of six half steps, circuits of commit ce7f417), schematic, gave the same settings and figures as the runs above: 1.61, 2.06 and 0.90 points at tt, slow and fast, ready at 144.1, 176.1 and 160.1 ns, and 1022, 1038 and 1084 s of CPU.
