@@ -45,10 +45,22 @@ After the converter of div23_cml and the divider bench were mended, bench div wa
 
 Bench vco, which loads the oscillator buffer with the first div23_cml, was run at ss_bcs at commit 4cf54f5 with the mended cell and again with the cell of commit 8ea09de (222 s of CPU each). Its rows did not move beyond the fourth digit (low end 3.051 GHz, high end 3.720 GHz, band overlap 54.42%, stress 1.268 V in both runs), as the cell's clock inputs were not changed. The other blocks' decks were not run again.
 
+Bench duty was run once at fast_hot and slow_cold with `make crossings CROSSINGS_BENCHES=duty` at commit 96e8413 (2 runs at a time, 1038 s of wall time, 2032 s of CPU). Both runs met duty_accuracy and duty_ready.
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| duty_error_pts (30% and 70% inputs), points | 2.84 (2.74, 2.84) | 1.23 (1.20, 1.23) |
+| ready_ns | 160.07 | 144.07 |
+| trim code, period in fine steps, path correction in half steps | 0, 41, -2.5 | 0, 58, -0.5 |
+| set and reset pulse width at the output flop, ps | 363 to 405, 365 to 426 | 212 to 215, 202 to 204 |
+| restorer supply power, mW | 2.03 | 2.18 |
+| CPU, s | 1038 | 994 |
+
 | Bench | slow_cold | fast_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
 | vco | rows met | rows met | rows met | rows met |
 | div (commit 9bc6d34) | rows met | rows met | rows met | rows met |
+| duty (commit 96e8413) | rows met | rows met | not run | not run |
 | pump | row met | row met | row met | row met |
 | pfd, ref_buf, bias_gen, div2, dcc_div2 | ran | ran | ran | ran |
 | dcc_paths | ran, no missing edge | ran, 5 missing edges | ran, no missing edge | ran, 1 missing edge |
@@ -123,7 +135,7 @@ At commit 375a583 ratios 16 and 31 counted correctly, but the deck's operating p
 
 ### Restorer lines at fast_hot and ff_wcs
 
-In dcc_paths at fast_hot, the reset line carries no pulse at the longest setting (tap 15, three fine loads and the half step) at any of the four trim codes, and tap 16 carries none at trim 3, which makes 5 missing edges. The set line and the shortest setting are intact, with 191 ps at their narrowest. At ff_wcs only trim 3 loses the reset pulse (51 ps wide, below 90% of vdd), as at fast in dcc-line-narrowing-fast. The pulse narrows in each loaded fine cell when the transistors are fast, and at 125 °C with 1.14 V this reaches trims 0 to 2 as well. That note relies on the trim search stopping at trim 2 at fast, well short of tap 15, but the duty bench has not been run at fast_hot, so it is not known whether the settings in use there reach the failing ones.
+In dcc_paths at fast_hot, the reset line carries no pulse at the longest setting (tap 15, three fine loads and the half step) at any of the four trim codes, and tap 16 carries none at trim 3, which makes 5 missing edges. The set line and the shortest setting are intact, with 191 ps at their narrowest. At ff_wcs only trim 3 loses the reset pulse (51 ps wide, below 90% of vdd), as at fast in dcc-line-narrowing-fast. The pulse narrows in each loaded fine cell when the transistors are fast, and at 125 °C with 1.14 V this reaches trims 0 to 2 as well. Bench duty at fast_hot (commit 96e8413) chooses trim 0 with a period of 58 fine steps, and its reset line carries pulses of 202 ps to 204 ps at every code, so the settings in use there do not reach the failing ones.
 
 ### Output flop window at slow_cold and ss_bcs
 
