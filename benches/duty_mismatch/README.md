@@ -25,4 +25,4 @@ The row's samples = 10 makes signoff run the command ten times at tt. For each s
 | 2 | 49.32 | 283.2 | 295.4 | 440.6 |
 | 3 | 48.67 | 298.9 | 316.9 | 439.6 |
 
-The sigma of these three is 0.71 %. All ten samples have not been run.
+The sigma of these three is 0.71 %. These runs used the restorer cells before commit ce7f417. With the cells of commit ce7f417, seed 1 ended in FAIL with a path check of four half steps, and after the check's reach was raised to six (doc/notes/duty-cal-reach.md) seeds 1 and 2 read 49.49 and 49.42 % (430 to 545 s of CPU). All ten samples have not been run.
