@@ -158,3 +158,96 @@ Review of the revised plan
      - blocks requirement 4
      - A two-bit counter clocked by the output, synchronised, and a change of its state required.
      - dcc_count and the sequencer. The sequencer test raises ready with the output at exactly 13 sequencer periods (N = 26), at N = 25 and at N = 24.96, from several phases. The retune run at N = 26 is not built yet.
+
+Review of the third landing
+---------------------------
+
+The landed design was read block by block and its sign-off run repeated on a clean clone of commit b88b791 (schematic with estimated wire loads). The loop's linear figures were recomputed from the model bench's parameter files by a separate calculation and agreed within 0.01 MHz and 0.1°.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Sign-off could not grow into the rest of the specification. The clean-clone CI of b88b791 took 75 minutes on 8 cores and 304 minutes of CPU, of which bench duty took 107 for 580 ns of the restorer a corner, and the oscillator's full band sweep ran four times a corner. Ten mismatch samples from reset would have added about 4.7 hours.
+     - blocks duty_sigma and the layout's rows, and a 2-core CI
+     - One-cycle restorer tests, each bench running only the block runs that its own figures need, and budgets by bench in the plan's sign-off row.
+     - One-cycle tests cut bench duty to about 420 ns of simulated time and 17 to 18 minutes of CPU a corner (doc/notes/duty-path-correction.md). The full band sweep runs once a corner, in bench vco. Bench model runs every band at vdd/2 and fits only the bands that the loop locks in, bench loop's call of it fits the one band nearest its target, and the pump fault reruns the smaller bench model (doc/notes/model-oscillator-runs.md). The README gives each bench's CPU at each corner from the clean-clone CI.
+   * - A stopped reference left the status register reading locked and the restorer ready, because the status lock bit passes a synchroniser on the reference clock and the restorer's sequencer runs on the reference halved.
+     - wrong status in a fault
+     - The lock detector keeps a second copy of lock, lock_status, that clears the status register's lock and restorer-ready synchronisers as soon as the divider-domain lock falls. The restorer's out_en and ready leave the top gated by the divider-domain lock, so they fall without the sequencer's clock.
+     - Bench logic, case of a reference stopped 2 µs after ready: the STATUS lock and restorer-ready bits, out_en and ready each fall 6 divider cycles after the last reference edge and stay low through the stop, and the loop relocks 15.59 µs after the return. The top's Icarus test reads STATUS with the reference stopped.
+   * - The band search flagged a failed calibration only when the last count missed by more than a band step (about 38 MHz), while the measured reach at slow is 28.7 MHz up, so a channel 29 to 38 MHz past the fastest band pinned the loop short with no failure flagged, and lock rose and fell.
+     - wrong status at the range's edge
+     - The edge bands fail when the shortfall exceeds the least reach over the corners (28.7 MHz up, 35.7 MHz down, both at slow) less one count. A second loss of lock on the same band with no channel write ends in the failed state, unless lock has held for 65536 reference cycles (524 µs) in between.
+     - Bench logic with the slow corner's parameter file (tests/cases/logic/params_slow.txt, from bench model at slow): channels 5 MHz past band 0 and band 15, and band 0 scaled to the least reach, each at 8 phases of the count window, fail calibration at every phase with no lock in 240 µs. A loop pinned 4 MHz off reports lock twice and then holds the failed state.
+   * - A reference stop of over about 3 µs during a count window saturated the divider-domain count, so the search ended at the slowest band and recovery took about 46 µs.
+     - slow recovery
+     - A window in which the reference misses an edge is abandoned and counted again (finding 33 below).
+     - Bench logic, stops of 100 ns and 3 µs at 0.2 and 0.7 of each of the four count windows: every case relocks on the band nearest the target 9.4 to 17.3 µs after the reference returns. On the earlier logic 6 of each 8 failed.
+   * - At ss with bcs passives the divider miscounted on every output cycle at 3.8 GHz, because the CML-to-CMOS converter of div23_cml gave narrow, low pulses. At slow and cold the divider bench's alternating run did not converge at its operating point.
+     - range at a corner crossing
+     - The converter's pmos mirror is 10 µm in four fingers in place of 6 µm in two, because its drop, not the input pair's current, took the pair's headroom (0.74 V at ss with bcs passives). The clock input load is unchanged. The divider bench starts each run from zero with a 0.5 ns supply ramp and counts from the third output cycle (doc/notes/div-converter-mirror-headroom.md, doc/notes/div-bench-operating-point.md).
+     - `make crossings`: bench div counts right at ratios 16 and 31 and in the alternating run at all seven corners, ss with bcs passives and slow and cold included (commit 9bc6d34, doc/notes/crossings.md). Rows divider_ratio_16 and divider_ratio_31 at every corner.
+   * - Bench vco read each frequency 4 to 5.5 ns after start-up, while the coupled varactor nodes and vctrl settle with a 27 ns time constant, so frequencies read up to 12 MHz high, and the model's gain came from the same read.
+     - figures biased
+     - Bench vco first runs band 7 at vdd/2 for 200 ns, and the offset that the settled run shows on vctrl and the coupled varactor nodes at the read becomes their initial condition in every later run, trimmed per band by short runs of bands 0 and 15. Each frequency is moved to the set control voltage along the band's slope against the varactor bias. Bench model reads every band at vdd/2 after a 100 ns settled run (doc/notes/vco-control-settling.md, doc/notes/model-oscillator-runs.md).
+     - Bench vco prints settled_ghz and settled_error_mhz, the short read against the 200 ns run at one band a corner: within 0.6 MHz at every corner in the runs recorded in doc/notes/vco-control-settling.md. Hand 200 ns runs at the ends of the bank agreed within 0.86 MHz. The bank switch nodes and the tail bias filter are not preset.
+   * - The ten-cycle runs did not start in a steady state: the reference buffer's period was still 8.032 ns in the first cycle, and the pump was released after the first div_out edge and came up over 40 to 60 ns at slow. The drift run moved vctrl by -35 mV at tt.
+     - weakens correction_sign
+     - The settling run prints every node of ref_buf, bias_gen, pfd, pump and loop_filter that holds state, and the ten-cycle runs take them as initial conditions with the pump on, go on from one of its last edge pairs with the reference at the same phase, and load the modulator's state from it. No node is moved by the fit's error.
+     - Bench loop prints ref_period_error_ps (0.08, 0.39 and 0.11 ps at tt, slow and fast) and drift_mv (-5.9, +3.7 and -18.0 mV) at commit f6b11f7 (doc/notes/loop-ten-cycle-state.md). drift_mv misses the 10 mV aimed at at fast, because the transistor oscillator's own slow nodes are still settling over the ten cycles, and that stands in the pending list with its attempts.
+   * - The restorer's path check turned on about 11 ps of margin, and its correction, measured at one period, was applied to every code, so every code read 0.4 to 1.1 points low at tt and the worst read 3.39 points at slow.
+     - duty_accuracy margin
+     - The check's result is kept in quarter steps and folded into the period, D = round(code (4P + 2 + C) / 32) half steps by shifts and adds, so the correction at code c is c/16 of the one measured at one period. The check walks six half steps each way, since a mismatch sample needed more than four (doc/notes/duty-path-correction.md, doc/notes/duty-cal-reach.md).
+     - Row duty_accuracy: bench duty read 1.61, 2.06 and 0.90 points at tt, slow and fast on the schematic at commit 96e8413, under the 3 points asked before the core is drawn. The sequencer's Icarus test models the reset path's lateness as a share of its delay. Codes 10 and 11 still read 1.3 to 2.1 points low at tt and slow.
+   * - Bench duty at ff, 1.14 V and 125 °C ended in its fail state with no output, because the reset line lost its pulse at the longest settings, which the path check reaches.
+     - no output at a legal operating point
+     - dcc_mux4 drives its output stage through two small inverters, so its heavy node sees a quarter of the load. Every gate-cap trim load is split into nmos and pmos halves, so both edges see about the same load. The fine cell's output holds a pulse high until its own delayed output has risen, so a narrowed pulse leaves it at full swing (doc/notes/dcc-reset-pulse-crossings.md). Each addition sits in a cell that both paths pass through.
+     - benches/dcc/paths.sp has no missing edge at tt, slow, fast and the four crossings (commit ce7f417). `make crossings` runs bench duty at ff, 1.14 V and 125 °C (1.23 points, ready at 144 ns) and at ss, 1.14 V and -40 °C (2.84 points, ready at 160 ns), commit 96e8413. At ss, 1.14 V and -40 °C the lines reach the output flop wider than the plan's window, which stands in the pending list.
+
+The lesser observations of the same review, and what covers each:
+
+- The bench scripts hold much shell arithmetic, and one run helper is copied into several scripts. Bench duty_mismatch is a case of benches/duty/run.sh rather than a copy of it. The other scripts have not been reworked, and their arithmetic has no known-answer tests of its own.
+- The divider fault was caught by a failed measure. Bench div now reads the modulus loop only when ratio 31 counts right, so under the modin fault it prints count_err_31 = 9 and the row fails on its figure (commit 9bc6d34).
+- The lock time is 16.6 µs at every corner because four fixed count windows and the lock wait set it. This is by design, 17% inside the limit, and the model's lock_time row covers it.
+- The pump's flicker dominates the jitter estimate, and its mirror gate has no RC filter. The pump has not been changed, and the jitter row is met at every corner.
+- The restorer's lines at ff, 1.14 V and 125 °C are mended (finding 34). The centre-tap oscillator's drift over temperature has not been run, which stands in the pending list.
+- Design notes cited hand runs by folders outside the repository. Each note now names the deck, bench or make target, the corner and the commit, and says plainly where a hand deck was not kept.
+
+Review of the plan's third revision
+-----------------------------------
+
+The changes to the plan after the third landing (one-cycle restorer tests, the timing core judged alone, the lock and band-search rules, the sign-off budget) were read by hand calculation, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first budget (4 hours of CPU, 20 minutes a run, 45 minutes of CI) could not hold, since one-cycle tests leave about 260 ns of codes after ready and ten mismatch samples of about 160 ns need about 2 hours between them.
+     - CI over its limit
+     - Budgets rebuilt from the measured cost per simulated ns: duty 25 minutes a corner, a mismatch sample 10, loop 20, model and vco 8, about 5 hours in all, and CI within 60 minutes on 8 cores. CI needs its 8 cores.
+     - The README's table of CPU by bench and corner from the clean-clone CI of this landing.
+   * - The band search's count can be a whole count (7.8 MHz) off with the window's phase, so a shortfall test against the reach let a channel 5 MHz past it through on about 30% of phases, and lock then flapped.
+     - wrong status at the range's edge
+     - The shortfall test allows one count. The plan words the test as the shortfall less one count against the reach, which still lets that channel through at most phases, so the logic tests the shortfall against the reach less one count. The lock detector's bound at the edge bands (7.4 to 9.7 MHz for a 768-cycle window) is stated in rtl/lapel_lock_detect.sv.
+     - Finding 23's cases, run at 8 phases of the count window.
+   * - The status register's restorer-ready bit was a copy on the reference clock, so with the reference stopped it still read ready.
+     - wrong status in a fault
+     - It is cleared from the falling divider-domain lock with the lock bit.
+     - Finding 22's case reads both status bits.
+   * - The timing core as first cut held the matching line with its MUX1 and MUX2 replicas while its fine line started after the real MUX2 outside the core, so a core bench that drives both line inputs a code's share apart would see two mux stages on the set side alone and read 8 to 11 points low.
+     - blocks the layout's row
+     - Cut the drawn core at matched points: MUX1 and MUX2 beside their replicas, or the matching line starting after the MUX2 replica.
+     - Nothing yet: the timing core is not drawn, and its configuration with row core_duty is not built. Both stand in the pending list.
+   * - Abandoning a count window only when the count saturates let short stops through: a 100 ns stop adds 18 to 23 counts and one missed reference period 1.4 to 1.9.
+     - wrong band after a reference glitch
+     - The divider domain watches a reference toggle through two flops, and a window with two divider cycles in a row that see no reference edge is abandoned and counted again. A search that abandons 15 windows fails. Below about 187 MHz of divider clock (bands 14 and 15) a single missed edge is not always seen, and that window reads 1.4 to 1.9 counts high (doc/notes/logic-count-gap.md).
+     - Finding 24's cases, and the band search's Icarus test with one missed edge and with stops of 100 ns and 3 µs.
