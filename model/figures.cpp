@@ -56,53 +56,55 @@ void releaseFrozen(Simulator& simulator) {
     }
 }
 
-// the logic as it is, except that the pump stays held once the search releases the loop
-class HeldLogic : public Logic {
+// the logic as it is, with its outputs open to a change in a wrapper below
+class ForwardedLogic : public Logic {
 public:
-    explicit HeldLogic(Logic& inner) : inner_(inner) {}
+    explicit ForwardedLogic(Logic& inner) : inner_(inner) {}
 
     void setReset(bool asserted) override { inner_.setReset(asserted); }
     void setReference(bool level) override { inner_.setReference(level); }
     void setDivider(bool level) override { inner_.setDivider(level); }
     void setWrite(bool write, int address, int data) override { inner_.setWrite(write, address, data); }
     int readRegister(int address) override { return inner_.readRegister(address); }
-
-    LogicOutputs outputs() const override {
-        LogicOutputs held = inner_.outputs();
-        held.pumpHold = true;
-        return held;
-    }
-
-    bool released() const {
-        const LogicOutputs outputs = inner_.outputs();
-        return outputs.pumpEnable && !outputs.pumpHold;
-    }
+    LogicOutputs outputs() const override { return inner_.outputs(); }
+    void setRestorer(const RestorerInputs& inputs) override { inner_.setRestorer(inputs); }
+    RestorerOutputs restorer() const override { return inner_.restorer(); }
 
 private:
     Logic& inner_;
 };
 
-// The logic as it is, except that the oscillator runs in the forced band from the start. Before
-// the override write lands the logic drives its reset and search bands, which the frozen start
-// would otherwise run at the lock voltage, so a band measured at vmid alone could not serve there.
-class ForcedLogic : public Logic {
+// the pump stays held once the search releases the loop
+class HeldLogic : public ForwardedLogic {
 public:
-    ForcedLogic(Logic& inner, int band) : inner_(inner), band_(band) {}
-
-    void setReset(bool asserted) override { inner_.setReset(asserted); }
-    void setReference(bool level) override { inner_.setReference(level); }
-    void setDivider(bool level) override { inner_.setDivider(level); }
-    void setWrite(bool write, int address, int data) override { inner_.setWrite(write, address, data); }
-    int readRegister(int address) override { return inner_.readRegister(address); }
+    using ForwardedLogic::ForwardedLogic;
 
     LogicOutputs outputs() const override {
-        LogicOutputs forced = inner_.outputs();
+        LogicOutputs held = ForwardedLogic::outputs();
+        held.pumpHold = true;
+        return held;
+    }
+
+    bool released() const {
+        const LogicOutputs outputs = ForwardedLogic::outputs();
+        return outputs.pumpEnable && !outputs.pumpHold;
+    }
+};
+
+// The oscillator runs in the forced band from the start. Before the override write lands the
+// logic drives its reset and search bands, which the frozen start would otherwise run at the lock
+// voltage, so a band measured at vmid alone could not serve there.
+class ForcedLogic : public ForwardedLogic {
+public:
+    ForcedLogic(Logic& inner, int band) : ForwardedLogic(inner), band_(band) {}
+
+    LogicOutputs outputs() const override {
+        LogicOutputs forced = ForwardedLogic::outputs();
         forced.band = band_;
         return forced;
     }
 
 private:
-    Logic& inner_;
     int band_;
 };
 
