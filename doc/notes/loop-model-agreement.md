@@ -19,7 +19,7 @@ At slow the transistor loop hardly moved for the first 0.13 µs and then oversho
 
 ## Cause
 
-The pump was not settled when the step came. It was released 5 ns before the step, and the model starts from a settled pump. A hand run of bias_gen and the pump alone at slow (ss, 1.14 V, 125 °C, wcs passives), with up held on, down off and vcp held at vmid, released the pump at 20 ns. The net current into vcp stayed under 1 µA for 20 ns after the release, reached 14 µA 40 ns after it and 65 µA 60 ns after it, and then moved between 61 and 85 µA for a few hundred ns (74 µA on average from 0.8 to 1 µs, hand run /tmp/lapel_runs/lead/pump_release/deck.sp). The replica amplifier and the down mirror's gate start from their off state, where the off switch holds pcp at vdd.
+The pump was not settled when the step came. It was released 5 ns before the step, and the model starts from a settled pump. A hand run of bias_gen and the pump alone at slow (ss, 1.14 V, 125 °C, wcs passives), with up held on, down off and vcp held at vmid, released the pump at 20 ns. The net current into vcp stayed under 1 µA for 20 ns after the release, reached 14 µA 40 ns after it and 65 µA 60 ns after it, and then moved between 61 and 85 µA for a few hundred ns (74 µA on average from 0.8 to 1 µs, in a hand run on the circuits of commit 07cfd42 whose deck was not kept in the repository). The replica amplifier and the down mirror's gate start from their off state, where the off switch holds pcp at vdd.
 
 A 0.45 µs copy of the slow settling run with the pump on at the operating point followed the model within about 6% of the step over that time (0.51 against 0.56 at 0.128 µs, 0.03 against 0.08 at 0.256 µs).
 
