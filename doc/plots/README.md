@@ -6,7 +6,7 @@ The lock transient and the phase noise are drawn from `lapel_model`, which is fe
 make plots PARAMS_TT=tt/params.txt VCO_TT=vco/tt VCO_SLOW=vco/slow VCO_FAST=vco/fast
 ```
 
-which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and runs `doc/plots/plot.sh`. PARAMS_TT is the parameter file that bench model wrote at tt, and each VCO_ folder is the run folder of bench vco at that corner (`spec/vco/CORNER` under the signoff run's output), which holds its deck and log. The committed plots were drawn from the parameter files that bench model wrote in the sign-off run of `.ci/run` at commit d8a58b1 (2026-12-21, schematic), so they come from the model fed by schematic block runs.
+which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and runs `doc/plots/plot.sh`. PARAMS_TT is the parameter file that bench model wrote at tt, and each VCO_ folder is the run folder of bench vco at that corner (`spec/vco/CORNER` under the signoff run's output), which holds its deck and log. The committed plots were drawn from the sign-off run of `.ci/run` on a clean clone at commit 67be4d4 (2026-12-21, schematic): the lock transient and phase noise from the model fed by that run's schematic block runs at tt, and the tuning curves from that run's bench vco at each corner.
 
 ## Tuning curves
 
