@@ -81,7 +81,7 @@ The logic is driven as follows. `rst_n` is released 2.25 reference periods after
 
 The `step` command and the locked runs force the band through the BAND register (override enable set). The oscillator runs in that band from the start, although the logic drives its reset and search bands until the write lands, so that no other band is run away from vmid. Their filter starts with vcp, vz and vctrl at the given voltage and is held there, with no pump current, until the logic has released the loop (`pump_en` high, `pump_hold` low) and four `div_clk` edges have passed, so that the modulator is running. At that fourth edge the reference is moved so that its next edge leads the next divider edge by the locked lead plus the step S. The detector is cleared and the pump released. The locked lead comes from the charge balance of one reference period at that vcp. With the reference first it is lead = (Idown·treset - Ibleed·Tref) / Iup - treset, and otherwise the matching expression with down first. A positive S means the reference is advanced.
 
-`step` prints the time from that first moved reference edge, and the output phase error at each reference edge in seconds. The error is the lead of the oscillator over an ideal clock at N times the reference, positive when the oscillator is early, with the ideal clock's phase set so that the error averages zero over the last 64 edges. This is the trajectory that `lapel_measure agreement` reads. A reference advanced by S therefore starts near -S and settles to zero. With a fractional channel the first error differs from -S by the modulator's phase at that edge, a fraction of an oscillator cycle.
+`step` prints the time from that first moved reference edge, and the output phase error at each reference edge in seconds. The error is the phase lead of the oscillator over an ideal clock at N times the reference, positive when the oscillator is early, with the ideal clock's phase set so that the error averages zero over the last 64 edges. This is the trajectory that `lapel_measure agreement` reads. A reference advanced by S therefore starts near -S and settles to zero. With a fractional channel the first error differs from -S by the modulator's phase at that edge, a fraction of an oscillator cycle.
 
 ## Figures
 

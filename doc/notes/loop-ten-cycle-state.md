@@ -10,7 +10,7 @@ The transistor runs now go on from the settling run. `settle.sp` saves every nod
 
 The detector must not see a reference edge without a div_out edge, so the transistor loop's first div_out edge has to come within one reference period of the start. `loop_modulator` holds p at 0 until that edge, so that the first interval counts 16 cycles, and the tank starts from a 30 mV imbalance. The first edge then comes 5.2 ns after the start at tt and 6.0 ns at slow. Run start, with the reference held low and the pump off, gives its time.
 
-A first version placed the first reference edge at the settled mean lead ahead of that div_out edge, with the modulator from reset. Its reference period was within 0.09 ps of 8 ns from the first cycle, but run hold still moved vctrl by -9.1 mV at tt. The detector lead over the ten cycles ran from 612 to 1082 ps (825 ps on average) against 937 ps settled, because the code sequence from reset did not match the charge that the settled state carried from its own sequence. Taking the modulator's state over from the settling run alone gave -9.4 mV, since the mean lead is not the lead of the next pair in that sequence.
+A first version placed the first reference edge at the settled mean lead ahead of that div_out edge, with the modulator from reset. Its reference period was within 0.09 ps of 8 ns from the first cycle, but run hold still moved vctrl by -9.1 mV at tt. The detector lead over the ten cycles ran from 612 to 1082 ps (825 ps on average) against 937 ps settled, because the code sequence from reset did not match the charge that the settled state carried from its own sequence. Taking the modulator's state over from the settling run alone gave -9.4 mV, since the mean lead is not the phase lead of the next pair in that sequence.
 
 The runs now go on from one of the settling run's last whole edge pairs. The state is taken where the reference stood the transistor loop's first div_out edge, less that pair's lead, before the pair's reference edge (1 ns later or earlier for runs advance and retard). The latest pair is used at which the detector has reset at least 0.4 ns before each of the three states. `loop_modulator_state` clocks the modulator as many times as div_out rose in the settling run before the state, and `loop_modulator` loads those registers when reset ends. At tt the codes of run hold then follow the settling run's sequence (27, 25, 25, 25, 25, 27, 24, 26, 25, 25 after the 373rd clock), and its first lead is that pair's 649 ps.
 
