@@ -27,9 +27,9 @@ Leaf cells are the sign-off cells. dcc_cdl, dcc_fdl and dcc_restorer are levels 
 | dcc_div2 | TSPC divide-by-2, REF and REFB, both held low while det is low | clk, det, ref, refb |
 | dcc_oneshot | rising-edge pulse three coarse delays wide | clk, t0, t0b, t1, t1b, pulse |
 | dcc_mux2 | one-hot 2-to-1 mux | i0, i1, s0, s0b, s1, s1b, out |
-| dcc_mux4 | one-hot 4-to-1 mux | i0 to i3, s0, s0b to s3, s3b, out |
+| dcc_mux4 | one-hot 4-to-1 mux, its output stage driven through a two-inverter taper so that its mux node swings fully on a narrowed pulse | i0 to i3, s0, s0b to s3, s3b, out |
 | dcc_coarse | tri-state coarse cell with 2-bit load trim | in, en, enb, t0, t0b, t1, t1b, out |
-| dcc_fine | fine cell with switched full and half step loads that follow the trim | in, full, fullb, half, halfb, t0, t0b, t1, t1b, out |
+| dcc_fine | fine cell with switched full and half step loads that follow the trim, whose output stage holds a pulse high for a least width that grows with the trim | in, full, fullb, half, halfb, t0, t0b, t1, t1b, out |
 | dcc_tspc | TSPC detector flop | d, clk, q |
 | dcc_outff | TSPC output flop, set on the rising clk edge and reset by a pulse made from the rising rst edge, with output driver | d, clk, rst, out |
 | dcc_count | two-bit Johnson counter (Gray sequence) clocked by the output | clk, count0, count1 |
@@ -39,10 +39,10 @@ Each control of dcc_restorer comes in both polarities (x and xb). The groups are
 | Quantity | Value |
 |---|---|
 | Coarse step tau_c after trim | 83 to 125 ps (period in cells 10 to 14) |
-| Trim, per code at tt | 88, 107, 125 and 143 ps |
-| tau_c / tau_f | 3.99 to 4.25 over trim codes, tt, slow and fast |
+| Trim, per code at tt | 90 ps at code 0 and 141 ps at code 3 with the cells of commit ce7f417 (codes 1 and 2 read 107 and 125 ps on the earlier cells and were not measured again) |
+| tau_c / tau_f | 3.86 to 4.06 at trim 0 and 3 at tt, trim 0 at slow and trim 2 at fast (doc/notes/dcc-reset-pulse-crossings.md) |
 | Half step | half of the fine step, matching line only |
-| Pulse width | three coarse delays: 260, 310, 357 and 405 ps at trim codes 0 to 3 at tt, under 375 ps wherever tau_c is at most 125 ps |
+| Pulse width | three coarse delays: 260, 308, 351 and 396 ps at trim codes 0 to 3 at tt, under 375 ps wherever tau_c is at most 125 ps |
 | Detector decision | within 6 ps of the clock edge for a rising data edge |
 
 ## Sequencer
