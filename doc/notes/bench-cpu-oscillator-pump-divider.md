@@ -4,6 +4,8 @@ Benches `div` and `pump` used to simulate, in most of their runs, circuit that n
 
 ## Divider bench
 
+The divider bench described here was changed again at commit 9bc6d34: each run now starts from zero with a 0.5 ns supply ramp, counts over output cycles 3 to 11, and runs 57, 101 and 79 ns (doc/notes/div-bench-operating-point.md). The table below is the bench as it stood before that change.
+
 The three dividers (ratio 16, ratio 31, and the one that alternates 21 and 26) share only ideal sources (`vclkp`, `vclkn`, `vddaux`). They used to run together for 92 ns, although only ratio 31 reads that far. `.param ratio` now selects one divider through `.if`, and `alterparam` with `reset` runs the three in turn, each stopped about 4 ns after the last edge that its measures read at the slow corner.
 
 | Run | Circuit | Stop | Last edge read, slow corner |
