@@ -68,8 +68,18 @@ run_deck() {
   fi
 }
 
-# a run of a deck in benches/model, with .param lines from name=value arguments
+# the end of a deck: .param lines from name=value arguments, then the corner's header
 # the last .param wins, so the run's own values and the corner's header go at the end
+deck_end() {
+  local setting
+  for setting in "$@"; do
+    echo ".param ${setting%%=*} = ${setting#*=}"
+  done
+  echo ".include $header"
+  echo ".end"
+}
+
+# a run of a deck in benches/model
 simulate() {
   local name=$1 template=$2
   shift 2
@@ -78,11 +88,7 @@ simulate() {
   {
     sed -e "s|\$ROOT|$root|g" -e "s|\$PDK_ROOT|$PDK_ROOT|g" -e '/^\.end$/d' "$root/benches/model/$template"
     echo ".include $netlist"
-    for setting in "$@"; do
-      echo ".param ${setting%%=*} = ${setting#*=}"
-    done
-    echo ".include $header"
-    echo ".end"
+    deck_end "$@"
   } > "$name/deck.sp"
   echo "run $name: $template${*:+, }$*"
   run_deck "$name"
@@ -95,9 +101,7 @@ meas_value() {
   echo "$value"
 }
 
-# a run of the oscillator bench, with .param lines from name=value arguments
-# Its .lib and .include lines give way to the corner's, and the header goes last, so that its
-# supply wins.
+# a run of the oscillator bench, whose .lib and .include lines give way to the corner's
 oscillator() {
   local name=$1
   shift
@@ -106,11 +110,7 @@ oscillator() {
     sed -e '/^\.lib[[:space:]]/d' -e '/^\.include[[:space:]]/d' -e '/^\.end$/d' "$root/benches/vco.sp"
     echo ".include $netlist"
     echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    for setting in "$@"; do
-      echo ".param ${setting%%=*} = ${setting#*=}"
-    done
-    echo ".include $header"
-    echo ".end"
+    deck_end "$@"
   } > "$name/deck.sp"
   echo "run $name: benches/vco.sp, $*"
   run_deck "$name"
