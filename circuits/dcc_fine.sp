@@ -61,5 +61,4 @@ xsh1p yh t1b yh1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; 2x nmos
 xlh1 vss yh1 vss vss sg13_lv_nmos w=1u l=0.13u ng=3      ; half of xlf1
 xlh1p vdd yh1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=3     ; half of xlf1p
 
-cw_out out vss 2f                                        ; wire estimate, 10 um to the next cell
 .ends

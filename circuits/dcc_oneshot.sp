@@ -58,5 +58,4 @@ xnb e a3n vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; as xna
 xpo pulse pn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; drives both mux0 inputs
 xno pulse pn vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; half of xpo
 
-cw_pulse pulse vss 6f                                    ; wire estimate, 30 um to both mux0
 .ends

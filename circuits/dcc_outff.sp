@@ -49,5 +49,4 @@ xn7 qn q vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2        ; half of xp7
 xp8 out qn vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=8     ; 9x, drives 50 fF of clock load at 30 ps edges
 xn8 out qn vss vss sg13_lv_nmos w=7.2u l=0.13u ng=4      ; half of xp8
 
-cw_out out vss 20f                                       ; wire estimate, 100 um to the clock buffer
 .ends

@@ -2,10 +2,9 @@
 + q0 q0b q1 q1b q2 q2b q3 q3b m0 m0b m1 m1b m2 m2b m3 m3b f0 f0b f1 f1b f2 f2b h hb
 + t0 t0b t1 t1b oen cpi0 cpi1 cpi2 cpi3 crs0 crs1 crs2 crs3 fine cal count0 count1 out vdd vss
 
-* input, ref and pulse
+* input and ref
 xbin clk_in ck vdd vss dcc_buf
 xdiv ck det ref refb vdd vss dcc_div2
-xos ck t0 t0b t1 t1b pulse vdd vss dcc_oneshot
 
 * line input and its replica
 xm0 ref pulse det detb detb det l0 vdd vss dcc_mux2
@@ -50,13 +49,15 @@ xcrs3 rcrs cku3 crs3 vdd vss dcc_tspc
 xm2 u0 u1 u2 u3 m0 m0b m1 m1b m2 m2b m3 m3b v vdd vss dcc_mux4
 xm2r r1 vss vss vss vdd vss vss vdd vss vdd vss vdd r2 vdd vss dcc_mux4
 
-* fine line and matching line, the half step on the matching line
-xfdl v f0 f0b f1 f1b f2 f2b vss vdd t0 t0b t1 t1b rst vdd vss dcc_fdl
-xmdl r2 vss vdd vss vdd vss vdd h hb t0 t0b t1 t1b set vdd vss dcc_fdl
+* timing core: one-shot, fine line, matching line and output flop
+xcore ck t0 t0b t1 t1b pulse v f0 f0b f1 f1b f2 f2b r2 h hb oen set rst out vdd vss dcc_core
+cw_pulse pulse vss 6f                                    ; wire estimate, 30 um from the core to both mux0
+cw_set set vss 2f                                        ; wire estimate, 10 um to the fine detector and sampler
+cw_rst rst vss 2f                                        ; as cw_set
+cw_out out vss 20f                                       ; wire estimate, 100 um to the clock buffer
 
-* fine detector, offset sampler, output flop and its toggle counter
+* fine detector, offset sampler and the output's toggle counter
 xfine set rst fine vdd vss dcc_tspc
 xcal rst set cal vdd vss dcc_tspc
-xout oen set rst out vdd vss dcc_outff
 xcnt out count0 count1 vdd vss dcc_count
 .ends

@@ -24,7 +24,7 @@ dcc_restorer in generation, shortest and longest line settings at each trim code
 .include ../../circuits/dcc_outff.sp
 .include ../../circuits/dcc_count.sp
 .include ../../circuits/dcc_cdl.sp
-.include ../../circuits/dcc_fdl.sp
+.include ../../circuits/dcc_core.sp
 .include ../../circuits/dcc_restorer.sp
 .include sg13g2_stdcell.spice
 

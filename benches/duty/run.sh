@@ -15,7 +15,7 @@ step_max=${DUTY_STEP:-10p}
 parallel=${DUTY_JOBS:-1}
 measure=$root/build/bin/lapel_measure
 stdcells=${PDK_ROOT:?PDK_ROOT must be set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-cells="dcc_buf dcc_div2 dcc_oneshot dcc_mux2 dcc_mux4 dcc_coarse dcc_fine dcc_tspc dcc_outff dcc_count"
+cells="dcc_buf dcc_div2 dcc_core dcc_mux2 dcc_mux4 dcc_coarse dcc_tspc dcc_count"
 
 fail() {
   echo "duty: $*" >&2
@@ -97,7 +97,6 @@ run_case() {
 .include "$header"
 .include "$netlist"
 .include "$root/circuits/dcc_cdl.sp"
-.include "$root/circuits/dcc_fdl.sp"
 .include "$root/circuits/dcc_restorer.sp"
 .include "$stdcells"
 .param input_duty=$duty second_duty=$second second_pass=$(( passes - 1 ))

@@ -21,7 +21,7 @@ netlist=$(realpath -m "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST must name the block ne
 corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER must name the corner}
 liberty=${PDK_ROOT:?PDK_ROOT must be set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 cells="bias_gen ref_buf pfd pump loop_filter vco vco_buf div23_cml div23 div2_tspc
-  dcc_buf dcc_div2 dcc_oneshot dcc_coarse dcc_fine dcc_tspc dcc_mux2 dcc_mux4 dcc_outff dcc_count"
+  dcc_buf dcc_div2 dcc_core dcc_coarse dcc_tspc dcc_mux2 dcc_mux4 dcc_count"
 
 [[ $band =~ ^[0-9]+$ ]] && (( band <= 15 )) || fail "BAND must be 0 to 15, not $band"
 [[ $vctrl =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "VCTRL must be a voltage, not $vctrl"

@@ -1,7 +1,6 @@
 LAPEL supply power of the duty-cycle restorer, detecting or generating
 
 .include $ROOT/circuits/dcc_cdl.sp
-.include $ROOT/circuits/dcc_fdl.sp
 .include $ROOT/circuits/dcc_restorer.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
