@@ -68,7 +68,7 @@ class Sheet:
 
 
 class Device:
-        def __init__(self, sheet, kind, x, y, w, l, ng, pad):
+    def __init__(self, sheet, kind, x, y, w, l, ng, pad):
         layout = sheet.layout
         model = 'sg13_lv_nmos' if kind == 'n' else 'sg13_lv_pmos'
         pcell = layout.create_cell('nmos' if kind == 'n' else 'pmos', 'SG13_dev',
