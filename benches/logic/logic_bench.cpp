@@ -10,6 +10,7 @@
 #include <functional>
 #include <limits>
 #include <memory>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -288,11 +289,18 @@ double bandMiss(const Parameters& parameters, int band, double channel) {
     return std::abs(parameters.bands[band].midHz - target) - std::abs(parameters.bands[nearest].midHz - target);
 }
 
-// least reach from vmid of any band, up or down
-double leastReach(const Parameters& parameters, bool up) {
+// least reach from vmid of any band in any of the files, up or down
+// A band fitted at vmid alone has no reach, so it stops the bench rather than drop out of the least.
+double leastReach(const std::vector<const Parameters*>& files, bool up) {
     double least = never;
-    for (const BandPoints& band : parameters.bands)
-        least = std::min(least, up ? band.highHz - band.midHz : band.midHz - band.lowHz);
+    for (const Parameters* parameters : files)
+        for (int band = 0; band < bandCount; ++band) {
+            const BandPoints& points = parameters->bands[band];
+            if (!points.fitted)
+                throw std::runtime_error(parameters->source + ": band " + std::to_string(band) +
+                                         " has no fit across the control window, so its reach is unknown");
+            least = std::min(least, up ? points.highHz - points.midHz : points.midHz - points.lowHz);
+        }
     return least;
 }
 
@@ -556,11 +564,15 @@ void countGaps(const Parameters& parameters) {
     }
 }
 
-// A channel 5 MHz past an edge band's end of its control window, with the reference moved over
-// one divider period in eight steps so that the count windows meet the divider at eight phases.
+// A channel past an edge band's end of its control window, with the reference moved over one
+// divider period in eight steps so that the count windows meet the divider at eight phases.
 // Given a reach above zero, the edge band's curve is scaled about vmid until it reaches that far
 // on the tested side, to try the edge band at the least reach of any band.
-void pastReach(const Parameters& measured, int edge, double reach) {
+// A count reads the whole count below or above the band's vmid frequency, depending on the
+// phase. With worstCount set, the curve is moved by under a count so that vmid sits 0.1 of a count
+// over a whole count (band 0) or under one (band 15), where one of the eight phases reads 0.9 of a
+// count toward the target.
+void pastReach(const Parameters& measured, int edge, double reach, double pastHz, bool worstCount) {
     Parameters parameters = measured;
     BandPoints& band = parameters.bands[edge];
     if (reach > 0) {
@@ -569,7 +581,15 @@ void pastReach(const Parameters& measured, int edge, double reach) {
         band.highHz = band.midHz + (band.highHz - band.midHz) * scale;
         band.gainHzV *= scale;
     }
-    const double target = edge == 0 ? band.highHz + 5e6 : band.lowHz - 5e6;
+    if (worstCount) {
+        const double countHz = parameters.referenceHz / 16;
+        const double counts = band.midHz / countHz;
+        const double shift = (std::floor(counts) + (edge == 0 ? 0.1 : 0.9) - counts) * countHz;
+        band.lowHz += shift;
+        band.midHz += shift;
+        band.highHz += shift;
+    }
+    const double target = edge == 0 ? band.highHz + pastHz : band.lowHz - pastHz;
     const double channel = target / parameters.referenceHz;
     const std::string name = label(channel);
     const double bandReach = edge == 0 ? band.highHz - band.midHz : band.midHz - band.lowHz;
@@ -588,12 +608,14 @@ void pastReach(const Parameters& measured, int edge, double reach) {
             ++flagged;
         rises += run.logic.lockRises;
     }
-    const std::string where = "N " + name + ", 5 MHz past band " + std::to_string(edge) + " with " +
-                              number(bandReach / 1e6, "%.1f") + " MHz of reach at " + parameters.corner;
+    const std::string past = number(pastHz / 1e6, "%.0f");
+    const std::string where = "N " + name + ", " + past + " MHz past band " + std::to_string(edge) + " with " +
+                              number(bandReach / 1e6, "%.2f") + " MHz of reach at " + parameters.corner;
     check(flagged == phases, "cal_fail asserted and held on band " + std::to_string(edge) + " at " + where + ", at " +
                                  std::to_string(flagged) + " of " + std::to_string(phases) + " window phases");
     check(rises == 0, "no lock in 240 us of reset at any phase, " + where);
-    const std::string suffix = "_band" + std::to_string(edge) + (reach > 0 ? "_least" : "");
+    const std::string suffix =
+        "_band" + std::to_string(edge) + (reach > 0 ? "_least" : "") + (pastHz != 5e6 ? "_" + past + "mhz" : "");
     figure("past_reach_flagged_phases" + suffix, flagged);
     figure("past_reach_lock_reports" + suffix, rises);
 }
@@ -643,9 +665,16 @@ int main(int argc, char** argv) {
         referenceStops(parameters);
         referenceStopsStatus(parameters);
         countGaps(parameters);
-        pastReach(slow, 0, 0);
-        pastReach(slow, 0, leastReach(slow, true));
-        pastReach(slow, 15, 0);
+        // The cases 2 MHz past the least reach, at the count's worst phase, pass unflagged at
+        // some phases on limits taken from a reach 3 MHz larger.
+        const double leastUp = leastReach({&slow, &parameters}, true);
+        const double leastDown = leastReach({&slow, &parameters}, false);
+        std::printf("least reach %.2f MHz up and %.2f MHz down\n", leastUp / 1e6, leastDown / 1e6);
+        pastReach(slow, 0, 0, 5e6, false);
+        pastReach(slow, 0, leastUp, 5e6, false);
+        pastReach(slow, 15, 0, 5e6, false);
+        pastReach(slow, 0, leastUp, 2e6, true);
+        pastReach(slow, 15, leastDown, 2e6, true);
         repeatedLoss(parameters);
         retune(parameters);
         skewSweep(parameters);
