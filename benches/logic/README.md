@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loop model around the Verilated `lapel_top` and checks the start-up sequencer, the band search, the lock detector and the status that the restorer reports against the loop they control. Each case starts from reset with its own copy of the logic and of the model, so no case depends on another. The model is event-driven and the logic has no analog timing, so the bench runs once. It takes the parameter file `tests/cases/logic/params_tt.txt` for every case but the edge-band cases, which take `tests/cases/logic/params_slow.txt`, where the reach is least. Both files are copies of the file that bench model wrote at that corner, and each header names its run. Before the cases, `tests/rtl/lapel_top_reset_tb.sv` runs in Icarus with every file in `rtl/` and reports the outputs that are still unknown after reset.
+The logic bench closes the loop model around the Verilated `lapel_top` and checks the start-up sequencer, the band search, the lock detector and the status that the restorer reports against the loop they control. Each case starts from reset with its own copy of the logic and of the model, so no case depends on another. The model is event-driven and the logic has no analog timing, so the bench runs once. It takes the parameter file `tests/cases/logic/params_tt.txt` for every case but the edge-band cases, which take `tests/cases/logic/params_slow.txt`, where the reach is least. Both files are copies of the file that bench model wrote at that corner, and each header names its run. Bench model fits across the control window only the bands that the loop locks in, so each file also holds the fits of the other bands, from the same run's oscillator deck run again for those bands. The edge-band cases need band 0 and band 15, and the least reach needs every band, so the bench stops with an error on a band that has no fit. Before the cases, `tests/rtl/lapel_top_reset_tb.sv` runs in Icarus with every file in `rtl/` and reports the outputs that are still unknown after reset.
 
 `make logic` builds the bench and runs it into `build/logic`. Sign-off runs `benches/logic/run.sh` as a command bench with no corners, from the project root, in the run folder that `SIGNOFF_DIR` names. The script fails when the reset test does not compile, stops with an error or prints no count, and when the bench cannot read either parameter file or stops with an error. Every case ends at a fixed simulated time.
 
@@ -16,7 +16,7 @@ Channels are written through the registers (FRACTION_LOW, FRACTION_HIGH, then CH
 | Stopped reference | the reference stops 2 µs after lock at N 25.6 | loss of lock within 8 divider cycles of the last reference edge |
 | Stopped reference, status | the reference stops in the model for 2 µs, 1 µs after the restorer is ready at N 25.6 | STATUS lock and `dcc_ready`, `dcc_out_en` and `dcc_ready` low within 8 divider cycles of the last reference edge and for the rest of the stop, then relock within 20 µs of the return and ready again |
 | Reference gap in a count window | the reference stops in the model for 100 ns or 3 µs, at 0.2 and 0.7 of each of the four count windows of the search at N 25.6 | lock on the nearest band within 20 µs of the return, held 5 µs, cal_fail low |
-| Past an edge band's reach | slow parameters, a channel 5 MHz past band 0 at the top of the control window, the same with band 0 scaled about vmid to the least reach of any band (28.7 MHz), and 5 MHz past band 15 at the bottom, each with the reference moved over one divider period in 8 steps | cal_fail asserted within 40 µs on the edge band and held at every phase, no lock in 240 µs |
+| Past an edge band's reach | slow parameters, a channel 5 MHz past band 0 at the top of the control window, the same with band 0 scaled about vmid to the least reach of any band (33.5 MHz), and 5 MHz past band 15 at the bottom (32.7 MHz of reach), then 2 MHz past band 0 and band 15 at the least reach with the count at its worst phase, each with the reference moved over one divider period in 8 steps | cal_fail asserted within 40 µs on the edge band and held at every phase, no lock in 240 µs |
 | Repeated loss of lock | every band pinned 4 MHz above N 25.6 (inside the lock detector's bound), band 8 by override | lock reported twice, then cal_fail asserted and held with no lock to 240 µs |
 | Retune | CHANNEL writes from N 24.96 to 26.24 and back, in lock | relock within 20 µs of each write, band |
 | Clock skew | the logic's reference clock delayed by 0 to 15/16 of a period in 16 steps, N 25.6 | lock on the right band at every skew, no loss in 2048 cycles of lock |
@@ -24,7 +24,7 @@ Channels are written through the registers (FRACTION_LOW, FRACTION_HIGH, then CH
 
 ## Figures
 
-Each check prints a line that begins with `pass` or `FAIL`. The figures are printed as `name = value`. The whole bench takes about 7 s of CPU.
+Each check prints a line that begins with `pass` or `FAIL`. The figures are printed as `name = value`. The whole bench takes about 11 s of CPU.
 
 | Figure | Meaning |
 |---|---|
@@ -37,8 +37,8 @@ Each check prints a line that begins with `pass` or `FAIL`. The figures are prin
 | stop_status_lock_divider_cycles, stop_status_ready_divider_cycles, stop_out_en_divider_cycles, stop_ready_divider_cycles | divider edges from the last reference edge to the fall of STATUS lock, STATUS `dcc_ready`, `dcc_out_en` and `dcc_ready` |
 | stop_status_relock_us | the reference's return to lock, after the 2 µs stop |
 | gap_100ns_relock_us, gap_3us_relock_us | the reference's return to lock, the longest over the window cases, or -1 when a case failed |
-| past_reach_flagged_phases_band0, _band0_least, _band15 | window phases, of 8, at which cal_fail was asserted and held on the edge band |
-| past_reach_lock_reports_band0, _band0_least, _band15 | lock rises over the 8 phases |
+| past_reach_flagged_phases_band0, _band0_least, _band15, _band0_least_2mhz, _band15_least_2mhz | window phases, of 8, at which cal_fail was asserted and held on the edge band |
+| past_reach_lock_reports_band0, _band0_least, _band15, _band0_least_2mhz, _band15_least_2mhz | lock rises over the 8 phases |
 | repeated_loss_lock_reports | lock rises over 240 µs with the loop pinned 4 MHz off |
 | retune_relock_us_<N>, retune_relock_us | CHANNEL write to lock, and the longer of the two |
 | skew_false_losses | falls of lock over every skew |
@@ -50,7 +50,8 @@ The model offers none of the disturbances below, so the bench makes them itself.
 
 - Skew and stopped reference. The logic sits behind a wrapper that delays the reference clock and the register port, or drops them. A delayed edge is applied at the model's first event after it falls due, which keeps its order against the divider edges. In the first stopped-reference case the reference reaches the logic only, and the phase detector still sees it, so the divider keeps its locked rate over the few cycles counted. The other stops are made in the model (`Simulator::stopReference`), so the detector sees only divider edges and vctrl falls, as it would on the chip.
 - Restorer. With the restorer modelled, the wrapper drives the sequencer's detector inputs from its line controls, as the sequencer's own testbench does (800 MHz word clock, 100 ps coarse cell, 200 ps one-shot, no settling time), and steps the output's Gray counter at each word clock edge while `dcc_out_en` is high.
-- Edge band at the least reach. Band 0's measured curve at slow reaches 51.3 MHz up, so its whole curve (both ends and the gain at vmid) is scaled about vmid until it reaches 28.7 MHz, the least reach of any band at slow, which is what the band search's failure limit assumes.
+- Edge band at the least reach. Band 0's measured curve at slow reaches 53.5 MHz up, so its whole curve (both ends and the gain at vmid) is scaled about vmid until it reaches 33.5 MHz, the least reach of any band in either parameter file (band 15 at slow), which is what the band search's failure limits assume. Band 15's own reach down at slow, 32.7 MHz, is the least down, so its scale is one.
+- Count at its worst phase. A window's count reads the whole count just below or just above the band's frequency at vmid, depending on the window's phase. In the two cases 2 MHz past the least reach, the edge band's curve is moved by under a count so that vmid lies 0.1 of a count over a whole count (band 0) or 0.1 under one (band 15), and one of the 8 phases then reads 0.9 of a count toward the target. A limit taken from a reach 3 MHz larger leaves band 15's case unflagged at one phase.
 - Pinned oscillator. Every band in the bench's copy of the parameters is given one frequency, with a slope of 1 Hz/V because the fit needs a rising curve.
 - Temperature. The oscillator's drift is taken as a shift of every fitted curve by -8.8 MHz from -40 to 125 °C, the fall at vmid measured at tt on the earlier tank-on-vdd oscillator (design review, second review). The curves are shifted to the starting temperature for the search. During the ramp the drift goes in as the equivalent offset of the divider's mean ratio, first-order modulated onto p, which moves vctrl along the same path as a drifting oscillator would.
 
