@@ -23,7 +23,7 @@ duty-cycle timing core alone, its line inputs driven a code's share of the perio
 .csparam code_span={code_span}
 .csparam code_count={code_count}
 .csparam stop_time={stop_time}
-.csparam stop_short={short_stop}
+.csparam short_stop={short_stop}
 .csparam lines_on={lines_on}
 
 * supplies, ramped so that the operating point is the unpowered circuit
@@ -103,7 +103,7 @@ save v(clk_in) v(pulse) v(set_in) v(rst_in) v(set) v(rst) v(wclk)
 if lines_on > 0.5
   tran 10p $&stop_time
 else
-  tran 10p $&stop_short
+  tran 10p $&short_stop
 end
 wrdata out.txt v(clk_in) v(pulse) v(set_in) v(rst_in) v(set) v(rst) v(wclk)
 

@@ -104,13 +104,14 @@ run_case() {
   (( $(calc "($end_s > $(awk '$1 == "window" { t = $4 } END { print t }' "$work/ngspice.log") - 1e-12)") )) \
     || fail "case $name ended at $end_s s, before its last window"
 
-  local k from to code output duty_pct set_width reset_width pulse_again
+  local k from to code output duty_pct spread set_width reset_width pulse_again
   : > "$dir/$name/duty.txt"
   while read -r _ k from to; do
     code=$(( code_first + k ))
     output=$("$measure" duty "$work/out.txt" 'v(wclk)' --level "$level" --from "$from" --to "$to") \
       || fail "no output cycles in case $name, code $code"
     duty_pct=$(figure duty_pct "$output")
+    spread=$(calc "$(figure duty_max_pct "$output") - $(figure duty_min_pct "$output")")
     (( $(calc "($(figure period_ps "$output") > 1245 && $(figure period_ps "$output") < 1255)") )) \
       || fail "case $name, code $code: output period $(figure period_ps "$output") ps, not the word clock's"
     set_width=$(width_of "$work/out.txt" 'v(set)' "$from" "$to") || fail "no set pulses in case $name, code $code"
@@ -118,7 +119,7 @@ run_case() {
     pulse_again=$(width_of "$work/out.txt" 'v(pulse)' "$from" "$to") || fail "no one-shot pulses in case $name, code $code"
     (( $(calc "($pulse_again - $width < 2 && $width - $pulse_again < 2)") )) \
       || fail "case $name, code $code: the one-shot gave $pulse_again ps against the $width ps of the first run"
-    echo "$name $code $duty_pct $set_width $reset_width" >> "$dir/$name/duty.txt"
+    echo "$name $code $duty_pct $set_width $reset_width $spread" >> "$dir/$name/duty.txt"
   done < <(awk '$1 == "window"' "$work/ngspice.log")
   [[ $(wc -l < "$dir/$name/duty.txt") -eq $code_count ]] || fail "case $name measured fewer than $code_count code windows"
   echo "$width" > "$dir/$name/width_ps"
@@ -142,7 +143,7 @@ while true; do
   (( status == 0 )) || fail "a case failed"
 done
 
-# columns: case, code, duty, set width, reset width
+# columns: case, code, duty, set width, reset width, duty spread over the window
 table=$dir/duty_table.txt
 for name in "${names[@]}"; do
   cat "$dir/$name/duty.txt"
@@ -151,6 +152,7 @@ done > "$table"
 
 awk '{ error = $3 - $2 * 6.25; if (error < 0) error = -error; if (error > worst) worst = error }
   END { printf "duty_error_pts = %.3f\n", worst }' "$table"
+awk '{ if ($6 > spread) spread = $6 } END { printf "duty_spread_pts = %.3f\n", spread }' "$table"
 for name in "${names[@]}"; do
   awk -v name="$name" '$1 == name { printf "error_%s_code%d_pts = %.3f\n", name, $2, $3 - $2 * 6.25 }' "$table"
   awk -v name="$name" '$1 == name {
