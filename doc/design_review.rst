@@ -182,7 +182,7 @@ The landed design was read block by block and its sign-off run repeated on a cle
      - Bench logic, case of a reference stopped 2 µs after ready: the STATUS lock and restorer-ready bits, out_en and ready each fall 6 divider cycles after the last reference edge and stay low through the stop, and the loop relocks 15.59 µs after the return. The top's Icarus test reads STATUS with the reference stopped.
    * - The band search flagged a failed calibration only when the last count missed by more than a band step (about 38 MHz), while the measured reach at slow is 28.7 MHz up, so a channel 29 to 38 MHz past the fastest band pinned the loop short with no failure flagged, and lock rose and fell.
      - wrong status at the range's edge
-     - The edge bands fail when the shortfall exceeds the least reach over the corners (28.7 MHz up, 35.7 MHz down, both at slow) less one count. A second loss of lock on the same band with no channel write ends in the failed state, unless lock has held for 65536 reference cycles (524 µs) in between.
+     - The edge bands fail when the shortfall exceeds the least reach over the corners less one count (33.48 MHz up and 32.72 MHz down, both at slow, from the settled oscillator read). A second loss of lock on the same band with no channel write ends in the failed state, unless lock has held for 65536 reference cycles (524 µs) in between.
      - Bench logic with the slow corner's parameter file (tests/cases/logic/params_slow.txt, from bench model at slow): channels 5 MHz past band 0 and band 15, and band 0 scaled to the least reach, each at 8 phases of the count window, fail calibration at every phase with no lock in 240 µs. A loop pinned 4 MHz off reports lock twice and then holds the failed state.
    * - A reference stop of over about 3 µs during a count window saturated the divider-domain count, so the search ended at the slowest band and recovery took about 46 µs.
      - slow recovery

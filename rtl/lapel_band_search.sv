@@ -25,12 +25,10 @@ module lapel_band_search (
   // An edge band fails when its shortfall exceeds the least reach less one count, because the
   // count can read a whole count off with the window's phase. A target left unflagged is then
   // inside the edge band's reach at every corner, and no loop is left pinned inside the lock
-  // detector's bound. The least reach of any band over the corners is 33.48 MHz up and
-  // 32.72 MHz down (67, rounded down to a sixteenth), both at slow. The up limit is still taken
-  // from an earlier read of 28.7 MHz (58), under the least reach, so some targets that every
-  // corner could reach are flagged.
+  // detector's bound. The least reach of any band over the corners is 33.48 MHz up (68) and
+  // 32.72 MHz down (67), both at slow, each rounded down to a sixteenth.
   localparam logic signed [15:0] OneCount = 16'sd16;
-  localparam logic signed [15:0] UpShortfallLimit = 16'sd58 - OneCount;
+  localparam logic signed [15:0] UpShortfallLimit = 16'sd68 - OneCount;
   localparam logic signed [15:0] DownShortfallLimit = 16'sd67 - OneCount;
 
   // A search that has abandoned this many windows flags a failure, so that a reference that

@@ -207,11 +207,11 @@ module lapel_band_search_tb;
     expect_nearest(band_hz(15) + StepHz / 2.0, "midway 14 and 15");
 
     // edge bands, reachable and not
-    // A target is flagged once its shortfall exceeds the least reach less one count (20.5 MHz
-    // up, 27.8 MHz down), so only targets a count inside those limits pass at every phase.
+    // A target is flagged once its shortfall exceeds the least reach less one count (25.4 MHz
+    // up, 24.9 MHz down), so only targets a count inside those limits pass at every phase.
     expect_nearest(band_hz(0) + 12.0e6, "12 MHz over band 0");
-    expect_nearest(band_hz(15) - 19.0e6, "19 MHz under band 15");
-    expect_fail(band_hz(0) + 29.0e6, 0, "29 MHz over band 0");
+    expect_nearest(band_hz(15) - 16.0e6, "16 MHz under band 15");
+    expect_fail(band_hz(0) + 34.0e6, 0, "34 MHz over band 0");
     expect_fail(band_hz(15) - 36.0e6, 15, "36 MHz under band 15");
     expect_fail(band_hz(0) + 60.0e6, 0, "60 MHz over band 0");
     expect_fail(band_hz(0) + 400.0e6, 0, "400 MHz over band 0");

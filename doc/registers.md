@@ -67,7 +67,7 @@ The window is longer than the 256 cycles of the first plan because an oscillator
 
 A CHANNEL write in any step after the bias wait, or a loss of lock, stops the loop (`lock` low, `p` = 0, `pump_hold` high) and starts a new band search. The sequencer also searches again if acquisition reaches its 4096-cycle limit, or if the divider stops while locked.
 
-Calibration fails when the search ends on an edge band and the shortfall to the target exceeds the least reach less one count. The count can read a whole count off, depending on the phase of the window, so a target left unflagged is within the least reach of the target's edge band, and the loop can reach it at every corner. The least reach is that of any band over the corners, 28.7 MHz up and 35.7 MHz down, both at slow (bench vco and bench model agree on both), so the limits are 20.5 MHz above band 0 and 27.8 MHz below band 15 at vmid. Band 0 itself reaches 51.3 MHz up at slow, so targets between the two are flagged although they could be reached. Every channel of the specified range (N 24.96 to 26.24) lies on bands 3 to 13 at every corner, far from either limit.
+Calibration fails when the search ends on an edge band and the shortfall to the target exceeds the least reach less one count. The count can read a whole count off, depending on the phase of the window, so a target left unflagged is within the least reach of the target's edge band, and the loop can reach it at every corner. The least reach is that of any band over the corners, 33.48 MHz up and 32.72 MHz down, both on band 15 at slow (bench vco and bench model agree on both), so the limits are 25.4 MHz above band 0 and 24.9 MHz below band 15 at vmid. Band 0 itself reaches 53.5 MHz up at slow, so targets between the two are flagged although they could be reached. Every channel of the specified range (N 24.96 to 26.24) lies on bands 3 to 13 at every corner, far from either limit.
 
 Calibration also fails on a second loss of lock on the band that lost it last, with no CHANNEL write in between, because a loop pinned just past a band's reach would otherwise lock and lose for ever. Lock held for 65536 cycles (524 µs) forgets the first loss, so that a rare disturbance such as a reference glitch is searched again each time.
 

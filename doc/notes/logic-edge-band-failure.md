@@ -24,7 +24,7 @@ The least reach of any band from vmid, from the settled read, is on band 15 at e
 | tt | 39.23 | 37.40 |
 | fast | 48.51 | 43.46 |
 
-The down limit is 67 sixteenths of a count (32.72 MHz rounded down) less one count, 24.9 MHz below band 15 at vmid. The up limit is still 58 sixteenths less one count (20.5 MHz above band 0), from the earlier read of 28.7 MHz. That lies under the settled least reach, so no target past the reach is passed, but targets between 20.5 and 25.4 MHz over band 0 that every corner could reach are flagged. An up limit of 68 sixteenths (33.48 MHz rounded down) passes the logic bench, but the band search's Icarus test (`tests/rtl/lapel_band_search_tb.sv`) expects a failure 29 MHz over band 0, which that limit leaves unflagged at some phases, so the test must move before the limit does.
+The up limit is 68 sixteenths of a count (33.48 MHz rounded down) less one count, 25.4 MHz above band 0 at vmid, and the down limit 67 sixteenths (32.72 MHz rounded down) less one count, 24.9 MHz below band 15. The band search's Icarus test (`tests/rtl/lapel_band_search_tb.sv`) moved with them: it expects the nearest band 12 MHz over band 0 and 16 MHz under band 15, and a failure 34 MHz over band 0 and 36 MHz under band 15, each more than a count past its limit.
 
 ## Run
 
