@@ -89,6 +89,17 @@ logic: $(BUILD)/bin/lapel_logic_bench
 	  || { cat $(BUILD)/logic/figures.txt; exit 1; }
 	cat $(BUILD)/logic/figures.txt
 
+# timing core of the duty-cycle restorer, drawn by its script with the kit's own PCells
+PYTHON_EXE ?= python3
+$(BUILD)/layout/dcc_core.gds: layout/dcc_core.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/dcc_core.py $@
+
+build: $(BUILD)/layout/dcc_core.gds
+
+.PHONY: layout
+layout: $(BUILD)/layout/dcc_core.gds
+
 signoff: build
 	signoff run signoff/lapel.toml
 
@@ -130,6 +141,11 @@ plots: $(BUILD)/bin/lapel_model
 	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox \
 	  || { apt-get update && apt-get install -y gnuplot-nox; }
 	LAPEL_MODEL=$(abspath $(BUILD)/bin/lapel_model) bash doc/plots/plot.sh "$(PARAMS_TT)" "$(VCO_TT)" "$(VCO_SLOW)" "$(VCO_FAST)"
+
+# picture of the timing core's layout in the kit's layer colours
+.PHONY: layout-plot
+layout-plot: $(BUILD)/layout/dcc_core.gds
+	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/layout/dcc_core.gds doc/plots/layout.png
 
 clean:
 	rm -rf $(BUILD)
