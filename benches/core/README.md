@@ -6,7 +6,7 @@ The word clock is the clipped sine of bench duty (800 MHz, 60 ps edges) behind 5
 
 The line sources must carry pulses as wide as the one-shot's own at that corner, trim and input duty. Each case therefore runs benches/core/core.sp twice. The first run (6 ns) holds the line sources low and reads the mean width of `pulse` at vdd/2 from 1.5 ns on. The second run gives both sources that width, with tanh edges of 60 ps from 10 to 90 %, and steps the code from 5 to 11. It reads the one-shot's width again in every code window and fails if it differs from the first run's by 2 ps or more.
 
-The set line's first edge comes 150 ps after the word clock's second rising edge. Each code holds for four periods and changes 200 ps after a set edge, where every code's reset pulse is low, so no runt is made when the delay jumps. The output duty is read by `lapel_measure duty` at vdd/2 over the last three periods of each code.
+The set line's first edge comes 150 ps after the word clock's second rising edge. Each code holds for four periods and changes 200 ps after a set edge, where every code's reset pulse is low, so no runt is made when the delay jumps. The output duty is read by `lapel_measure duty` at vdd/2 over the last three periods of each code, which hold two whole output periods.
 
 | Case | Input duty | Trim | Codes |
 |---|---|---|---|
@@ -20,6 +20,7 @@ The set line's first edge comes 150 ps after the word clock's second rising edge
 | Figure | Meaning |
 |---|---|
 | duty_error_pts | worst of abs(duty - code × 6.25) over the four cases and seven codes, in percentage points (row core_duty) |
+| duty_spread_pts | largest difference between the widest and narrowest output period's duty within one code window |
 | error_CASE_codeN_pts | duty - N × 6.25 for one case and code, signed |
 | oneshot_width_CASE_ps | the one-shot's width from the first run |
 | set_width_min_CASE_ps, set_width_max_CASE_ps | least and largest of the mean widths at `set` over the code windows |
@@ -30,7 +31,7 @@ The bench fails with a message when ngspice exits non-zero or logs an error, whe
 
 ## Results
 
-Schematic, `signoff sim signoff/timing_core.toml core --corner CORNER --schematic -j 1` at commit 6a8abd6. Signed duty error in points by code:
+Schematic, `signoff sim signoff/timing_core.toml core --corner CORNER --schematic -j 1` at commits 6a8abd6 and 316c790, which gave the same figures. Signed duty error in points by code:
 
 | Corner | Case | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
 |---|---|---|---|---|---|---|---|---|
@@ -50,12 +51,14 @@ Schematic, `signoff sim signoff/timing_core.toml core --corner CORNER --schemati
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | duty_error_pts | 1.173 | 2.066 | 0.547 |
+| duty_spread_pts | 0.019 | 0.029 | 0.005 |
 | one-shot width at 30 % and 70 %, trim 0, ps | 262.4, 260.4 | 318.2, 356.4 | 191.1, 191.2 |
 | one-shot width at 30 % and 70 %, trim 3, ps | 349.7, 370.5 | 372.8, 373.0 | 298.2, 297.0 |
 | widths at `set` and `rst`, least to largest, ps | 276.0 to 370.9 | 340.9 to 406.9 | 190.1 to 275.3 |
-| CPU, s | 190.8 | 186.1 | 189.0 |
+| CPU at 6a8abd6, s | 190.8 | 186.1 | 189.0 |
+| CPU at 316c790, s | 208.8 | 202.4 | 179.0 |
 
-tt and slow ran side by side and fast alone, with other simulations on the machine. Each case took 5 to 10 s for its first run and 37 to 45 s for its second.
+At each commit tt and slow ran side by side and fast alone, with other simulations on the machine. Each case took 5 to 11 s for its first run and 36 to 51 s for its second.
 
 The crossings in each case's second run show where the error comes from. The two lines agree within 3.5 ps at every case and code. The output flop's set-to-output delay exceeds its reset-to-output delay by 0 to 15 ps at tt, 6 to 25 ps at slow and 0 to 8 ps at fast, and the excess grows towards the high codes, where the set edge follows the reset edge more closely. At slow, trim 0, 30 % it is 8.1 ps at code 5 (295.2 against 287.1 ps) and 22.7 ps at code 11 (301.9 against 279.2 ps).
 
