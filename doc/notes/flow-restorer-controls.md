@@ -1,0 +1,29 @@
+# Restorer controls settle too late for the detector tests
+
+## What failed
+
+The routed logic misses setup at the restorer's control outputs (`dcc_line_en`, `dcc_mux1_sel`, `dcc_mux2_sel`, `dcc_fine_load` and `dcc_half_step`) by up to 3.54 ns at the kit's slow corner and 0.66 ns at the fast corner. These 15 ports are the worst paths of bench flow at both corners, and every other sequencer path meets.
+
+The constraints give the controls 1.5 ns from the sequencer clock's rising edge at its registers. Each detector test holds its controls for one sequencer cycle, the detectors settle within 6 ns of a control change, and one flop samples them on the falling edge, 8 ns after the rising edge. The detector inputs therefore arrive by 7.5 ns and keep 0.5 ns for their own path.
+
+## Cause
+
+`rtl/lapel_dcc_seq.sv` decodes the controls combinationally from its state. After routing at the slow corner, the worst path from each start register overruns the 1.5 ns as follows.
+
+| Start registers | Slack at slow, ns | Slack at fast, ns | Used in |
+|---|---|---|---|
+| state | -1.62 | +0.16 | every test |
+| cal_step | -1.81 | +0.08 | the path check |
+| bc, bf | -3.54 | -0.66 | the path check, and the code's share in RUN |
+| corr, code_q | -3.54 | -0.57 | the code's share in RUN |
+| quarter, fine_step, trim | +0.04 to +0.80 | +0.84 to +1.15 | coarse and fine tests, trim |
+
+The longest paths run through the code's shift-and-add product and the half-step to tap conversion. Bench duty runs the sequencer in Icarus with no logic delay, so it cannot show this. A test whose controls settle 1.6 to 1.8 ns late leaves the detectors that much less than their 6 ns at slow, and the path check samples `cal` with the least margin.
+
+## Fix
+
+This has not been mended, since the sequencer is not part of the flow's files. Loading the controls from flops, with each next value decoded from the next state, would make every control switch one clock-to-output delay after the edge (about 0.5 ns at slow with the output buffer), and would leave the product a whole cycle.
+
+## Run
+
+Bench flow (`bash flow/run.sh`, no corners) at commit 3d63a60, through `signoff sim` with the bench block that the flow's README gives. The start-register slacks come from the same run's `6_final.odb` and `6_final.spef`, timed with `flow/constraint.sdc` in one OpenSTA session for each corner.
