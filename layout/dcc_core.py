@@ -698,6 +698,7 @@ def draw_outff(layout):
     n_top = 2.9
 
     # channel rows, lowest first
+    # qb is kept off the rows next to q and rq, since coupling to either slowed both output edges
     row = [round(n_top + 1.05 + TRACK * i, 3) for i in range(9)]
     d_y = r_y = c_y = h_y = row[0]
     b_y = g_y = e_y = out_y = row[1]
@@ -739,15 +740,15 @@ def draw_outff(layout):
     xdm = nmos(5.67, 0.9, 1)
 
     # reset flop input stage: xrp3, xrp4, xrn3, xrn2
-    xrp3 = pmos(4.34, 0.8, 1)
-    xrp4 = pmos(5.67, 1.0, 1)
+    xrp3 = pmos(8.33, 0.8, 1)
+    xrp4 = pmos(9.66, 1.0, 1)
     xrn3 = nmos(7.0, 0.8, 1)
     xrn2 = nmos(8.33, 0.8, 1)
 
     # keeper and set edge: xpkc, xpk, xp4, xn6, xn4, xn5
-    xpkc = pmos(7.0, 0.3, 1)
-    xpk = pmos(8.33, 0.3, 1)
-    xp4 = pmos(9.66, 1.0, 1)
+    xpkc = pmos(4.34, 0.3, 1)
+    xpk = pmos(5.67, 0.3, 1)
+    xp4 = pmos(7.0, 1.0, 1)
     xn6 = nmos(12.32, 1.5, 2)
     xn4 = nmos(14.16, 1.5, 2)
     xn5 = nmos(16.0, 1.5, 2)
