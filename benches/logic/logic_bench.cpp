@@ -5,8 +5,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <deque>
+#include <fstream>
 #include <functional>
 #include <limits>
 #include <memory>
@@ -22,6 +24,7 @@ constexpr double never = std::numeric_limits<double>::infinity();
 constexpr double lockLimit = 20e-6;
 constexpr double runLimit = 40e-6;
 constexpr int registerChannel = 0;
+constexpr int registerDuty = 4;
 constexpr int stopBoundCycles = 8;
 
 // The logic as the bench sees it. Reference-domain inputs (clock and register port) can be
@@ -47,6 +50,18 @@ public:
 
     // the restorer's detectors and output counter, modelled when set
     bool restorerModel = false;
+
+    // word clock period, and the one that the next CHANNEL write brings
+    double wordPeriodPs = 1250;
+    double nextWordPeriodPs = 0;
+
+    // lock, restorer and register events while the restorer is modelled
+    struct Event {
+        double time;
+        std::string name;
+        double value;
+    };
+    std::vector<Event> timeline;
 
     void setReset(bool asserted) override {
         deliver();
@@ -108,8 +123,16 @@ private:
             const Pending item = pending_.front();
             pending_.pop_front();
             if (item.write) {
-                if (item.level && item.address == registerChannel)
+                if (item.level && item.address == registerChannel) {
                     lastChannelWrite = now();
+                    if (nextWordPeriodPs > 0) {
+                        wordPeriodPs = nextWordPeriodPs;
+                        nextWordPeriodPs = 0;
+                    }
+                    note("channel_write", wordPeriodPs);
+                }
+                if (item.level && item.address == registerDuty)
+                    note("duty_write", item.data & 15);
                 inner_->setWrite(item.level, item.address, item.data);
             } else {
                 if (item.level)
@@ -137,21 +160,38 @@ private:
     // Detectors as the sequencer's unit test models them (800 MHz word clock, 100 ps coarse
     // cell, 200 ps one-shot) with no settling time, and the output's Gray counter stepped on
     // each word clock edge while out_en is high.
+public:
+    static constexpr double cellPs = 100;
+
+    static int oneHotIndex(int oneHot) {
+        for (int i = 0; i < 4; ++i)
+            if (oneHot == 1 << i)
+                return i;
+        return 0;
+    }
+
+    // reset path delay of the settings, and the reset edge after the set edge, which carries the half step
+    static double pathPs(const RestorerOutputs& out) {
+        const int tap = 4 * oneHotIndex(out.mux1) + oneHotIndex(out.mux2);
+        const int loads = (out.fineLoad & 1) + (out.fineLoad >> 1 & 1) + (out.fineLoad >> 2 & 1);
+        return tap * cellPs + loads * cellPs / 4;
+    }
+
+    static double resetPs(const RestorerOutputs& out) { return pathPs(out) - (out.halfStep ? cellPs / 8 : 0); }
+
+private:
+    void note(const char* name, double value) {
+        if (restorerModel)
+            timeline.push_back({now(), name, value});
+    }
+
     void driveRestorer() {
-        constexpr double periodPs = 1250;
-        constexpr double cellPs = 100;
+        const double periodPs = wordPeriodPs;
         constexpr double pulsePs = 200;
         const RestorerOutputs out = inner_->restorer();
-        auto index = [](int oneHot) {
-            for (int i = 0; i < 4; ++i)
-                if (oneHot == 1 << i)
-                    return i;
-            return 0;
-        };
-        const int tap = 4 * index(out.mux1) + index(out.mux2);
-        const int loads = (out.fineLoad & 1) + (out.fineLoad >> 1 & 1) + (out.fineLoad >> 2 & 1);
-        const double path = tap * cellPs + loads * cellPs / 4;
-        const double reset = path - (out.halfStep ? cellPs / 8 : 0);
+        auto index = oneHotIndex;
+        const double path = pathPs(out);
+        const double reset = resetPs(out);
 
         RestorerInputs in;
         for (int k = 0; k < 3; ++k)
@@ -176,9 +216,22 @@ private:
     }
 
     void watch() {
-        if (restorerModel)
+        if (restorerModel) {
             driveRestorer();
+            const RestorerOutputs out = inner_->restorer();
+            if (out.outEnable != outEnable_)
+                note("out_en", out.outEnable);
+            if (out.ready != ready_)
+                note("ready", out.ready);
+            if (out.detect != detect_)
+                note("detect", out.detect);
+            outEnable_ = out.outEnable;
+            ready_ = out.ready;
+            detect_ = out.detect;
+        }
         const bool lock = inner_->outputs().lock;
+        if (lock != lock_)
+            note("lock", lock);
         if (lock && !lock_) {
             ++lockRises;
             lastLockRise = now();
@@ -193,6 +246,9 @@ private:
     const Simulator* simulator_ = nullptr;
     std::deque<Pending> pending_;
     bool lock_ = false;
+    bool outEnable_ = false;
+    bool ready_ = false;
+    bool detect_ = false;
     double residue_ = 0;
     int extraCycles_ = 0;
     RestorerInputs restorerInputs_;
@@ -515,6 +571,148 @@ void referenceStopsStatus(const Parameters& parameters) {
     figure("stop_status_relock_us", relocked ? relockUs : -1);
 }
 
+constexpr int registerDetect = 7;
+
+// the word clock is the oscillator divided by four
+double wordPeriodPs(const Parameters& parameters, double channel) {
+    return 4 / (Channel::nearest(channel).ratio() * parameters.referenceHz) * 1e12;
+}
+
+// Quantisation of the behavioural restorer, in points. The setting is rounded to the nearest half
+// step, and the reset check places the period within half a half step, which the code scales by
+// code / 16.
+double dutyBound(int code, double periodPs) {
+    const double halfStepPs = BenchLogic::cellPs / 8;
+    return halfStepPs * (0.5 + 0.5 * code / 16.0) / periodPs * 100;
+}
+
+std::string timelinePath() {
+    const char* folder = std::getenv("SIGNOFF_DIR");
+    return std::string(folder && *folder ? folder : ".") + "/retune_timeline.txt";
+}
+
+// first event of that name and value at or after the time, or never
+double firstEvent(const BenchLogic& logic, const std::string& name, double value, double from) {
+    for (const BenchLogic::Event& event : logic.timeline)
+        if (event.time >= from && event.name == name && event.value == value)
+            return event.time;
+    return never;
+}
+
+long countEvents(const BenchLogic& logic, const std::string& name, double value, double from, double to) {
+    long count = 0;
+    for (const BenchLogic::Event& event : logic.timeline)
+        if (event.time >= from && event.time <= to && event.name == name && event.value == value)
+            ++count;
+    return count;
+}
+
+// Duty codes written through DUTY after lock at N 24.96, after the retune to 26.24 and after the
+// one back. The behavioural restorer takes the new channel's word period at the CHANNEL write.
+void retuneDuty(const Parameters& parameters) {
+    const double codeHold = 400e-9;
+    const double readyLimit = 5e-6;
+    const double fallLimit = stopBoundCycles / parameters.referenceHz;
+    Run run(parameters);
+    BenchLogic& logic = run.logic;
+    logic.restorerModel = true;
+    logic.wordPeriodPs = wordPeriodPs(parameters, 24.96);
+    const bool locked = run.lockFromReset(24.96);
+    check(locked, "lock at N 24p96 before the duty codes");
+
+    struct Segment {
+        double channel;
+        const char* name;
+    };
+    const Segment segments[] = {{24.96, "lock_24p96"}, {26.24, "relock_26p24"}, {24.96, "relock_24p96"}};
+    double worstError = 0;
+    bool complete = locked;
+    for (int index = 0; index < 3 && complete; ++index) {
+        const Segment& segment = segments[index];
+        const std::string name = segment.name;
+        const std::string where = (index == 0 ? "after lock at N " : "after the relock at N ") + label(segment.channel);
+
+        if (index > 0) {
+            const long rises = logic.lockRises;
+            logic.nextWordPeriodPs = wordPeriodPs(parameters, segment.channel);
+            run.simulator.writeChannel(Channel::nearest(segment.channel));
+            const bool relocked = run.runUntil(run.simulator.time() + runLimit, [&] { return logic.lockRises > rises; });
+            check(relocked, "relock after the CHANNEL write to N " + label(segment.channel));
+            if (!relocked) {
+                complete = false;
+                break;
+            }
+            const double write = logic.lastChannelWrite;
+            const double relock = logic.lastLockRise;
+            const double outEnableFall = firstEvent(logic, "out_en", 0, write) - write;
+            const double readyFall = firstEvent(logic, "ready", 0, write) - write;
+            const long early = countEvents(logic, "out_en", 1, write, relock) + countEvents(logic, "ready", 1, write, relock);
+            check(outEnableFall <= fallLimit && readyFall <= fallLimit,
+                  "out_en and ready low within 8 reference cycles of the CHANNEL write to N " + label(segment.channel) + " (" +
+                      number(outEnableFall * 1e9) + " and " + number(readyFall * 1e9) + " ns)");
+            check(early == 0, "out_en and ready held low from the CHANNEL write to N " + label(segment.channel) +
+                                  " until lock returns (" + std::to_string(early) + " rises)");
+            figure("retune_out_en_fall_ns_" + name, std::isinf(outEnableFall) ? -1 : outEnableFall * 1e9);
+            figure("retune_ready_fall_ns_" + name, std::isinf(readyFall) ? -1 : readyFall * 1e9);
+            figure("retune_unlocked_us_" + name, (relock - write) * 1e6);
+        }
+
+        const double relock = logic.lastLockRise;
+        run.runUntil(relock + readyLimit, [&] { return statusView(run).all(); });
+        const double readyRise = firstEvent(logic, "ready", 1, relock);
+        const double detect = firstEvent(logic, "detect", 1, relock);
+        const bool ready = readyRise <= relock + readyLimit && statusView(run).all();
+        check(ready, "ready and STATUS dcc_ready within 5 us of lock " + where + " (" +
+                         number((readyRise - relock) * 1e9) + " ns)");
+        check(detect < readyRise, "detection again " + where + ", before ready");
+        figure("retune_ready_ns_" + name, ready ? (readyRise - relock) * 1e9 : -1);
+        if (!ready) {
+            complete = false;
+            break;
+        }
+
+        for (int code = 5; code <= 11; ++code) {
+            run.simulator.writeRegister(registerDuty, code);
+            run.runFor(codeHold);
+            const RestorerOutputs out = logic.restorer();
+            const double duty = BenchLogic::resetPs(out) / logic.wordPeriodPs * 100;
+            const double error = duty - code * 6.25;
+            const double bound = dutyBound(code, logic.wordPeriodPs);
+            check(out.ready && std::abs(error) <= bound, "duty " + number(duty, "%.3f") + " % at code " + std::to_string(code) +
+                                                               " " + where + ", " + number(error, "%+.3f") +
+                                                               " points against a bound of " + number(bound, "%.3f"));
+            figure("retune_duty_pct_" + name + "_code" + std::to_string(code), duty);
+            worstError = std::max(worstError, std::abs(error));
+        }
+        const long falls = countEvents(logic, "ready", 0, readyRise, run.simulator.time());
+        check(falls == 0, "ready held over the seven codes " + where);
+        figure("retune_detect_period_" + name, logic.readRegister(registerDetect) & 63);
+    }
+    figure("retune_duty_error_pts", complete ? worstError : -1);
+
+    const std::string path = timelinePath();
+    std::ofstream file(path);
+    file << "# event time_s value\n";
+    double period = 0;
+    for (const BenchLogic::Event& event : logic.timeline) {
+        if (event.name == "channel_write")
+            period = event.value;
+        char line[96];
+        std::snprintf(line, sizeof line, "%s %.12g %.12g\n", event.name.c_str(), event.time, event.value);
+        file << line;
+        // the word clock stops when the loop leaves lock and runs again at lock, period in ps
+        if (event.name == "channel_write")
+            std::snprintf(line, sizeof line, "word_off %.12g 0\n", event.time);
+        else if (event.name == "lock" && event.value == 1)
+            std::snprintf(line, sizeof line, "word_on %.12g %.12g\n", event.time, period);
+        else
+            continue;
+        file << line;
+    }
+    file.close();
+    check(bool(file), "timeline written to " + path);
+}
+
 // The stop starts a fraction of the way into one count window of the search. From reset release
 // the band changes when the search starts and after every count but the last, and each window
 // opens 32 reference cycles after the change before it.
@@ -677,6 +875,7 @@ int main(int argc, char** argv) {
         pastReach(slow, 15, leastDown, 2e6, true);
         repeatedLoss(parameters);
         retune(parameters);
+        retuneDuty(parameters);
         skewSweep(parameters);
         const double heating = temperatureRamp(parameters, midway, -40, 125);
         const double cooling = temperatureRamp(parameters, midway, 125, -40);
