@@ -19,12 +19,13 @@ Channels are written through the registers (FRACTION_LOW, FRACTION_HIGH, then CH
 | Past an edge band's reach | slow parameters, a channel 5 MHz past band 0 at the top of the control window, the same with band 0 scaled about vmid to the least reach of any band (33.5 MHz), and 5 MHz past band 15 at the bottom (32.7 MHz of reach), then 2 MHz past band 0 and band 15 at the least reach with the count at its worst phase, each with the reference moved over one divider period in 8 steps | cal_fail asserted within 40 µs on the edge band and held at every phase, no lock in 240 µs |
 | Repeated loss of lock | every band pinned 4 MHz above N 25.6 (inside the lock detector's bound), band 8 by override | lock reported twice, then cal_fail asserted and held with no lock to 240 µs |
 | Retune | CHANNEL writes from N 24.96 to 26.24 and back, in lock | relock within 20 µs of each write, band |
+| Retune with duty codes | restorer modelled, lock at N 24.96, then DUTY codes 5 to 11 one after another (400 ns each), a CHANNEL write to 26.24, the codes again after relock, a write back to 24.96 and the codes again | `dcc_out_en` and `dcc_ready` low within 8 reference cycles of each CHANNEL write and held low until lock returns, detection (`dcc_det`) again after each lock and before ready, `dcc_ready` and STATUS `dcc_ready` within 5 µs of each lock and held over the codes, and each code's duty within the restorer model's quantisation of code × 6.25% |
 | Clock skew | the logic's reference clock delayed by 0 to 15/16 of a period in 16 steps, N 25.6 | lock on the right band at every skew, no loss in 2048 cycles of lock |
 | Temperature ramp | reset and lock at -40 °C at the midway channel, then a ramp to 125 °C in 1 ms, and the same from 125 °C to -40 °C | lock held, vctrl inside its window |
 
 ## Figures
 
-Each check prints a line that begins with `pass` or `FAIL`. The figures are printed as `name = value`. The whole bench takes about 11 s of CPU.
+Each check prints a line that begins with `pass` or `FAIL`. The figures are printed as `name = value`. The whole bench takes about 9 s of CPU.
 
 | Figure | Meaning |
 |---|---|
@@ -41,6 +42,12 @@ Each check prints a line that begins with `pass` or `FAIL`. The figures are prin
 | past_reach_lock_reports_band0, _band0_least, _band15, _band0_least_2mhz, _band15_least_2mhz | lock rises over the 8 phases |
 | repeated_loss_lock_reports | lock rises over 240 µs with the loop pinned 4 MHz off |
 | retune_relock_us_<N>, retune_relock_us | CHANNEL write to lock, and the longer of the two |
+| retune_ready_ns_<S> | lock to `dcc_ready`, where S is lock_24p96 (the first lock), relock_26p24 or relock_24p96 |
+| retune_out_en_fall_ns_<S>, retune_ready_fall_ns_<S> | CHANNEL write to the fall of `dcc_out_en` and of `dcc_ready` |
+| retune_unlocked_us_<S> | CHANNEL write to lock |
+| retune_detect_period_<S> | DETECT period after the codes, in fine steps |
+| retune_duty_pct_<S>_code<C> | duty of the restorer model at code C |
+| retune_duty_error_pts | largest distance of any code's duty from code × 6.25%, or -1 when a segment failed |
 | skew_false_losses | falls of lock over every skew |
 | temperature_reach_heating_mhz, temperature_reach_cooling_mhz, temperature_reach_mhz | least distance over each ramp, in MHz of the band's fit, between the oscillator's frequency and its value at either end of the control window, and the smaller of the two |
 
@@ -54,6 +61,14 @@ The model offers none of the disturbances below, so the bench makes them itself.
 - Count at its worst phase. A window's count reads the whole count just below or just above the band's frequency at vmid, depending on the window's phase. In the two cases 2 MHz past the least reach, the edge band's curve is moved by under a count so that vmid lies 0.1 of a count over a whole count (band 0) or 0.1 under one (band 15), and one of the 8 phases then reads 0.9 of a count toward the target. A limit taken from a reach 3 MHz larger leaves band 15's case unflagged at one phase.
 - Pinned oscillator. Every band in the bench's copy of the parameters is given one frequency, with a slope of 1 Hz/V because the fit needs a rising curve.
 - Temperature. The oscillator's drift is taken as a shift of every fitted curve by -8.8 MHz from -40 to 125 °C, the fall at vmid measured at tt on the earlier tank-on-vdd oscillator (design review, second review). The curves are shifted to the starting temperature for the search. During the ramp the drift goes in as the equivalent offset of the divider's mean ratio, first-order modulated onto p, which moves vctrl along the same path as a drifting oscillator would.
+
+## Restorer model in the retune duty case
+
+The restorer model is the one described above, with its word clock period taken from the channel (4 / (N · 125 MHz), 1282.05 ps at N 24.96 and 1219.51 ps at 26.24). The new period applies from the CHANNEL write. The duty at a code is the model's own reading of the sequencer's settings: the reset path delay (100 ps a coarse tap and 25 ps a fine load) less 12.5 ps when the half step is set, over the word period. It is read 400 ns after each DUTY write, long after the write has crossed into the sequencer's domain. This is the sequencer's arithmetic on ideal lines, not a circuit figure.
+
+The bound on a code's duty error is 12.5 ps · (1/2 + code/32) over the period, 0.64 to 0.87 points. The setting is rounded to the nearest half step (12.5 ps), and the reset check places the period within half a half step, an error the code then scales by code/16. An error past the bound means that the setting is wrong by more than its resolution.
+
+The case writes every lock, `dcc_out_en`, `dcc_ready` and `dcc_det` edge and every CHANNEL and DUTY write to `retune_timeline.txt` in the run folder (`SIGNOFF_DIR`, or the working folder when it is unset), one `name time value` line each. A `word_off` line at each CHANNEL write and a `word_on` line with the word period in ps at each lock rise give the word clock's stops and restarts. The retune run on transistors (benches/retune) reads this file.
 
 ## Fault
 
