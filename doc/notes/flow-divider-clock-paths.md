@@ -10,7 +10,7 @@ The detector's update is about 17 cells deep, since it takes the Gray decode of 
 
 Neither block runs at 240 MHz. The lock detector and the modulator are held cleared by `loop_release` until the start-up state machine enters ACQUIRE, and from then on the modulator sets ratios of 21 to 30, so the divider runs at most 3.8 GHz / 21 = 181 MHz (5.53 ns). The band search's count runs at 240 MHz with `p` held at 0.
 
-The repair's effort goes first to the restorer's controls (doc/notes/flow-restorer-controls.md). In a trial with those ports' output delay set to 0 in a copy of the constraints, the same paths still missed at slow, by up to 0.18 ns, while the fast corner met with 0.25 ns to spare. Better placement alone will therefore not close them.
+The repair's effort goes first to the restorer's controls (doc/notes/flow-restorer-controls.md). In a trial with those ports' output delay set to 0 in a copy of the constraints, the same paths still missed at slow, by up to 0.18 ns, while the fast corner met with 0.25 ns to spare. The flow's repair alone therefore does not close them.
 
 ## Fix
 
@@ -18,4 +18,4 @@ This has not been mended, because the fix lies in the RTL or in the project's ti
 
 ## Run
 
-Bench flow (`bash flow/run.sh`, no corners) at commit 3d63a60, through `signoff sim` with the bench block that the flow's README gives. The violators are listed in the run's `timing/setup_violators_slow.rpt`. The trial ran the stock flow with `flow/config.mk` of the same commit and the copied constraints given as SDC_FILE and LAPEL_SDC on the make command line, and was timed by `flow/timing.tcl`.
+Bench flow (`bash flow/run.sh`, no corners) at commit 3d63a60, through `signoff sim` with a copy of `signoff/lapel.toml` that holds bench flow. The violators are listed in the run's `timing/setup_violators_slow.rpt`. The trial ran the stock flow on the logic of commit 1cd785f, which changes only the band search's limits, with `flow/config.mk` of commit 3d63a60 and the copied constraints given as SDC_FILE and LAPEL_SDC on the make command line, and was timed by `flow/timing.tcl`.

@@ -26,4 +26,4 @@ This has not been mended, since the sequencer is not part of the flow's files. L
 
 ## Run
 
-Bench flow (`bash flow/run.sh`, no corners) at commit 3d63a60, through `signoff sim` with the bench block that the flow's README gives. The start-register slacks come from the same run's `6_final.odb` and `6_final.spef`, timed with `flow/constraint.sdc` in one OpenSTA session for each corner.
+Bench flow (`bash flow/run.sh`, no corners) at commit 3d63a60, through `signoff sim` with a copy of `signoff/lapel.toml` that holds bench flow. The start-register slacks come from the same run's `6_final.odb` and `6_final.spef`, timed with `flow/constraint.sdc` in one OpenSTA session for each corner.
