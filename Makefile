@@ -100,6 +100,15 @@ build: $(BUILD)/layout/dcc_core.gds
 .PHONY: layout
 layout: $(BUILD)/layout/dcc_core.gds
 
+# the logic through the stock OpenROAD flow, its work in build/flow
+.PHONY: flow
+flow:
+	rm -rf $(BUILD)/flow
+	mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(BUILD)/flow bash flow/run.sh > $(BUILD)/flow/figures.txt \
+	  || { cat $(BUILD)/flow/figures.txt; exit 1; }
+	cat $(BUILD)/flow/figures.txt
+
 signoff: build
 	signoff run signoff/lapel.toml
 
