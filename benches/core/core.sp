@@ -17,7 +17,7 @@ duty-cycle timing core alone, its line inputs driven a code's share of the perio
 .param set_first={word_period*(1.5-input_duty/2)+line_lag}
 .param code_switch={set_first+200p+word_period}
 .param code_span={code_periods*word_period}
-.param stop_time={code_switch+code_count*code_span}
+.param stop_time={code_switch+code_count*code_span+1.2*word_period}
 .csparam word_period={word_period}
 .csparam code_switch={code_switch}
 .csparam code_span={code_span}
@@ -111,13 +111,20 @@ let last = length(time) - 1
 let end_time = time[last]
 echo "end_s $&end_time"
 
-* one window a code, from one period after its change to the next change
+* two windows a code, for the lines and for the output
+* The lines are read from one period after the code change to the next change. The extracted core
+* at slow takes more than a period from the set source to the output, so the output's window
+* starts 1.9 periods after the change and ends 1.1 periods after the next. Its periods then start
+* on the code's second to fourth set edges and end with that code's reset, for any path from 325
+* to 2575 ps.
 if lines_on > 0.5
   let k = 0
   while k < code_count
     let from = code_switch + k * code_span + word_period
     let to = code_switch + (k + 1) * code_span
-    echo "window $&k $&from $&to"
+    let out_from = code_switch + k * code_span + 1.9 * word_period
+    let out_to = to + 1.1 * word_period
+    echo "window $&k $&from $&to $&out_from $&out_to"
     let k = k + 1
   end
 end

@@ -49,12 +49,17 @@ figure() {
   awk -v key="$1" '$1 == key { print $3 }' <<< "$2"
 }
 
-# mean high time of SIG over the window in ps, from pulses at the word clock's period
+# a mean period this far from the word clock's means a missing or an extra edge
+period_ok() {
+  (( $(calc "($1 > 1200 && $1 < 1300)") ))
+}
+
+# mean high time of SIG over the window in ps, one pulse a word cycle
 width_of() {
   local figures period
   figures=$("$measure" duty "$1" "$2" --level "$level" --from "$3" --to "$4") || return 1
   period=$(figure period_ps "$figures")
-  (( $(calc "($period > 1245 && $period < 1255)") )) || { echo "core: $2 has a period of $period ps" >&2; return 1; }
+  period_ok "$period" || { echo "core: $2 has a mean period of $period ps" >&2; return 1; }
   calc "$(figure duty_pct "$figures") * $period / 100"
 }
 
@@ -79,7 +84,7 @@ write_case() {
 .include "$netlist"
 .include "$stdcells"
 .param input_duty=$duty trim=$trim lines_on=$lines pulse_width=${width}p
-.param code_first=$code_first code_count=$code_count code_periods=$code_periods short_stop=6n
+.param code_first=$code_first code_count=$code_count code_periods=$code_periods short_stop=5n
 EOF
   cp "$root/benches/core/core.sp" "$work/core.sp"
 }
@@ -93,7 +98,7 @@ run_case() {
   write_case "$first" "$duty" "$trim" 0 300
   run_deck "$first" "$name/oneshot"
   local width
-  width=$(width_of "$first/out.txt" 'v(pulse)' 1.5e-9 6e-9) || fail "no one-shot pulses in case $name"
+  width=$(width_of "$first/out.txt" 'v(pulse)' 1.4e-9 5e-9) || fail "no one-shot pulses in case $name"
   (( $(calc "($width > 100 && $width < 600)") )) || fail "case $name: one-shot width $width ps is outside 100 to 600 ps"
 
   # the lines driven with that width, one window a code
@@ -101,25 +106,26 @@ run_case() {
   run_deck "$work" "$name/lines"
   local end_s
   end_s=$(awk '$1 == "end_s" { print $2 }' "$work/ngspice.log")
-  (( $(calc "($end_s > $(awk '$1 == "window" { t = $4 } END { print t }' "$work/ngspice.log") - 1e-12)") )) \
+  (( $(calc "($end_s > $(awk '$1 == "window" { t = $6 } END { print t }' "$work/ngspice.log") - 1e-12)") )) \
     || fail "case $name ended at $end_s s, before its last window"
 
-  local k from to code output duty_pct spread set_width reset_width pulse_again
+  local k from to out_from out_to code output duty_pct low high set_width reset_width pulse_again
   : > "$dir/$name/duty.txt"
-  while read -r _ k from to; do
+  while read -r _ k from to out_from out_to; do
     code=$(( code_first + k ))
-    output=$("$measure" duty "$work/out.txt" 'v(wclk)' --level "$level" --from "$from" --to "$to") \
+    output=$("$measure" duty "$work/out.txt" 'v(wclk)' --level "$level" --from "$out_from" --to "$out_to") \
       || fail "no output cycles in case $name, code $code"
     duty_pct=$(figure duty_pct "$output")
-    spread=$(calc "$(figure duty_max_pct "$output") - $(figure duty_min_pct "$output")")
-    (( $(calc "($(figure period_ps "$output") > 1245 && $(figure period_ps "$output") < 1255)") )) \
-      || fail "case $name, code $code: output period $(figure period_ps "$output") ps, not the word clock's"
+    low=$(figure duty_min_pct "$output")
+    high=$(figure duty_max_pct "$output")
+    period_ok "$(figure period_ps "$output")" \
+      || fail "case $name, code $code: the output's mean period is $(figure period_ps "$output") ps, not the word clock's"
     set_width=$(width_of "$work/out.txt" 'v(set)' "$from" "$to") || fail "no set pulses in case $name, code $code"
     reset_width=$(width_of "$work/out.txt" 'v(rst)' "$from" "$to") || fail "no reset pulses in case $name, code $code"
     pulse_again=$(width_of "$work/out.txt" 'v(pulse)' "$from" "$to") || fail "no one-shot pulses in case $name, code $code"
     (( $(calc "($pulse_again - $width < 2 && $width - $pulse_again < 2)") )) \
       || fail "case $name, code $code: the one-shot gave $pulse_again ps against the $width ps of the first run"
-    echo "$name $code $duty_pct $set_width $reset_width $spread" >> "$dir/$name/duty.txt"
+    echo "$name $code $duty_pct $set_width $reset_width $low $high" >> "$dir/$name/duty.txt"
   done < <(awk '$1 == "window"' "$work/ngspice.log")
   [[ $(wc -l < "$dir/$name/duty.txt") -eq $code_count ]] || fail "case $name measured fewer than $code_count code windows"
   echo "$width" > "$dir/$name/width_ps"
@@ -143,16 +149,17 @@ while true; do
   (( status == 0 )) || fail "a case failed"
 done
 
-# columns: case, code, duty, set width, reset width, duty spread over the window
+# columns: case, code, mean duty, set width, reset width, least and largest duty of one period
 table=$dir/duty_table.txt
 for name in "${names[@]}"; do
   cat "$dir/$name/duty.txt"
 done > "$table"
 [[ $(wc -l < "$table") -eq $(( ${#names[@]} * code_count )) ]] || fail "the table holds fewer than $(( ${#names[@]} * code_count )) rows"
 
-awk '{ error = $3 - $2 * 6.25; if (error < 0) error = -error; if (error > worst) worst = error }
-  END { printf "duty_error_pts = %.3f\n", worst }' "$table"
-awk '{ if ($6 > spread) spread = $6 } END { printf "duty_spread_pts = %.3f\n", spread }' "$table"
+# the row takes the worst single period, each code's figure its mean
+awk '{ low = $2 * 6.25 - $6; high = $7 - $2 * 6.25
+    if (low > worst) worst = low; if (high > worst) worst = high; if ($7 - $6 > spread) spread = $7 - $6
+  } END { printf "duty_error_pts = %.3f\nduty_spread_pts = %.3f\n", worst, spread }' "$table"
 for name in "${names[@]}"; do
   awk -v name="$name" '$1 == name { printf "error_%s_code%d_pts = %.3f\n", name, $2, $3 - $2 * 6.25 }' "$table"
   awk -v name="$name" '$1 == name {
