@@ -48,7 +48,6 @@ module lapel_dcc_seq (
   logic signed [3:0] cal_step;
   logic              cal_up;
   logic signed [3:0] corr;
-  logic   [3:0]      code_q;
   logic              lock_q;
   logic              redetect_q;
   logic   [1:0]      count_held;
@@ -92,9 +91,97 @@ module lapel_dcc_seq (
   assign crs_early   = 3'(!crs_s[0]) + 3'(!crs_s[1]) + 3'(!crs_s[2]) + 3'(!crs_s[3]);
   assign overflow    = !cpi_s[3];
 
-  // delay setting in half fine steps
+  // next state
+  state_t            state_next;
+  logic   [1:0]      trim_next;
+  logic   [1:0]      quarter_next;
+  logic   [3:0]      bc_next;
+  logic   [1:0]      bf_next;
+  logic   [1:0]      fine_step_next;
+  logic signed [3:0] cal_step_next;
+  logic              cal_up_next;
+  logic signed [3:0] corr_next;
+
+  always_comb begin
+    state_next     = state;
+    trim_next      = trim;
+    quarter_next   = quarter;
+    bc_next        = bc;
+    bf_next        = bf;
+    fine_step_next = fine_step;
+    cal_step_next  = cal_step;
+    cal_up_next    = cal_up;
+    corr_next      = corr;
+
+    if ((redetect && !redetect_q) || (lock && !lock_q)) begin
+      state_next = TRIM;
+      trim_next  = trim_force ? trim_value : 2'd0;
+    end else if (sampled) begin
+      // every decision below changes the controls and starts a new test
+      case (state)
+        TRIM: begin
+          if (trim_force && trim != trim_value) begin
+            trim_next = trim_value;
+          end else if (!trim_force && overflow && trim != 2'd3) begin
+            trim_next = trim + 2'd1;
+          end else begin
+            quarter_next = cpi_quarter;
+            state_next   = COARSE;
+          end
+        end
+
+        COARSE: begin
+          if (crs_early == 3'd0) bc_next = (quarter == 2'd0) ? 4'd0 : {quarter, 2'd0} - 4'd1;
+          else bc_next = {quarter, 2'd0} + 4'(crs_early) - 4'd1;
+          state_next = FINE_MID;
+        end
+
+        FINE_MID: begin
+          fine_step_next = fine_s ? 2'd1 : 2'd3;
+          state_next     = FINE_LAST;
+        end
+
+        FINE_LAST: begin
+          if (fine_step == 2'd1) bf_next = fine_s ? 2'd0 : 2'd1;
+          else bf_next = fine_s ? 2'd2 : 2'd3;
+          cal_step_next = 4'sd0;
+          state_next    = CAL;
+        end
+
+        // Reset pulse against the next set edge, stepping the setting around one period. The
+        // boundary lies between the last two settings, and corr is the lower one, so that
+        // 2 corr + 1 quarter steps is their midpoint.
+        CAL: begin
+          if (cal_step == 4'sd0) begin
+            cal_up_next   = cal_s;
+            cal_step_next = cal_s ? 4'sd1 : -4'sd1;
+          end else if (cal_up && (!cal_s || cal_step == CalReach)) begin
+            corr_next  = cal_step - 4'sd1;
+            state_next = RUN;
+          end else if (!cal_up && cal_s) begin
+            corr_next  = cal_step;
+            state_next = RUN;
+          end else if (!cal_up && cal_step == -CalReach) begin
+            // cal never read 1 on the way down, so no reset reached the output flop
+            corr_next  = 4'sd0;
+            state_next = FAIL;
+          end else begin
+            cal_step_next = cal_up ? cal_step + 4'sd1 : cal_step - 4'sd1;
+          end
+        end
+
+        FAIL: state_next = FAIL;
+
+        default: state_next = RUN;
+      endcase
+    end
+  end
+
+  // delay setting in half fine steps, for the next state
   // The reset path's lateness grows with its delay, so the check at one period is folded into the
   // period itself: code * (4P + 2 + C) / 32, with C = 2 corr + 1 in quarter steps, by shifts and adds.
+  // The controls are decoded from the next state and the code that the state register takes on
+  // the same edge, and leave the sequencer from flops.
   logic signed [4:0] quarter_corr;
   logic [6:0]  odd_period;
   logic [8:0]  path_period;
@@ -103,19 +190,19 @@ module lapel_dcc_seq (
   logic [7:0]  setting;
   logic [6:0]  half_steps;
 
-  assign odd_period  = {bc, bf, 1'b1};
-  assign quarter_corr = {corr, 1'b1};
+  assign odd_period   = {bc_next, bf_next, 1'b1};
+  assign quarter_corr = {corr_next, 1'b1};
   assign path_period  = 9'({odd_period, 1'b0}) + 9'(quarter_corr);
-  assign product     = (code_q[0] ? 13'(path_period)      : 13'd0)
-                     + (code_q[1] ? 13'(path_period) << 1 : 13'd0)
-                     + (code_q[2] ? 13'(path_period) << 2 : 13'd0)
-                     + (code_q[3] ? 13'(path_period) << 3 : 13'd0);
-  assign share       = 7'((product + 13'd16) >> 5);
+  assign product      = (code[0] ? 13'(path_period)      : 13'd0)
+                      + (code[1] ? 13'(path_period) << 1 : 13'd0)
+                      + (code[2] ? 13'(path_period) << 2 : 13'd0)
+                      + (code[3] ? 13'(path_period) << 3 : 13'd0);
+  assign share        = 7'((product + 13'd16) >> 5);
 
   logic [6:0] step_base;
 
-  assign step_base  = (state == CAL) ? odd_period : share;
-  assign setting    = 8'(step_base) + ((state == CAL) ? 8'(signed'(cal_step)) : 8'd0);
+  assign step_base  = (state_next == CAL) ? odd_period : share;
+  assign setting    = 8'(step_base) + ((state_next == CAL) ? 8'(signed'(cal_step_next)) : 8'd0);
   assign half_steps = setting[7] ? 7'd0 : setting[6:0];
 
   // half-step count to line controls: D = ceil(half_steps / 2) fine steps, and the
@@ -135,24 +222,38 @@ module lapel_dcc_seq (
   always_comb begin
     tap   = 4'd0;
     loads = 2'd0;
-    case (state)
+    case (state_next)
       TRIM:      tap = 4'd0;
-      COARSE:    tap = {quarter, 2'd0};
-      FINE_MID:  begin tap = bc; loads = 2'd2; end
-      FINE_LAST: begin tap = bc; loads = fine_step; end
+      COARSE:    tap = {quarter_next, 2'd0};
+      FINE_MID:  begin tap = bc_next; loads = 2'd2; end
+      FINE_LAST: begin tap = bc_next; loads = fine_step_next; end
       default:   begin tap = delay_coarse; loads = delay_fine; end
     endcase
   end
 
-  assign det       = state == TRIM || state == COARSE || state == FINE_MID || state == FINE_LAST;
+  // controls, reset to the decode of TRIM
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      det       <= 1'b1;
+      half_step <= 1'b0;
+      mux1_sel  <= 4'b0001;
+      mux2_sel  <= 4'b0001;
+      fine_load <= 3'b000;
+      line_en   <= 4'b1111;
+    end else begin
+      det       <= state_next == TRIM || state_next == COARSE || state_next == FINE_MID
+                || state_next == FINE_LAST;
+      half_step <= (state_next == CAL || state_next == RUN) && half_steps[0];
+      mux1_sel  <= 4'b0001 << tap[3:2];
+      mux2_sel  <= 4'b0001 << tap[1:0];
+      fine_load <= {loads == 2'd3, loads >= 2'd2, loads != 2'd0};
+      line_en   <= (state_next == TRIM) ? 4'b1111 : 4'b1111 >> (2'd3 - tap[3:2]);
+    end
+  end
+
   assign out_en    = state == RUN && lock_q;
   assign ready     = out_en && toggled;
   assign cal_fail  = state == FAIL;
-  assign half_step = (state == CAL || state == RUN) && half_steps[0];
-  assign mux1_sel  = 4'b0001 << tap[3:2];
-  assign mux2_sel  = 4'b0001 << tap[1:0];
-  assign fine_load = {loads == 2'd3, loads >= 2'd2, loads != 2'd0};
-  assign line_en   = (state == TRIM) ? 4'b1111 : 4'b1111 >> (2'd3 - tap[3:2]);
 
   assign period = {bc, bf};
   assign offset = corr;
@@ -191,76 +292,20 @@ module lapel_dcc_seq (
       cal_step   <= 4'sd0;
       cal_up     <= 1'b0;
       corr       <= 4'sd0;
-      code_q     <= 4'd8;
       lock_q     <= 1'b1;
       redetect_q <= 1'b1;
     end else begin
+      state      <= state_next;
+      trim       <= trim_next;
+      quarter    <= quarter_next;
+      bc         <= bc_next;
+      bf         <= bf_next;
+      fine_step  <= fine_step_next;
+      cal_step   <= cal_step_next;
+      cal_up     <= cal_up_next;
+      corr       <= corr_next;
       lock_q     <= lock;
       redetect_q <= redetect;
-      code_q     <= code;
-
-      if ((redetect && !redetect_q) || (lock && !lock_q)) begin
-        state <= TRIM;
-        trim  <= trim_force ? trim_value : 2'd0;
-      end else if (sampled) begin
-        // every decision below changes the controls and starts a new test
-        case (state)
-          TRIM: begin
-            if (trim_force && trim != trim_value) begin
-              trim <= trim_value;
-            end else if (!trim_force && overflow && trim != 2'd3) begin
-              trim <= trim + 2'd1;
-            end else begin
-              quarter <= cpi_quarter;
-              state   <= COARSE;
-            end
-          end
-
-          COARSE: begin
-            if (crs_early == 3'd0) bc <= (quarter == 2'd0) ? 4'd0 : {quarter, 2'd0} - 4'd1;
-            else bc <= {quarter, 2'd0} + 4'(crs_early) - 4'd1;
-            state <= FINE_MID;
-          end
-
-          FINE_MID: begin
-            fine_step <= fine_s ? 2'd1 : 2'd3;
-            state     <= FINE_LAST;
-          end
-
-          FINE_LAST: begin
-            if (fine_step == 2'd1) bf <= fine_s ? 2'd0 : 2'd1;
-            else bf <= fine_s ? 2'd2 : 2'd3;
-            cal_step <= 4'sd0;
-            state    <= CAL;
-          end
-
-          // Reset pulse against the next set edge, stepping the setting around one period. The
-          // boundary lies between the last two settings, and corr is the lower one, so that
-          // 2 corr + 1 quarter steps is their midpoint.
-          CAL: begin
-            if (cal_step == 4'sd0) begin
-              cal_up   <= cal_s;
-              cal_step <= cal_s ? 4'sd1 : -4'sd1;
-            end else if (cal_up && (!cal_s || cal_step == CalReach)) begin
-              corr  <= cal_step - 4'sd1;
-              state <= RUN;
-            end else if (!cal_up && cal_s) begin
-              corr  <= cal_step;
-              state <= RUN;
-            end else if (!cal_up && cal_step == -CalReach) begin
-              // cal never read 1 on the way down, so no reset reached the output flop
-              corr  <= 4'sd0;
-              state <= FAIL;
-            end else begin
-              cal_step <= cal_up ? cal_step + 4'sd1 : cal_step - 4'sd1;
-            end
-          end
-
-          FAIL: state <= FAIL;
-
-          default: state <= RUN;
-        endcase
-      end
     end
   end
 
