@@ -61,9 +61,11 @@ module lapel_lock_detect (
   logic [3:0]        ref_delta;
   logic [1:0]        prime;
   logic signed [5:0] difference;
+  logic signed [3:0] difference_held;
   logic signed [5:0] difference_next;
   logic [9:0]        window;
   logic [10:0]       window_next;
+  logic [10:0]       window_left;
   logic [2:0]        quiet;
   logic              outside;
   logic              reference_stopped;
@@ -76,13 +78,19 @@ module lapel_lock_detect (
   assign reference_stopped = ref_delta == 4'd0 && quiet >= 3'(ReferenceQuietCycles - 1);
   assign window_next       = {1'b0, window} + {7'd0, ref_delta};
 
+  // The window stays below LockCycles, so the lock test compares the new edges with the cycles
+  // left, which come straight from the window register, rather than waiting for the window's add.
+  // The difference stays within the excursion limit, so four bits hold it.
+  assign window_left = 11'(LockCycles) - {1'b0, window};
+  assign difference  = 6'(difference_held);
+
   always_ff @(posedge div_clk or negedge running) begin
     if (!running) begin
       gray_meta    <= 4'd0;
       gray_sync    <= 4'd0;
       ref_previous <= 4'd0;
       prime        <= 2'd0;
-      difference   <= 6'sd0;
+      difference_held <= 4'sd0;
       window       <= 10'd0;
       quiet        <= 3'd0;
       locked       <= 1'b0;
@@ -108,15 +116,15 @@ module lapel_lock_detect (
             lock_status <= 1'b0;
             lost        <= 1'b1;
           end else begin
-            difference <= difference_next;
+            difference_held <= 4'(difference_next);
           end
         end else if (!lost) begin
           if (outside || reference_stopped) begin
-            difference <= 6'sd0;
+            difference_held <= 4'sd0;
             window     <= 10'd0;
           end else begin
-            difference <= difference_next;
-            if (window_next >= 11'(LockCycles)) begin
+            difference_held <= 4'(difference_next);
+            if ({7'd0, ref_delta} >= window_left) begin
               locked      <= 1'b1;
               lock_status <= 1'b1;
             end else begin
