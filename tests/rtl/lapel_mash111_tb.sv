@@ -53,7 +53,7 @@ module lapel_mash111_tb;
     longint ratio_sum = 0;
     longint sum1 = 0, sum2 = 0, sum3 = 0;
     longint worst_sum3 = 0;
-    longint input_delay[3];
+    longint input_delay[4];
     int ratio_min = 99, ratio_max = -99;
     int unknown_cycles = 0;
     real mean, expected;
@@ -61,7 +61,7 @@ module lapel_mash111_tb;
     channel_integer = 5'(integer_part);
     channel_fraction = 20'(fraction);
     apply_reset();
-    for (int index = 0; index < 3; index++) input_delay[index] = 0;
+    for (int index = 0; index < 4; index++) input_delay[index] = 0;
 
     for (int cycle = 0; cycle < Cycles; cycle++) begin
       longint consumed;
@@ -78,10 +78,11 @@ module lapel_mash111_tb;
       if (ratio < ratio_min) ratio_min = ratio;
       if (ratio > ratio_max) ratio_max = ratio;
 
+      input_delay[3] = input_delay[2];
       input_delay[2] = input_delay[1];
       input_delay[1] = input_delay[0];
       input_delay[0] = consumed;
-      sum1 += longint'(ratio - integer_part) * Modulus - input_delay[2];
+      sum1 += longint'(ratio - integer_part) * Modulus - input_delay[3];
       sum2 += sum1;
       sum3 += sum2;
       if (sum3 > worst_sum3) worst_sum3 = sum3;
