@@ -19,3 +19,13 @@ which builds `lapel_model`, installs `gnuplot-nox` when `gnuplot` is missing and
 ## Phase noise
 
 `phase_noise.png` shows the output phase noise L(f) of each source and their sum from 10 kHz to 50 MHz at tt, from the model bench parameters at tt. The channel is the one of the three default channels at which `lapel_model figures PARAMS_TT` reports the largest `jitter_ps`, and the curves come from `lapel_model noise PARAMS_TT --channel N`. These are the densities that `figures` integrates for `jitter_ps`, on the points at which it integrates them. The modulator curve is the mean of the locked run's Welch bins (3.8 kHz apart) around each point, so it is noisy. Below about 330 kHz a point's interval can hold no bin, and there the curve is interpolated between the nearest bins.
+
+## Layout
+
+`layout.png` shows the drawn timing core of the duty-cycle restorer in the kit's layer colours, as `layout/dcc_core.py` writes it to `build/layout/dcc_core.gds`. It is made by
+
+```
+make layout-plot
+```
+
+which draws the layout and renders it with KLayout's layout view (`doc/plots/layout.py`). The one-shot is the lowest row, the fine line above it and the matching line above that, three alike fine cells each in the same orientation, and the output flop sits to the right between the two lines, so that the set and reset wires from the line ends are of equal length. The trim uprights and the supply straps run up the left margin.
