@@ -37,13 +37,21 @@ level=$(calc "$vdd / 2")
 export PDK=ihp-sg13g2
 mkdir -p "$dir"
 
+# Trim codes that put one period within coarse cells 10 to 15 at the corner, the only ones that
+# the trim search can select: at tt codes 3 and up, and at slow codes 1 and up, leave the period
+# under ten cells.
+case ${SIGNOFF_CORNER:?SIGNOFF_CORNER must name the corner} in
+  tt) trims="0 2" ;;
+  slow) trims="0" ;;
+  fast) trims="0 3" ;;
+  *) fail "no trim codes are set for corner $SIGNOFF_CORNER" ;;
+esac
+
 # name, input duty, trim code
-cases=(
-  "in30_trim0 0.30 0"
-  "in70_trim0 0.70 0"
-  "in30_trim3 0.30 3"
-  "in70_trim3 0.70 3"
-)
+cases=()
+for trim in $trims; do
+  cases+=("in30_trim$trim 0.30 $trim" "in70_trim$trim 0.70 $trim")
+done
 
 figure() {
   awk -v key="$1" '$1 == key { print $3 }' <<< "$2"

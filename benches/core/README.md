@@ -8,24 +8,24 @@ The line sources must carry pulses as wide as the one-shot's own at that corner,
 
 The set line's first edge comes 150 ps after the word clock's second rising edge. Each code holds for four periods and changes 200 ps after a set edge, where every code's reset pulse is low, so no runt is made when the delay jumps. The lines are read from one period after each change to the next change. The output is read by `lapel_measure duty` at vdd/2 from 1.9 periods after the change to 1.1 periods after the next, because the extracted core at slow takes more than a period from the set source to the output (doc/notes/core-output-window.md). That window holds two or three whole output periods of the code for any path from 325 to 2575 ps.
 
+Each corner runs a 30 % and a 70 % input at each trim code that puts one period within coarse cells 10 to 15 there, since the trim search can select no other: codes 0 and 2 at tt, code 0 at slow, and codes 0 and 3 at fast. At tt codes 3 and up, and at slow codes 1 and up, leave the period under ten coarse cells (benches/duty/README.md gives tau_c by trim code).
+
 | Case | Input duty | Trim | Codes |
 |---|---|---|---|
-| in30_trim0 | 30 % | 0 | 5 to 11 |
-| in70_trim0 | 70 % | 0 | 5 to 11 |
-| in30_trim3 | 30 % | 3 | 5 to 11 |
-| in70_trim3 | 70 % | 3 | 5 to 11 |
+| in30_trimN | 30 % | the corner's codes | 5 to 11 |
+| in70_trimN | 70 % | the corner's codes | 5 to 11 |
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| duty_error_pts | worst of abs(duty - code × 6.25) over every whole output period of the four cases and seven codes, in percentage points (row core_duty) |
+| duty_error_pts | worst of abs(duty - code × 6.25) over every whole output period of the corner's cases and seven codes, in percentage points (row core_duty) |
 | duty_spread_pts | largest difference between two periods' duty within one code window |
 | error_CASE_codeN_pts | mean duty over the window - N × 6.25 for one case and code, signed |
 | oneshot_width_CASE_ps | the one-shot's width from the first run |
 | set_width_min_CASE_ps, set_width_max_CASE_ps | least and largest of the mean widths at `set` over the code windows |
 | reset_width_min_CASE_ps, reset_width_max_CASE_ps | the same at `rst` |
-| cpu_s, run_s | CPU time of the eight ngspice runs, and the bench's wall time |
+| cpu_s, run_s | CPU time of the ngspice runs (two a case), and the bench's wall time |
 
 The bench fails with a message when ngspice exits non-zero or logs an error, when a run ends early, when a window holds fewer than two whole periods at `wclk`, `set`, `rst` or `pulse`, when any of them has a mean period outside 1200 to 1300 ps (a missing or an extra edge), when the one-shot's width is outside 100 to 600 ps, and when the two runs disagree on it. CORE_JOBS runs that many cases side by side (one by default).
 
