@@ -180,8 +180,8 @@ module lapel_dcc_seq (
   // delay setting in half fine steps, for the next state
   // The reset path's lateness grows with its delay, so the check at one period is folded into the
   // period itself: code * (4P + 2 + C) / 32, with C = 2 corr + 1 in quarter steps, by shifts and adds.
-  // The controls are decoded from the next state and the code that the state register takes on
-  // the same edge, and leave the sequencer from flops.
+  // The controls are decoded from the next state and the incoming code, and are loaded on the
+  // edge that loads the state, so that they leave the sequencer straight from flops.
   logic signed [4:0] quarter_corr;
   logic [6:0]  odd_period;
   logic [8:0]  path_period;
