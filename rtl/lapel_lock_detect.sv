@@ -64,6 +64,7 @@ module lapel_lock_detect (
   logic signed [3:0] difference_held;
   logic signed [5:0] difference_next;
   logic [9:0]        window;
+  logic [3:0]        window_step;
   logic [10:0]       window_next;
   logic [10:0]       window_left;
   logic [2:0]        quiet;
@@ -76,12 +77,13 @@ module lapel_lock_detect (
   assign difference_next   = difference + $signed({2'b00, ref_delta}) - 6'sd1;
   assign outside           = difference_next > 6'sd1 || difference_next < -6'sd1;
   assign reference_stopped = ref_delta == 4'd0 && quiet >= 3'(ReferenceQuietCycles - 1);
-  assign window_next       = {1'b0, window} + {7'd0, ref_delta};
+  assign window_next       = {1'b0, window} + {7'd0, window_step};
 
-  // The window stays below LockCycles, so the lock test compares the new edges with the cycles
-  // left, which come straight from the window register, rather than waiting for the window's add.
-  // The difference stays within the excursion limit, so four bits hold it.
-  assign window_left = 11'(LockCycles) - {1'b0, window};
+  // The window holds the reference edges up to the last cycle but one, and window_step those of
+  // the last cycle, so that the window's add starts from flops. The window stays below
+  // LockCycles, so the lock test compares the new edges with the cycles left. The difference
+  // stays within the excursion limit, so four bits hold it.
+  assign window_left = 11'(LockCycles) - window_next;
   assign difference  = 6'(difference_held);
 
   always_ff @(posedge div_clk or negedge running) begin
@@ -92,6 +94,7 @@ module lapel_lock_detect (
       prime        <= 2'd0;
       difference_held <= 4'sd0;
       window       <= 10'd0;
+      window_step  <= 4'd0;
       quiet        <= 3'd0;
       locked       <= 1'b0;
       lock_status  <= 1'b0;
@@ -121,14 +124,16 @@ module lapel_lock_detect (
         end else if (!lost) begin
           if (outside || reference_stopped) begin
             difference_held <= 4'sd0;
-            window     <= 10'd0;
+            window          <= 10'd0;
+            window_step     <= 4'd0;
           end else begin
             difference_held <= 4'(difference_next);
             if ({7'd0, ref_delta} >= window_left) begin
               locked      <= 1'b1;
               lock_status <= 1'b1;
             end else begin
-              window <= window_next[9:0];
+              window      <= window_next[9:0];
+              window_step <= ref_delta;
             end
           end
         end
