@@ -24,18 +24,41 @@ module lapel_mash111 (
 
   assign dither = lfsr[22];
 
+  // 10-bit add as two 5-bit ripple blocks, the upper block worked out for both carries
+  // It is written in gates so that synthesis keeps the carry select rather than one long ripple.
+  function automatic logic [10:0] add_half(input logic [9:0] a, input logic [9:0] b, input logic carry_in);
+    logic [4:0] low_sum;
+    logic [4:0] upper_sum_clear;
+    logic [4:0] upper_sum_set;
+    logic       carry;
+    logic       carry_clear;
+    logic       carry_set;
+    carry       = carry_in;
+    carry_clear = 1'b0;
+    carry_set   = 1'b1;
+    for (int index = 0; index < 5; index++) begin
+      low_sum[index]         = a[index] ^ b[index] ^ carry;
+      carry                  = (a[index] & b[index]) | (carry & (a[index] ^ b[index]));
+      upper_sum_clear[index] = a[index+5] ^ b[index+5] ^ carry_clear;
+      carry_clear            = (a[index+5] & b[index+5]) | (carry_clear & (a[index+5] ^ b[index+5]));
+      upper_sum_set[index]   = a[index+5] ^ b[index+5] ^ carry_set;
+      carry_set              = (a[index+5] & b[index+5]) | (carry_set & (a[index+5] ^ b[index+5]));
+    end
+    return carry ? {carry_set, upper_sum_set, low_sum} : {carry_clear, upper_sum_clear, low_sum};
+  endfunction
+
   // pipelined accumulators, each split in two halves
   // Each stage adds the previous stage's registered residue. The upper half of every residue is
   // added one cycle after its lower half, with the lower half's registered carry and the
   // fraction's upper half delayed to match, so that only a 10-bit adder lies between flops.
   // Every carry then leaves one cycle later than from whole 20-bit accumulators, and the
   // cancellation network below carries the matching delays.
-  assign low_sum1  = {1'b0, low1} + {1'b0, channel_fraction[9:0]} + {10'd0, dither};
-  assign low_sum2  = {1'b0, low2} + {1'b0, low1};
-  assign low_sum3  = {1'b0, low3} + {1'b0, low2};
-  assign high_sum1 = {1'b0, high1} + {1'b0, fraction_high} + {10'd0, low_carry1};
-  assign high_sum2 = {1'b0, high2} + {1'b0, high1} + {10'd0, low_carry2};
-  assign high_sum3 = {1'b0, high3} + {1'b0, high2} + {10'd0, low_carry3};
+  assign low_sum1  = add_half(low1, channel_fraction[9:0], dither);
+  assign low_sum2  = add_half(low2, low1, 1'b0);
+  assign low_sum3  = add_half(low3, low2, 1'b0);
+  assign high_sum1 = add_half(high1, fraction_high, low_carry1);
+  assign high_sum2 = add_half(high2, high1, low_carry2);
+  assign high_sum3 = add_half(high3, high2, low_carry3);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -79,23 +102,22 @@ module lapel_mash111 (
 
   // noise cancellation
   // y = c1[n-2] + c2[n-1] - c2[n-2] + c3[n] - 2 c3[n-1] + c3[n-2], which spans -3 to +4
-  // The sum is registered from the carries' next values, on the same edge as the carries, so
-  // that only the channel integer's add lies between a flop and p.
+  // Every term but c3[n] is registered from the carries' next values, on the same edge as the
+  // carries, and c3[n] enters as the carry into the channel integer's add.
   logic signed [3:0] offset;
   logic signed [3:0] offset_next;
   logic signed [6:0] ratio;
 
   assign offset_next = $signed({3'b000, carry1_delay[0]})
                      + $signed({3'b000, carry2}) - $signed({3'b000, carry2_delay[0]})
-                     + $signed({3'b000, high_sum3[10]}) - $signed({2'b00, carry3, 1'b0})
-                     + $signed({3'b000, carry3_delay[0]});
+                     - $signed({2'b00, carry3, 1'b0}) + $signed({3'b000, carry3_delay[0]});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) offset <= 4'sd0;
     else offset <= offset_next;
   end
 
-  assign ratio = $signed({2'b00, channel_integer}) + 7'(offset);
+  assign ratio = $signed({2'b00, channel_integer}) + 7'(offset) + $signed({6'd0, carry3});
   assign p = 4'(ratio - 7'sd16);
 
 endmodule
