@@ -77,16 +77,13 @@ The platform finds no number after `-period` in this SDC, so abc runs with a del
 
 ## Results
 
-Bench flow at commit 3d63a60, run through `signoff sim` on a shared 8-core machine.
+Each row is one run of `flow/run.sh` on a shared 8-core machine, the first through `signoff sim` (bench flow) and the others alone in a work folder of their own. Every run had no routing or antenna violation and no electrical violation at either corner.
 
-| Figure | slow | fast | Worst |
-|---|---|---|---|
-| setup slack, ns | -3.5435 | -0.6643 | -3.5435 |
-| hold slack, ns | 0.2051 | 0.0578 | 0.0578 |
-| routing and antenna violations | | | 0 (DRC 0, antenna 0) |
-| electrical violations | 0 | 0 | 0 |
-| standard cells, fill excluded | | | 3890 (462 flip-flops) |
-| design area, µm² | | | 61,394 (43% of the core) |
-| run time | | | 6.2 minutes, 641 CPU seconds |
+| Logic | Setup slow, ns | Setup fast, ns | Hold slow, ns | Hold fast, ns | Cells (flip-flops) | Area, µm² | Flow CPU, s |
+|---|---|---|---|---|---|---|---|
+| 3d63a60 | -3.5435 | -0.6643 | 0.2051 | 0.0578 | 3890 (462) | 61,394 | 641 |
+| ccc4b6d | -0.2843 | 0.2420 | 0.1983 | 0.0571 | 3355 (486) | 57,272 | 563 |
+| trial, modulator in four pieces | 0.0386 | 0.2516 | 0.1961 | 0.0518 | 3332 (515) | 58,064 | 581 |
+| 5164e77 | 0.0489 | 0.2544 | 0.1912 | 0.0522 | 3473 (489) | 58,545 | 621 |
 
-Setup is not met. The restorer's control outputs miss their 1.5 ns at both corners, because `rtl/lapel_dcc_seq.sv` decodes them combinationally (doc/notes/flow-restorer-controls.md). At slow the lock detector's update and `p` also miss the 240 MHz divider clock by up to 0.57 ns, although neither runs above 181 MHz (doc/notes/flow-divider-clock-paths.md). Hold, routing, antennas and the electrical limits are met.
+Setup and hold are met at both corners from commit 5164e77. The restorer's controls now leave the sequencer from flops (doc/notes/flow-restorer-controls.md), and the lock detector and the modulator were restructured for the 240 MHz divider clock (doc/notes/flow-divider-clock-paths.md). At 5164e77 the least setup slack at both corners is on the detector inputs into the sequencer's falling-edge flops (0.05 ns at slow, 0.25 ns at fast), which pass straight from the port to the flop. The divider clock's least slack is 0.30 ns at slow, on the lock detector's update and on `p[3]`, and the restorer's controls settle with 0.57 ns to spare at slow.

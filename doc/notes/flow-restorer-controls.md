@@ -22,8 +22,12 @@ The longest paths run through the code's shift-and-add product and the half-step
 
 ## Fix
 
-This has not been mended, since the sequencer is not part of the flow's files. Loading the controls from flops, with each next value decoded from the next state, would make every control switch one clock-to-output delay after the edge (about 0.5 ns at slow with the output buffer), and would leave the product a whole cycle.
+Commit 52445a4 loads every control from a flop (`det`, `line_en`, `mux1_sel`, `mux2_sel`, `fine_load` and `half_step`). The sequencer's next state is worked out in one block, and each control is decoded from that next state and the incoming `code`, so it is loaded on the same edge as the state and changes on exactly the edge it changed on before. The product and the half-step to tap conversion now have a whole sequencer cycle. `code_q` is no longer needed, since the decode takes the code on the edge where `code_q` took it. The flops reset to the decode of TRIM.
+
+`tests/rtl/lapel_dcc_seq_tb.sv` passes unchanged (1663 checks), as do the other tests and the logic bench. Bench duty was not run again.
 
 ## Run
 
-Bench flow (`bash flow/run.sh`, no corners) at commit 3d63a60, through `signoff sim` with a copy of `signoff/lapel.toml` that holds bench flow. The start-register slacks come from the same run's `6_final.odb` and `6_final.spef`, timed with `flow/constraint.sdc` in one OpenSTA session for each corner.
+Bench flow (`bash flow/run.sh`, no corners) at commit 3d63a60, through `signoff sim` with a copy of `signoff/lapel.toml` that holds bench flow, found the misses. The start-register slacks come from the same run's `6_final.odb` and `6_final.spef`, timed with `flow/constraint.sdc` in one OpenSTA session for each corner.
+
+After the fix, `flow/run.sh` on its own was run on the logic of commits ccc4b6d and 5164e77 (figures in flow/README.md). At 5164e77 the controls meet their 1.5 ns with 0.57 ns to spare at slow and 1.06 ns at fast, worst on `dcc_det`, which the top gates with the sequencer's reset.
