@@ -17,8 +17,8 @@ xnk out ob s vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; holds out low between
 xph out ob h vdd sg13_lv_pmos w=2u l=0.13u ng=1          ; brings a partial swing up on the rst load
 xphr h rd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; as xph, releases out once rd is high
 xpb ob out vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1      ; light load on out
-xnb ob out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1      ; half of xpb
-xpd rd ob vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1       ; least width under the pulse at ss, trim 0
+xnb ob out vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1      ; ob falls fast enough on its wire that rd follows out
+xpd rd ob vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1       ; least width about 330 ps at ss, trim 0, extracted, under the pulse
 xnd rd ob vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; minimum, rearms as out falls
 xrs0 rd t0 r0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; passes the low part of rd, where xnr turns on
 xrc0 vdd r0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2       ; trim lsb on rd, pmos to load it from 0 V
@@ -36,29 +36,30 @@ xl1 vss y1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=8      ; as dcc_coarse
 xl1p vdd y1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=8     ; as dcc_coarse
 
 * full step load
-* The trim part sits behind the step switch, so it moves only while the step is on. Its 5 and 10
-* units (not 2 and 4) make up for the series switch, and hold tau_c/tau_f at 4.0 to 4.25 over trim.
-xsfn x full yf vss sg13_lv_nmos w=2.4u l=0.13u ng=2      ; switch junctions alone give tau_c/4 at trim 0
-xsfp x fullb yf vdd sg13_lv_pmos w=4.8u l=0.13u ng=4     ; 2x nmos
+* The trim part sits behind the step switch, so it moves only while the step is on. Its 4.5 and 9
+* units (not 2 and 4) make up for the series switch. Switch and units are sized on the extracted
+* cell, where yf carries about 6 fF of wiring and yf0 and yf1 about 2.5 fF each.
+xsfn x full yf vss sg13_lv_nmos w=1.9u l=0.13u ng=2      ; junctions and yf wiring give tau_c/4 at trim 0
+xsfp x fullb yf vdd sg13_lv_pmos w=3.8u l=0.13u ng=4     ; 2x nmos
 xsf0n yf t0 yf0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; a quarter of the coarse lsb switch
 xsf0p yf t0b yf0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; 2x nmos
-xlf0 vss yf0 vss vss sg13_lv_nmos w=1u l=0.13u ng=3      ; 5 units with xlf0p, see above
-xlf0p vdd yf0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=3     ; pmos half, as dcc_coarse
+xlf0 vss yf0 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=2    ; 4.5 units with xlf0p, see above
+xlf0p vdd yf0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=2   ; pmos half, as dcc_coarse
 xsf1n yf t1 yf1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1     ; a quarter of the coarse msb switch
 xsf1p yf t1b yf1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; 2x nmos
-xlf1 vss yf1 vss vss sg13_lv_nmos w=2u l=0.13u ng=5      ; 2x the lsb part
-xlf1p vdd yf1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=5     ; pmos half
+xlf1 vss yf1 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=4    ; 2x the lsb part
+xlf1p vdd yf1 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=4   ; pmos half
 
 * half step load, half of the full step
-xshn x half yh vss sg13_lv_nmos w=1.2u l=0.13u ng=1      ; half of xsfn
-xshp x halfb yh vdd sg13_lv_pmos w=2.4u l=0.13u ng=2     ; 2x nmos
+xshn x half yh vss sg13_lv_nmos w=0.7u l=0.13u ng=1      ; yh has nearly the wiring of yf, so under half of xsfn
+xshp x halfb yh vdd sg13_lv_pmos w=1.4u l=0.13u ng=2     ; 2x nmos
 xsh0n yh t0 yh0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1    ; half of xsf0n, minimum width
 xsh0p yh t0b yh0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; 2x nmos
-xlh0 vss yh0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; half of xlf0
-xlh0p vdd yh0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; half of xlf0p
+xlh0 vss yh0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; with xlh0p, half of the full step's trim part
+xlh0p vdd yh0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; pmos half
 xsh1n yh t1 yh1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; half of xsf1n
 xsh1p yh t1b yh1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; 2x nmos
-xlh1 vss yh1 vss vss sg13_lv_nmos w=1u l=0.13u ng=3      ; half of xlf1
-xlh1p vdd yh1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=3     ; half of xlf1p
+xlh1 vss yh1 vss vss sg13_lv_nmos w=1u l=0.13u ng=3      ; 2x the lsb part
+xlh1p vdd yh1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=3     ; pmos half
 
 .ends

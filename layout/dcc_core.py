@@ -162,12 +162,21 @@ FINE_NT = 2.81      # top of N active; xno and xnr, the tallest, keep the 0.3 um
 
 
 # channel rows, bottom up; nets that share a row do not overlap
-# in and x have no neighbour on the next row over their length, and out sits low, away from rd and ob
+# vss lies well under vdd, since their drops share a column
 FINE_ROWS = {
-    'in': 0, 's': 0, 'out': 1, 'y1': 2, 'n1': 2, 'yf1': 3, 'yf': 3, 'vss': 3, 'r0': 3,
-    'y0': 4, 'h': 4, 'r1': 4, 'yh1': 5, 'yh': 5, 't0': 6, 't1': 7, 'half': 8, 'full': 9,
-    't0b': 10, 't1b': 11, 'halfb': 12, 'p1': 12, 'fullb': 13, 'vdd': 13, 'rd': 13,
-    'yh0': 14, 'ob': 14, 'yf0': 15, 'x': 15,
+    'half': 0, 's': 0, 'r0': 0,
+    't0': 1,
+    't1': 2,
+    'n1': 3,
+    'in': 4, 'yf1': 4, 'yf0': 4, 'yf': 4, 'rd': 4,
+    'full': 5, 'yh': 5, 'ob': 5,
+    'vss': 6,
+    'halfb': 7, 'yh0': 7, 'yh1': 7, 'y0': 7, 'y1': 7, 'out': 7,
+    't0b': 8,
+    't1b': 9,
+    'fullb': 10, 'h': 10, 'r1': 10,
+    'p1': 11,
+    'vdd': 12, 'x': 12,
 }
 
 # bottom of P active, so that a gate stub to the top row has the least metal 2 area
@@ -202,70 +211,105 @@ def fine_rails(sheet, device, columns, rail_y):
         rail(sheet, device, column, rail_y)
 
 
+def fine_strap(sheet, terminals, strap_y):
+    # joins the columns of one net along its row on metal 2, so that the net needs one stub a row
+    xs = []
+    for device, column in terminals:
+        x = device.cols[column]
+        bottom, top = min(device.col_bottom, strap_y - 0.105), max(device.col_top, strap_y + 0.105)
+        sheet.box(M1, x - 0.08, bottom, x + 0.08, top)
+        sheet.via1(x, strap_y)
+        xs.append(x)
+    sheet.box(M2, min(xs) - 0.1, strap_y - 0.1, max(xs) + 0.1, strap_y + 0.1)
+
+
+def fine_jumper(sheet, load, switch):
+    # a load's gate pad to column 0 of the switch beside it, on metal 2 just outside the row;
+    # the p side's stub leaves from the gate pad and the n side's from the column
+    x1, x2 = load.gate, switch.cols[0]
+    column_y = switch.column_via_y('bottom' if load.kind == 'p' else 'top')
+    if load.kind == 'p':
+        sheet.via1(x2, column_y)
+    else:
+        sheet.via1(x1, load.gate_y)
+    sheet.box(M2, x1 - 0.1, load.gate_y - 0.1, x2 + 0.1, load.gate_y + 0.1)
+    sheet.box(M2, x2 - 0.1, min(load.gate_y, column_y) - 0.1, x2 + 0.1, max(load.gate_y, column_y) + 0.1)
+
+
 def draw_fine(layout):
     s = Sheet(layout, 'dcc_fine_drawn')
 
-    # step trim loads (xlh0p, xlh1p, xlf0p, xlf1p / xlh0, xlh1, xlf0, xlf1)
-    x = 0.3
-    xlh0p = fine_pmos(s, x, 0.5, 1)
-    xlh1p = fine_pmos(s, xlh0p.next_x, 1, 3)
-    xlf0p = fine_pmos(s, xlh1p.next_x, 1, 3)
-    xlf1p = fine_pmos(s, xlf0p.next_x, 2, 5)
-    xlh0 = fine_nmos(s, x, 0.5, 1)
-    xlh1 = fine_nmos(s, xlh0.next_x, 1, 3)
-    xlf0 = fine_nmos(s, xlh1.next_x, 1, 3)
-    xlf1 = fine_nmos(s, xlf0.next_x, 2, 5)
-
-    # trim loads on y1 and y0 (xl1p, xl0p / xl1, xl0)
-    x = max(xlf1p.next_x, xlf1.next_x)
-    xl1p = fine_pmos(s, x, 3.2, 8)
-    xl0p = fine_pmos(s, xl1p.next_x, 1.6, 4)
-    xl1 = fine_nmos(s, x, 3.2, 8)
-    xl0 = fine_nmos(s, xl1.next_x, 1.6, 4)
-
-    # step trim switches (xsf1p, xsf0p, xsh1p, xsh0p / xsf1n, xsf0n, xsh1n, xsh0n)
-    # column 0 takes the trim net, so that yf1 and yh1 end where yf and yh begin and share their rows
-    x = max(xl0p.next_x, xl0.next_x)
-    xsf1p = fine_pmos(s, x, 1.2, 1)
-    xsf0p = fine_pmos(s, xsf1p.next_x, 0.6, 1)
-    xsh1p = fine_pmos(s, xsf0p.next_x, 0.6, 1)
-    xsh0p = fine_pmos(s, xsh1p.next_x, 0.3, 1)
-    xsf1n = fine_nmos(s, x, 0.6, 1)
-    xsf0n = fine_nmos(s, xsf1n.next_x, 0.3, 1)
-    xsh1n = fine_nmos(s, xsf0n.next_x, 0.3, 1)
-    xsh0n = fine_nmos(s, xsh1n.next_x, 0.15, 1)
-
-    # switches on x (xshp, xsfp, xs0p, xs1p / xshn, xsfn, xs0n, xs1n)
-    x = max(xsh0p.next_x, xsh0n.next_x)
-    xshp = fine_pmos(s, x, 2.4, 2)
-    xsfp = fine_pmos(s, xshp.next_x, 4.8, 4)
-    xs0p = fine_pmos(s, xsfp.next_x, 2.4, 2)
-    xs1p = fine_pmos(s, xs0p.next_x, 4.8, 4)
-    xshn = fine_nmos(s, x, 1.2, 1)
-    xsfn = fine_nmos(s, xshn.next_x, 2.4, 2)
-    xs0n = fine_nmos(s, xsfn.next_x, 1.2, 1)
-    xs1n = fine_nmos(s, xs0n.next_x, 2.4, 2)
-
     # input stage (xpe, xpi / xne, xni)
-    x = max(xs1p.next_x, xs1n.next_x)
+    x = 0.3
     xpe = fine_pmos(s, x, 4.4, 4)
     xpi = fine_pmos(s, xpe.next_x, 4.4, 4)
     xne = fine_nmos(s, x, 2.2, 2)
     xni = fine_nmos(s, xne.next_x, 2.2, 2)
 
-    # output stage (xpo, xph, xphr, xpb, xpd, xrc0, xrc1 / xno, xnr, xnk, xnb, xnd, xrs0, xrs1)
+    # full step trim, each switch right of its load (xlf1p, xsf1p, xlf0p, xsf0p / xlf1, xsf1n, xlf0, xsf0n)
+    # column 0 of a switch takes the trim net beside the load's gate pad, column 1 the step net
     x = max(xpi.next_x, xni.next_x)
+    xlf1p = fine_pmos(s, x, 1.8, 4)
+    xlf1 = fine_nmos(s, x, 1.8, 4)
+    x = xlf1p.next_x
+    xsf1p = fine_pmos(s, x, 1.2, 1)
+    xsf1n = fine_nmos(s, x, 0.6, 1)
+    x = xsf1p.next_x
+    xlf0p = fine_pmos(s, x, 0.9, 2)
+    xlf0 = fine_nmos(s, x, 0.9, 2)
+    x = xlf0p.next_x
+    xsf0p = fine_pmos(s, x, 0.6, 1)
+    xsf0n = fine_nmos(s, x, 0.3, 1)
+
+    # step switches on x (xsfp, xshp / xsfn, xshn)
+    x = xsf0p.next_x
+    xsfp = fine_pmos(s, x, 3.8, 4)
+    xsfn = fine_nmos(s, x, 1.9, 2)
+    x = xsfp.next_x
+    xshp = fine_pmos(s, x, 1.4, 2)
+    xshn = fine_nmos(s, x, 0.7, 1)
+
+    # half step trim, as the full step (xlh0p, xsh0p, xlh1p, xsh1p / xlh0, xsh0n, xlh1, xsh1n)
+    x = xshp.next_x
+    xlh0p = fine_pmos(s, x, 0.5, 1)
+    xlh0 = fine_nmos(s, x, 0.5, 1)
+    x = xlh0p.next_x
+    xsh0p = fine_pmos(s, x, 0.3, 1)
+    xsh0n = fine_nmos(s, x, 0.15, 1)
+    x = max(xsh0p.next_x, xsh0n.next_x)
+    xlh1p = fine_pmos(s, x, 1, 3)
+    xlh1 = fine_nmos(s, x, 1, 3)
+    x = xlh1p.next_x
+    xsh1p = fine_pmos(s, x, 0.6, 1)
+    xsh1n = fine_nmos(s, x, 0.3, 1)
+
+    # load trim, each switch right of its load (xl0p, xs0p, xl1p, xs1p / xl0, xs0n, xl1, xs1n)
+    x = xsh1p.next_x
+    xl0p = fine_pmos(s, x, 1.6, 4)
+    xl0 = fine_nmos(s, x, 1.6, 4)
+    x = xl0p.next_x
+    xs0p = fine_pmos(s, x, 2.4, 2)
+    xs0n = fine_nmos(s, x, 1.2, 1)
+    x = xs0p.next_x
+    xl1p = fine_pmos(s, x, 3.2, 8)
+    xl1 = fine_nmos(s, x, 3.2, 8)
+    x = xl1p.next_x
+    xs1p = fine_pmos(s, x, 4.8, 4)
+    xs1n = fine_nmos(s, x, 2.4, 2)
+
+    # output stage (xpo, xph, xphr, xpb, xpd, xrc0, xrc1 / xno, xnr, xnk, xnb, xnd, xrs0, xrs1)
+    x = max(xs1p.next_x, xs1n.next_x)
     xpo = fine_pmos(s, x, 3, 3)
     xph = fine_pmos(s, xpo.next_x, 2, 1)
     xphr = fine_pmos(s, xph.next_x, 2, 1)
     xpb = fine_pmos(s, xphr.next_x, 0.6, 1)
-    xpd = fine_pmos(s, xpb.next_x, 0.7, 1)
+    xpd = fine_pmos(s, xpb.next_x, 1.4, 1)
     xrc0 = fine_pmos(s, xpd.next_x, 3, 2)
     xrc1 = fine_pmos(s, xrc0.next_x, 6, 4)
     xno = fine_nmos(s, x, 3.5, 2)
     xnr = fine_nmos(s, xno.next_x, 3.5, 2)
     xnk = fine_nmos(s, xnr.next_x, 0.5, 1)
-    xnb = fine_nmos(s, xnk.next_x, 0.3, 1)
+    xnb = fine_nmos(s, xnk.next_x, 0.7, 1)
     xnd = fine_nmos(s, xnb.next_x, 0.3, 1)
     xrs0 = fine_nmos(s, xnd.next_x, 0.5, 1)
     xrs1 = fine_nmos(s, xrs0.next_x, 1, 1)
@@ -279,7 +323,7 @@ def draw_fine(layout):
     rail_tie(s, 'n', 0, width, vdd_y)
     s.box(NWELL, -0.14, FINE_PB - 0.62, width + 0.14, height + 0.04)
     # one pSD over the P row, because the gaps that the PCells leave between their own pSD are under 0.31 um
-    s.box(PSD, xlh0p.cols[0] - 0.33, FINE_PB - 0.3, xrc1.right + 0.18, p_top + 0.3)
+    s.box(PSD, xpe.cols[0] - 0.33, FINE_PB - 0.3, xrc1.right + 0.18, p_top + 0.3)
 
     # short columns
     fine_pad(s, xsh0p, (0, 1))
@@ -292,8 +336,8 @@ def draw_fine(layout):
     # supply columns
     fine_rails(s, xl1p, range(9), vdd_y)
     fine_rails(s, xl0p, range(5), vdd_y)
-    fine_rails(s, xlf1p, range(6), vdd_y)
-    fine_rails(s, xlf0p, range(4), vdd_y)
+    fine_rails(s, xlf1p, range(5), vdd_y)
+    fine_rails(s, xlf0p, range(3), vdd_y)
     fine_rails(s, xlh1p, range(4), vdd_y)
     fine_rails(s, xlh0p, range(2), vdd_y)
     fine_rails(s, xpe, (0, 2, 4), vdd_y)
@@ -305,8 +349,8 @@ def draw_fine(layout):
     fine_rails(s, xrc1, range(5), vdd_y)
     fine_rails(s, xl1, range(9), 0.78)
     fine_rails(s, xl0, range(5), 0.78)
-    fine_rails(s, xlf1, range(6), 0.78)
-    fine_rails(s, xlf0, range(4), 0.78)
+    fine_rails(s, xlf1, range(5), 0.78)
+    fine_rails(s, xlf0, range(3), 0.78)
     fine_rails(s, xlh1, range(4), 0.78)
     fine_rails(s, xlh0, range(2), 0.78)
     fine_rails(s, xne, (0, 2), 0.78)
@@ -340,72 +384,66 @@ def draw_fine(layout):
     fine_edge_track(s, y['half'], 0, stub(s, xshn, 'g', y['half']) + 0.145)
     fine_edge_track(s, y['halfb'], 0, stub(s, xshp, 'g', y['halfb']) + 0.145)
 
-    # y1
-    track(s, y['y1'], [
-        stub(s, xl1p, 'g', y['y1']),
-        stub(s, xl1, 'g', y['y1']),
-        stub(s, xs1p, 0, y['y1']),
-        stub(s, xs1p, 2, y['y1']),
-        stub(s, xs1p, 4, y['y1']),
-        stub(s, xs1n, 0, y['y1']),
-        stub(s, xs1n, 2, y['y1']),
-    ])
-
-    # y0
+    # y0 and y1
+    # each load gate reaches its switch by a jumper beside the row, and the rows meet in the channel
+    fine_strap(s, [(xs0p, 0), (xs0p, 2)], FINE_PB + 0.64)
+    fine_jumper(s, xl0p, xs0p)
+    fine_jumper(s, xl0, xs0n)
     track(s, y['y0'], [
         stub(s, xl0p, 'g', y['y0']),
-        stub(s, xl0, 'g', y['y0']),
-        stub(s, xs0p, 0, y['y0']),
-        stub(s, xs0p, 2, y['y0']),
         stub(s, xs0n, 0, y['y0']),
     ])
+    fine_strap(s, [(xs1p, 0), (xs1p, 2), (xs1p, 4)], FINE_PB + 0.64)
+    fine_strap(s, [(xs1n, 0), (xs1n, 2)], FINE_NT - 0.86)
+    fine_jumper(s, xl1p, xs1p)
+    fine_jumper(s, xl1, xs1n)
+    track(s, y['y1'], [
+        stub(s, xl1p, 'g', y['y1']),
+        stub(s, xs1n, 0, y['y1']),
+    ])
 
-    # yf and its trim
+    # yf, strapped along each row beyond the column vias
+    fine_strap(s, [(xsf1p, 1), (xsf0p, 1), (xsfp, 0), (xsfp, 2), (xsfp, 4)], FINE_PB + 0.64)
+    fine_strap(s, [(xsf1n, 1), (xsf0n, 1), (xsfn, 0), (xsfn, 2)], FINE_NT - 0.86)
     track(s, y['yf'], [
-        stub(s, xsf1p, 1, y['yf']),
-        stub(s, xsf0p, 1, y['yf']),
-        stub(s, xsf1n, 1, y['yf']),
-        stub(s, xsf0n, 1, y['yf']),
         stub(s, xsfp, 0, y['yf']),
-        stub(s, xsfp, 2, y['yf']),
-        stub(s, xsfp, 4, y['yf']),
-        stub(s, xsfn, 0, y['yf']),
         stub(s, xsfn, 2, y['yf']),
     ])
+
+    # yf1 and yf0
+    fine_jumper(s, xlf1p, xsf1p)
+    fine_jumper(s, xlf1, xsf1n)
     track(s, y['yf1'], [
         stub(s, xlf1p, 'g', y['yf1']),
-        stub(s, xlf1, 'g', y['yf1']),
-        stub(s, xsf1p, 0, y['yf1']),
         stub(s, xsf1n, 0, y['yf1']),
     ])
+    fine_jumper(s, xlf0p, xsf0p)
+    fine_jumper(s, xlf0, xsf0n)
     track(s, y['yf0'], [
         stub(s, xlf0p, 'g', y['yf0']),
-        stub(s, xlf0, 'g', y['yf0']),
-        stub(s, xsf0p, 0, y['yf0']),
         stub(s, xsf0n, 0, y['yf0']),
     ])
 
-    # yh and its trim
+    # yh
+    fine_strap(s, [(xshp, 0), (xshp, 2), (xsh0p, 1), (xsh1p, 1)], FINE_PB + 0.64)
+    fine_strap(s, [(xshn, 0), (xsh0n, 1), (xsh1n, 1)], FINE_NT - 0.86)
     track(s, y['yh'], [
-        stub(s, xsh1p, 1, y['yh']),
-        stub(s, xsh0p, 1, y['yh']),
-        stub(s, xsh1n, 1, y['yh']),
-        stub(s, xsh0n, 1, y['yh']),
-        stub(s, xshp, 0, y['yh']),
         stub(s, xshp, 2, y['yh']),
         stub(s, xshn, 0, y['yh']),
     ])
-    track(s, y['yh1'], [
-        stub(s, xlh1p, 'g', y['yh1']),
-        stub(s, xlh1, 'g', y['yh1']),
-        stub(s, xsh1p, 0, y['yh1']),
-        stub(s, xsh1n, 0, y['yh1']),
-    ])
+
+    # yh0 and yh1
+    fine_jumper(s, xlh0p, xsh0p)
+    fine_jumper(s, xlh0, xsh0n)
     track(s, y['yh0'], [
         stub(s, xlh0p, 'g', y['yh0']),
-        stub(s, xlh0, 'g', y['yh0']),
-        stub(s, xsh0p, 0, y['yh0']),
         stub(s, xsh0n, 0, y['yh0']),
+    ])
+    fine_jumper(s, xlh1p, xsh1p)
+    fine_jumper(s, xlh1, xsh1n)
+    track(s, y['yh1'], [
+        stub(s, xlh1p, 'g', y['yh1']),
+        stub(s, xsh1n, 0, y['yh1']),
     ])
 
     # in
