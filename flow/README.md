@@ -86,4 +86,4 @@ Each row is one run of `flow/run.sh` on a shared 8-core machine, the first throu
 | trial, modulator in four pieces | 0.0386 | 0.2516 | 0.1961 | 0.0518 | 3332 (515) | 58,064 | 581 |
 | 5164e77 | 0.0489 | 0.2544 | 0.1912 | 0.0522 | 3473 (489) | 58,545 | 621 |
 
-Setup and hold are met at both corners from commit 5164e77. The restorer's controls now leave the sequencer from flops (doc/notes/flow-restorer-controls.md), and the lock detector and the modulator were restructured for the 240 MHz divider clock (doc/notes/flow-divider-clock-paths.md). At 5164e77 the least setup slack at both corners is on the detector inputs into the sequencer's falling-edge flops (0.05 ns at slow, 0.25 ns at fast), which pass straight from the port to the flop. The divider clock's least slack is 0.30 ns at slow, on the lock detector's update and on `p[3]`, and the restorer's controls settle with 0.57 ns to spare at slow.
+Setup and hold are met at both corners from commit 5164e77. Bench flow through `signoff sim` at commit 7ad077c, which holds the same logic, gave the same figures in 546 CPU seconds, with the rows flow_setup, flow_hold and flow_violations met. The restorer's controls now leave the sequencer from flops (doc/notes/flow-restorer-controls.md), and the lock detector and the modulator were restructured for the 240 MHz divider clock (doc/notes/flow-divider-clock-paths.md). At 5164e77 the least setup slack at both corners is on the detector inputs into the sequencer's falling-edge flops (0.05 ns at slow, 0.25 ns at fast), which pass straight from the port to the flop. The divider clock's least slack is 0.30 ns at slow, on the lock detector's update and on `p[3]`, and the restorer's controls settle with 0.57 ns to spare at slow.
