@@ -2,7 +2,7 @@
 
 `rtl/lapel_mash111.sv` sets the divider ratio one feedback cycle at a time. Three 20-bit accumulators run in a pipelined MASH 1-1-1, clocked on the rising edge of `div_out`, and their carries are combined into a ratio offset of -3 to +4 around the channel integer. The output is `p = ratio - 16` on four bits, so the channel range N = 24.96 to 26.24 gives ratios of 21 to 30.
 
-Each accumulator adds the registered residue of the stage before it, so only one 20-bit adder lies between flip-flops. The cancellation network carries the matching delays:
+Each accumulator adds the registered residue of the stage before it. To meet the 240 MHz band-search clock at the slow corner, each 20-bit accumulator is split into two 10-bit halves a cycle apart, each half built of two 5-bit blocks with carry select, and the cancellation sum is registered from next values, with the newest third-stage carry entering the integer add as its carry-in after the register (doc/notes/flow-divider-clock-paths.md). The ratio sequence is therefore the one below delayed by one divider cycle, which changes neither its spectrum nor its mean. The cancellation network carries the matching delays:
 
 y[n] = c1[n-2] + c2[n-1] - c2[n-2] + c3[n] - 2 c3[n-1] + c3[n-2]
 
@@ -18,7 +18,7 @@ A 23-bit LFSR (x^23 + x^18 + 1) adds one LSB of dither to the first accumulator.
 | channel_fraction | in | 20 | fractional part of N, in units of 2^-20 |
 | p | out | 4 | ratio - 16 for the coming divider cycle |
 
-The module carries `timescale 1ps / 1ps` for d_cosim. The output is combinational from the registered carries and `channel_integer`. Reset clears the accumulators, the carry delays and the LFSR (to 1), so `p` equals `channel_integer - 16` from the moment reset is asserted and holds it until the first clock after release.
+The module carries `timescale 1ps / 1ps` for d_cosim. The output is `channel_integer` plus the registered cancellation sum and the newest third-stage carry. Reset clears the accumulators, the carry delays and the LFSR (to 1), so `p` equals `channel_integer - 16` from the moment reset is asserted and holds it until the first clock after release.
 
 ## Timing
 
