@@ -59,7 +59,7 @@ The script fails with a message when ngspice reports an error or stops early, wh
 | simulated_ns, cpu_s | simulated time and the CPU of ngspice and Icarus together |
 
 ## Results
-One run at tt on the schematic restorer (signoff's netlist, estimated wire loads), from commit 6ae62f6 with the timeline of bench logic at commit 21ab608, with `RETUNE_CODES="0:8 2:5,8,11"`. It simulated 1080.8 ns and took 4689 s of CPU (78 minutes, 4.3 s a simulated ns) with a load average of 5 to 8 on the machine. A 30 ns trial of the same deck took 125 s.
+One run at tt on the schematic restorer (signoff's netlist, estimated wire loads), from commit 6ae62f6 with the timeline of bench logic at commit 21ab608, with `RETUNE_CODES="0:8 2:5,8,11"`. It simulated 1080.8 ns and took 4689 s of CPU (78 minutes, 4.3 s a simulated ns), with the machine's load average near 8 when it started. A 30 ns trial of the same deck took 125 s.
 
 | Figure | After the first lock, N 24.96 | After the relock at N 26.24 | After the relock at N 24.96 |
 |---|---|---|---|
