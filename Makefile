@@ -132,6 +132,25 @@ duty-sweep: build
 	  DUTY_SWEEP=1 DUTY_JOBS=$(DUTY_JOBS) bash benches/duty/run.sh > $(DUTY_SWEEP_DIR)/figures.txt
 	cat $(DUTY_SWEEP_DIR)/figures.txt
 
+RETUNE_CORNER ?= tt
+RETUNE_CODES ?= 0:8 2:5,8,11
+RETUNE_DIR := $(BUILD)/retune/$(RETUNE_CORNER)
+
+# duty codes across a retune on the restorer's transistors, from the logic bench's timeline; not in
+# CI, about 80 minutes of CPU at tt, so signoff only writes the corner's files, as for duty-sweep
+.PHONY: retune
+retune: build logic
+	rm -rf $(RETUNE_DIR)
+	mkdir -p $(RETUNE_DIR)
+	DUTY_EXPORT=$(abspath $(RETUNE_DIR))/corner signoff sim signoff/lapel.toml duty --corner $(RETUNE_CORNER) \
+	  --out $(RETUNE_DIR)/signoff > $(RETUNE_DIR)/signoff.log 2>&1 \
+	  || test -r $(RETUNE_DIR)/corner/header.spice \
+	  || { echo "signoff wrote no corner files, see $(RETUNE_DIR)/signoff.log"; exit 1; }
+	SIGNOFF_DIR=$(RETUNE_DIR)/run SIGNOFF_HEADER=$(RETUNE_DIR)/corner/header.spice \
+	  SIGNOFF_NETLIST=$(RETUNE_DIR)/corner/cells.spice SPICE_USERINIT_DIR=$(abspath $(RETUNE_DIR))/corner \
+	  RETUNE_CODES="$(RETUNE_CODES)" bash benches/retune/run.sh $(BUILD)/logic/retune_timeline.txt > $(RETUNE_DIR)/figures.txt
+	cat $(RETUNE_DIR)/figures.txt
+
 # block decks and bench duty at the crossings of the sign-off ranges, summary in
 # build/crossings/results.txt; CROSSINGS_BENCHES="div duty" runs those benches only
 CROSSINGS_JOBS ?= 2

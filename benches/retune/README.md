@@ -30,14 +30,7 @@ A transistor run of the model's timeline (15.6 µs out of lock at each retune, 4
 
 ## Running
 
-From the project root, after `make build` and `make logic`, with the corner's header, netlist and .spiceinit exported as `make duty-sweep` does:
-
-```
-DUTY_EXPORT=$PWD/build/retune/tt/corner signoff sim signoff/lapel.toml duty --corner tt --out build/retune/tt/signoff
-SIGNOFF_DIR=build/retune/tt/run SIGNOFF_HEADER=build/retune/tt/corner/header.spice \
-  SIGNOFF_NETLIST=build/retune/tt/corner/cells.spice SPICE_USERINIT_DIR=$PWD/build/retune/tt/corner \
-  RETUNE_CODES="0:8 2:5,8,11" bash benches/retune/run.sh build/logic/retune_timeline.txt
-```
+`make retune` (corner `RETUNE_CORNER`, default tt, and `RETUNE_CODES`, default `0:8 2:5,8,11`) builds everything, runs bench logic for its timeline, has signoff write the corner's header, netlist and .spiceinit as `make duty-sweep` does, and runs benches/retune/run.sh beside them into build/retune/CORNER.
 
 The signoff run prints no figures and therefore fails, which is expected, since only its corner files are used. `RETUNE_TRIAL=30e-9` ends the deck at that time and prints only the CPU, to size a run. `RETUNE_STEP` sets the largest time step (10 ps, as in bench duty) and `RETUNE_INPUT_DUTY` the word clock's duty.
 
