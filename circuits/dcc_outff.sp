@@ -7,15 +7,15 @@ xp3 n2 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1      ; as dcc_tspc
 xn2 n2 n1 b vss sg13_lv_nmos w=0.8u l=0.13u ng=1         ; as dcc_tspc
 xn3 b clk vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1       ; as dcc_tspc, also carries the clear
 xp4 qb n2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1         ; holds qb high once n2 is cleared
-xn4 qb n2 c vss sg13_lv_nmos w=1.5u l=0.13u ng=2         ; set edge, set to out 198 ps at tt against rst to out 199 ps
-xn5 c clk e vss sg13_lv_nmos w=1.5u l=0.13u ng=2         ; as xn4
-xn6 e rq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2        ; as xn4, cuts the pull-down while the reset fires
-xdm vss clk vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1     ; dummy gate, set line load equal to the reset line's
+xn4 qb n2 c vss sg13_lv_nmos w=2u l=0.13u ng=2          ; set edge, extracted set to out 219.8 ps at tt against rst to out 219.6 ps
+xn5 c clk e vss sg13_lv_nmos w=2.1u l=0.13u ng=2        ; as xn4, with xdm 2.4 um of the set line's gate load
+xn6 e rq vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2      ; as xn4 but wider, since its gate is off the set line, cuts the pull-down while the reset fires
+xdm vss clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; dummy gate, set line load equal to the reset line's
 
 * reset of the set flop
 * The reset also discharges n2 while the set line is high, so that a set line still high cannot
 * set the flop again before its next rising edge.
-xpr qb rq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2         ; reset edge, with xrn4 sized to match the set edge
+xpr qb rq vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3      ; reset edge, wide to outpull the set stack when the set line is still high
 xnc n2 r b vss sg13_lv_nmos w=0.8u l=0.13u ng=1          ; as xn2, in parallel with it
 xpi r rq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; clears n2 well inside the reset pulse
 xni r rq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; half of xpi
@@ -33,7 +33,7 @@ xpkc k clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1      ; as xpk, off while the
 xrp3 m2 rst vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1     ; as xp3
 xrn2 m2 qb g vss sg13_lv_nmos w=0.8u l=0.13u ng=1        ; clear, as xn2
 xrn3 g rst vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1      ; as xn3
-xrp4 rq m2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; as xp4
+xrp4 rq m2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1     ; recharges rq before a set edge soon after the reset (code 11)
 xrn4 rq m2 h vss sg13_lv_nmos w=3.5u l=0.13u ng=2        ; reset edge, drives xpr, xn6 and the r inverter
 xrn5 h rst vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2      ; as xrn4
 
