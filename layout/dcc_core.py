@@ -730,17 +730,31 @@ def stub_least_area(sheet, device, terminal, track_y):
     return x
 
 
+def under_row(sheet, terminals, y):
+    # a series node of an n stack on metal 2 under its row, with the columns run down to it on metal 1,
+    # at about 1 fF against 4 fF on a channel track
+    xs = []
+    for device, column in terminals:
+        x = device.cols[column]
+        if y < device.col_bottom + 0.105:
+            sheet.box(M1, x - 0.08, y, x + 0.08, device.col_bottom + 0.1)
+        sheet.via1(x, y)
+        xs.append(x)
+    sheet.box(M2, min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+
+
 def draw_outff(layout):
     s = Sheet(layout, 'dcc_outff_drawn')
     width = 26.45
     n_top = 2.9
 
     # channel rows, lowest first
-    # qb is kept off the rows next to q and rq, since coupling to either slowed both output edges
+    # qb is kept off the rows next to q and rq, since coupling to either slowed both output edges,
+    # and off n2's, which falls while qb rises when the reset fires with the set line high
     row = [round(n_top + 1.05 + TRACK * i, 3) for i in range(9)]
-    d_y = r_y = c_y = h_y = row[0]
-    b_y = g_y = e_y = out_y = row[1]
-    qb_y = row[2]
+    d_y = r_y = row[0]
+    b_y = qb_y = out_y = row[1]
+    g_y = row[2]
     n2_y = qn_y = row[3]
     clk_y = row[4]
     rst_y = row[5]
@@ -775,35 +789,35 @@ def draw_outff(layout):
     xn2 = nmos(1.68, 0.8, 1)
     xnc = nmos(3.01, 0.8, 1)
     xn3 = nmos(4.34, 0.8, 1)
-    xdm = nmos(5.67, 0.9, 1)
+    xdm = nmos(5.67, 0.3, 1)
 
     # reset flop input stage: xrp3, xrp4, xrn3, xrn2
     xrp3 = pmos(8.33, 0.8, 1)
-    xrp4 = pmos(9.66, 1.0, 1)
+    xrp4 = pmos(9.66, 1.6, 1)
     xrn3 = nmos(7.0, 0.8, 1)
     xrn2 = nmos(8.33, 0.8, 1)
 
-    # keeper and set edge: xpkc, xpk, xp4, xn6, xn4, xn5
+    # keeper and set edge: xpkc, xpk, xp4, xn4, xn5, xn6
     xpkc = pmos(4.34, 0.3, 1)
     xpk = pmos(5.67, 0.3, 1)
     xp4 = pmos(7.0, 1.0, 1)
-    xn6 = nmos(12.32, 1.5, 2)
-    xn4 = nmos(14.16, 1.5, 2)
-    xn5 = nmos(16.0, 1.5, 2)
+    xn4 = nmos(12.32, 2.0, 2)
+    xn5 = nmos(14.16, 2.1, 2)
+    xn6 = nmos(16.0, 2.25, 2)
 
-    # reset edge and clear: xpr, xpi, xrpc, xni, xrn5, xrn4
-    xpr = pmos(10.99, 3.0, 2)
-    xpi = pmos(12.83, 1.0, 1)
-    xrpc = pmos(14.16, 0.3, 1)
+    # reset edge and clear: xpr, xpi, xrpc, xni, xrn4, xrn5
+    xpr = pmos(10.99, 4.5, 3)
+    xpi = pmos(13.34, 1.0, 1)
+    xrpc = pmos(14.67, 0.3, 1)
     xni = nmos(9.66, 0.5, 1)
-    xrn5 = nmos(17.84, 3.5, 2)
-    xrn4 = nmos(19.68, 3.5, 2)
+    xrn4 = nmos(17.84, 3.5, 2)
+    xrn5 = nmos(19.68, 3.5, 2)
 
     # output driver: xp6, xp7, xp8, xn6q, xn7, xn8
-    xp6 = pmos(15.49, 1.6, 1)
+    xp6 = pmos(16.0, 1.6, 1)
     xn6q = nmos(10.99, 0.8, 1)
-    xp7 = pmos(16.82, 4.8, 3)
-    xp8 = pmos(19.17, 14.4, 8)
+    xp7 = pmos(17.33, 4.8, 3)
+    xp8 = pmos(19.68, 14.4, 8)
     xn7 = nmos(21.52, 2.4, 2)
     xn8 = nmos(23.36, 7.2, 4)
 
@@ -838,14 +852,15 @@ def draw_outff(layout):
 
     # set flop second stage and keeper
     net(k_y, [(xpkc, 0), (xpk, 0)])
-    net(c_y, [(xn4, 0), (xn4, 2), (xn5, 1)])
-    net(e_y, [(xn6, 1), (xn5, 0), (xn5, 2)])
-    net(qb_y, [(xpk, 1), (xp4, 0), (xpr, 1), (xp6, 'g'), (xrn2, 'g'), (xn4, 1), (xn6q, 'g')])
+    # c clears the metal 2 pads of the stubs at the column tops, and e runs under c
+    under_row(s, [(xn4, 0), (xn4, 2), (xn5, 1)], round(n_top - 0.9, 3))
+    under_row(s, [(xn5, 0), (xn5, 2), (xn6, 1)], round(n_top - 1.45, 3))
+    net(qb_y, [(xpk, 1), (xp4, 0), (xpr, 1), (xpr, 3), (xp6, 'g'), (xrn2, 'g'), (xn4, 1), (xn6q, 'g')])
 
     # reset flop
     net(m2_y, [(xrp3, 0), (xrp4, 'g'), (xrn2, 1), (xrn4, 'g')])
     net(g_y, [(xrn3, 1), (xrn2, 0)])
-    net(h_y, [(xrn5, 1), (xrn4, 0), (xrn4, 2)])
+    under_row(s, [(xrn4, 0), (xrn4, 2), (xrn5, 1)], round(xrn4.col_bottom + 0.105, 3))
     net(rq_y, [(xrp4, 0), (xpr, 'g'), (xpi, 'g'), (xrpc, 0), (xni, 'g'), (xn6, 'g'), (xrn4, 1)])
     net(r_y, [(xnc, 'g'), (xpi, 0), (xni, 0)])
 
