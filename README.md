@@ -101,7 +101,7 @@ The sum is about 13,980 s (3.9 hours), build and tests aside. Every bench meets 
 
 ## Commands
 
-The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with its XSPICE Icarus bridge, Icarus Verilog, Verilator, Yosys, g++ with C++17, GNU make, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`.
+The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with its XSPICE Icarus bridge, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME`, g++ with C++17, GNU make, a Python with the klayout module (`$PYTHON_EXE`), and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. signoff runs KLayout, Magic and Netgen for the drawn core's DRC, LVS and extraction.
 
 | Command | What it does |
 |---|---|
@@ -110,6 +110,10 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | `make logic` | the logic bench alone, into `build/logic` |
 | `make plots PARAMS_TT=... VCO_TT=... VCO_SLOW=... VCO_FAST=...` | the plots in `doc/plots/`: the tuning curves from bench vco's run folders at the three corners, and the lock transient and phase noise from the model bench's parameter file at tt (doc/plots/README.md) |
 | `make crossings CROSSINGS_JOBS=2` | the shortest bench of every block at the crossings of the ranges (ss at 1.14 V and -40 °C, ff at 1.14 V and 125 °C, ss with bcs passives, ff with wcs passives), and bench duty at the first two; `CROSSINGS_BENCHES="div duty"` runs those benches alone; results in doc/notes/crossings.md |
+| `make layout` | draws the duty-cycle restorer's timing core with `layout/dcc_core.py` into `build/layout/dcc_core.gds` (also part of `make build`, since the sign-off runs read it) |
+| `make layout-plot` | renders that layout into `doc/plots/layout.png` |
+| `make flow` | the logic through the kit's stock OpenROAD flow alone, into `build/flow` (flow/README.md) |
+| `make retune RETUNE_CORNER=tt` | the retune run's transistor part: the restorer and its sequencer fed by the word clock and lock of bench logic's retune timeline, about 80 minutes of CPU at tt (benches/retune/README.md) |
 | `make duty-sweep DUTY_CORNER=tt` | the duty bench's longer cases outside sign-off: detection at a 70% input, the four forced trim codes, and a 50% input at codes 5 and 11; results in doc/notes/duty-sweep.md |
 
 `.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met and every part of the specification not built yet.
@@ -119,10 +123,12 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | Folder | Contents |
 |---|---|
 | circuits | one block a file, hand-written ngspice subcircuits with a reason for each size; `mmd.sp` and the `dcc_` level files assemble leaf cells |
-| benches | ngspice decks of the blocks, and the command benches `model/`, `loop/`, `duty/` (benches duty and duty_mismatch) and `logic/` |
+| benches | ngspice decks of the blocks, and the command benches `model/`, `loop/`, `duty/` (benches duty and duty_mismatch), `core/` (the timing core alone), `logic/` and `retune/` (make retune) |
+| layout | the klayout.db script of the duty-cycle restorer's timing core, with the kit's PCells (the GDS is built, never committed) |
+| flow | the logic's run through the stock OpenROAD flow: script, flow configuration, constraints and timing scripts |
 | rtl | synthesisable SystemVerilog: registers, start-up, band search, lock detector, the modulator, the duty-cycle sequencer and the top that holds them (register table in doc/registers.md) |
 | model | the C++17 loop model, `build/bin/lapel_model`, an event-driven loop around the Verilated logic (model/README.md) |
 | measure | C++17 measurement code, `build/bin/lapel_measure` |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| signoff | sign-off configurations (`lapel.toml` of kind models, `timing_core.toml` of kind analog for the drawn core), the locked limits and the pending list |
 | tests | tests of the measurement code, the logic and the model, their inputs in `tests/cases/`, and the deliberate faults in `tests/faults/` |
-| doc | design review, register table, design notes (`doc/notes/`, one a failure met, with cause and fix) and the model's plots with their generator (`doc/plots/`) |
+| doc | datasheet, design review, register table, design notes (`doc/notes/`, one a failure met, with cause and fix) and the plots with their generators (`doc/plots/`) |
