@@ -61,11 +61,12 @@ module loop_modulator (
   // state of the settling run's modulator at the snapshot, loaded when reset ends, so that the
   // sequence goes on from the settled one; without the file the modulator starts from reset
   // icarus forces from plain variables only, and a released variable keeps the forced value
-  logic [22:0] state [0:9];
-  logic [19:0] residue1, residue2, residue3;
-  logic        carry1, carry2, carry3;
+  logic [22:0] state [0:19];
+  logic [9:0]  low1, low2, low3, high1, high2, high3, fraction_high;
+  logic        low_carry1, low_carry2, low_carry3, carry1, carry2, carry3;
   logic [1:0]  carry1_delay, carry2_delay, carry3_delay;
   logic [22:0] lfsr;
+  logic [3:0]  offset;
   integer      file;
 
   always @(posedge rst_n) begin
@@ -73,19 +74,34 @@ module loop_modulator (
     if (file != 0) begin
       $fclose(file);
       $readmemh("mash_state.hex", state);
-      residue1 = state[0][19:0];
-      residue2 = state[1][19:0];
-      residue3 = state[2][19:0];
-      carry1 = state[3][0];
-      carry2 = state[4][0];
-      carry3 = state[5][0];
-      carry1_delay = state[6][1:0];
-      carry2_delay = state[7][1:0];
-      carry3_delay = state[8][1:0];
-      lfsr = state[9];
-      force mash.residue1 = residue1;
-      force mash.residue2 = residue2;
-      force mash.residue3 = residue3;
+      low1 = state[0][9:0];
+      low2 = state[1][9:0];
+      low3 = state[2][9:0];
+      high1 = state[3][9:0];
+      high2 = state[4][9:0];
+      high3 = state[5][9:0];
+      fraction_high = state[6][9:0];
+      low_carry1 = state[7][0];
+      low_carry2 = state[8][0];
+      low_carry3 = state[9][0];
+      carry1 = state[10][0];
+      carry2 = state[11][0];
+      carry3 = state[12][0];
+      carry1_delay = state[13][1:0];
+      carry2_delay = state[14][1:0];
+      carry3_delay = state[15][1:0];
+      lfsr = state[16];
+      offset = state[17][3:0];
+      force mash.low1 = low1;
+      force mash.low2 = low2;
+      force mash.low3 = low3;
+      force mash.high1 = high1;
+      force mash.high2 = high2;
+      force mash.high3 = high3;
+      force mash.fraction_high = fraction_high;
+      force mash.low_carry1 = low_carry1;
+      force mash.low_carry2 = low_carry2;
+      force mash.low_carry3 = low_carry3;
       force mash.carry1 = carry1;
       force mash.carry2 = carry2;
       force mash.carry3 = carry3;
@@ -93,9 +109,17 @@ module loop_modulator (
       force mash.carry2_delay = carry2_delay;
       force mash.carry3_delay = carry3_delay;
       force mash.lfsr = lfsr;
-      release mash.residue1;
-      release mash.residue2;
-      release mash.residue3;
+      force mash.offset = offset;
+      release mash.low1;
+      release mash.low2;
+      release mash.low3;
+      release mash.high1;
+      release mash.high2;
+      release mash.high3;
+      release mash.fraction_high;
+      release mash.low_carry1;
+      release mash.low_carry2;
+      release mash.low_carry3;
       release mash.carry1;
       release mash.carry2;
       release mash.carry3;
@@ -103,6 +127,7 @@ module loop_modulator (
       release mash.carry2_delay;
       release mash.carry3_delay;
       release mash.lfsr;
+      release mash.offset;
     end
   end
 
@@ -139,9 +164,12 @@ module loop_modulator_state;
     end
     #1;
     file = $fopen("mash_state.hex", "w");
-    $fwrite(file, "%h\n%h\n%h\n%h\n%h\n%h\n%h\n%h\n%h\n%h\n", mash.residue1, mash.residue2, mash.residue3,
-            mash.carry1, mash.carry2, mash.carry3, mash.carry1_delay, mash.carry2_delay, mash.carry3_delay,
-            mash.lfsr);
+    $fwrite(file, "%h\n%h\n%h\n%h\n%h\n%h\n%h\n", mash.low1, mash.low2, mash.low3, mash.high1, mash.high2,
+            mash.high3, mash.fraction_high);
+    $fwrite(file, "%h\n%h\n%h\n%h\n%h\n%h\n", mash.low_carry1, mash.low_carry2, mash.low_carry3, mash.carry1,
+            mash.carry2, mash.carry3);
+    $fwrite(file, "%h\n%h\n%h\n%h\n%h\n0\n0\n", mash.carry1_delay, mash.carry2_delay, mash.carry3_delay, mash.lfsr,
+            mash.offset);
     $fclose(file);
     $display("p = %0d after %0d clocks", p, clocks);
     $finish;
