@@ -10,7 +10,11 @@ netlist=$(realpath -m "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST must name the cell net
 parallel=${CORE_JOBS:-1}
 measure=$root/build/bin/lapel_measure
 stdcells=${PDK_ROOT:?PDK_ROOT must be set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-cells="dcc_core dcc_buf dcc_div2 dcc_mux2 dcc_mux4 dcc_tspc dcc_count"
+cells="dcc_core"
+
+# The drivers and loads around the core are the bench's own, taken from the restorer's schematic
+# cells, so that the row judges the drawn core and nothing else.
+fixtures="dcc_buf dcc_div2 dcc_mux2 dcc_mux4 dcc_tspc dcc_count"
 code_first=5
 code_count=7
 code_periods=4
@@ -30,6 +34,11 @@ calc() {
 [[ -x $measure ]] || fail "$measure is missing; run make build first"
 for cell in $cells; do
   grep -qi "^\.subckt $cell " "$netlist" || fail "the netlist $netlist holds no $cell"
+done
+fixture_lines=""
+for cell in $fixtures; do
+  [[ -r $root/circuits/$cell.sp ]] || fail "cannot read the fixture $root/circuits/$cell.sp"
+  fixture_lines+=".include \"$root/circuits/$cell.sp\""$'\n'
 done
 vdd=$(awk 'tolower($1) == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^vdd=/) { sub(/^vdd=/, "", $i); v = $i } } END { print v }' "$header")
 [[ -n $vdd ]] || fail "the header $header sets no vdd"
@@ -90,7 +99,7 @@ write_case() {
   cat > "$work/case.spice" <<EOF
 .include "$header"
 .include "$netlist"
-.include "$stdcells"
+${fixture_lines}.include "$stdcells"
 .param input_duty=$duty trim=$trim lines_on=$lines pulse_width=${width}p
 .param code_first=$code_first code_count=$code_count code_periods=$code_periods short_stop=5n
 EOF
