@@ -13,7 +13,7 @@ The loop's bandwidth is untrimmed. The pump current is a fixed fraction of the s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lapel.toml` in the run of `.ci/run` on a clean clone at commit 67be4d4 (2026-12-21), on the schematic with estimated wire loads, unless its row names another run. That run ended SIGNOFF OPEN with exit 0, and every row not in `signoff/pending` passed. No block is drawn yet, so no figure comes from an extracted layout. The model's figures come from `lapel_model`, fed by the block runs that bench model makes at the same corner in the same bench run. The closed loop takes the two-run path at every corner, because a settling run on transistors alone would take over three hours a corner (doc/notes/loop-timing.md).
+Every figure below comes from `signoff run signoff/lapel.toml` in the run of `.ci/run` on a clean clone at commit 67be4d4 (2026-12-21), on the schematic with estimated wire loads, unless its row names another run. That run ended SIGNOFF OPEN with exit 0, and every row not in `signoff/pending` passed. No block was drawn at that commit. Since then the restorer's timing core has been drawn and the logic's flow, the retune run and the datasheet built, and their figures, in the sections below, name their own runs of this landing. The duty rows now judge the restorer with the drawn core extracted: the figures in the table are the schematic's of 67be4d4, and the extracted core's stand beside them under Timing core layout. The model's figures come from `lapel_model`, fed by the block runs that bench model makes at the same corner in the same bench run. The closed loop takes the two-run path at every corner, because a settling run on transistors alone would take over three hours a corner (doc/notes/loop-timing.md).
 
 | Row | Limit | tt | slow | fast | Run that made it |
 |---|---|---|---|---|---|
@@ -78,7 +78,38 @@ The loop bench's ten-cycle runs go on from one of the settling run's last edge p
 
 The restorer takes each test in one sequencer cycle: every detector output and the output's counter are sampled once on the falling edge and used on the next rising edge. Its path check is folded into the period in quarter steps, so the correction at each code is that code's share of the one measured at one period (doc/notes/duty-path-correction.md). The duty bench judges both inputs on one detection made at the 30% input, because REF's high time is one input period whatever the input duty. Detection at a 70% input, the four forced trim codes and a 50% input at codes 5 and 11 run in `make duty-sweep` (doc/notes/duty-sweep.md). `make crossings` runs bench duty at ff, 1.14 V and 125 °C (1.23 points, ready at 144 ns) and at ss, 1.14 V and -40 °C (2.84 points, ready at 160 ns) in its run at commit 96e8413, and bench div counted right at all four crossings in its run at commit 9bc6d34 (doc/notes/crossings.md).
 
-The following rows and parts are open and stand in `signoff/pending` with their reasons: the flow rows, the timing core's layout and its fault, the retune run, the datasheet, the ten-cycle drift at fast, the restorer's width window at ss, 1.14 V and -40 °C, the band search's edge-band limits, which still come from the oscillator's read before settling, the oscillator's drift over temperature, the duty sweep's and time step's remaining runs, and the sign-off run's time on a 2-core machine. duty_accuracy is met on the schematic at every corner, and will be judged again on the extracted timing core once that is drawn.
+### Timing core layout
+
+The restorer's timing core (`dcc_core`: the one-shot, the fine line, the matching line and the output flop, circuits/dcc_core.sp) is drawn by `layout/dcc_core.py` with the kit's own PCells, one PCell a device, each cell's nets on metal-3 tracks in a channel between its N and P rows. The one-shot is the lowest row, the fine line and the matching line lie above it as two rows of three alike fine cells in the same orientation, and the output flop sits right of both lines, placed so that the set and reset wires from the line ends are of equal length (doc/plots/layout.png). The core is cut after MUX2 and after its replica, so both lines start at matched points. signoff's KLayout DRC finds no violation and its LVS matches 356 devices and 22 ports. The core measures 7,977 µm² by signoff, with 988 fF of wiring capacitance from its extraction (Magic, capacitance only), in `signoff run signoff/timing_core.toml --release` at commit 0717fcc.
+
+Drawing the core showed that its wiring is far larger than the schematic's estimates (the fine cell's x node carries 19.9 fF, its output 11.1 fF). With the first layout the fine step grew to τc/2.7, the lines widened the pulse to about 600 ps at slow, and the output flop's set path trailed its reset path by up to 28 ps, so bench core read 5.5 points at slow. The fine cell was redrawn with each trim switch beside its load and resized so that its extracted step is τc/3.9 to τc/4.24 over the trim codes and corners, its restoring inverters were widened (doc/notes/dcc-fine-extracted-step.md), and the output flop was rebalanced on its extracted netlist (doc/notes/dcc-outff-extracted-balance.md). The undrawn restorer cells keep their estimates, which stands in `signoff/pending` (restorer-wire-estimates).
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| duty_accuracy, points, schematic | at most 4 | 1.61 | 2.06 | 0.90 | clean-clone CI of 67be4d4, bench duty |
+| duty_accuracy, points, extracted core | at most 4 | 1.31 | 2.07 | 1.14 | `signoff sim signoff/lapel.toml duty` at commit e2fa075, each corner |
+| duty_ready (stretch), ns, schematic | at most 200 | 144.1 | 176.1 | 160.1 | clean-clone CI of 67be4d4, bench duty |
+| duty_ready (stretch), ns, extracted core | at most 200 | 128.1 | 160.1 | 160.1 | as the extracted duty_accuracy |
+| core_duty, points, schematic | at most 4 | 1.16 | 2.07 | 0.55 | `signoff sim signoff/timing_core.toml core --schematic` at commit 3987b96, trim codes 0 and 3 |
+| core_duty, points, extracted core | at most 4 | 0.43 | 1.29 | 0.41 | `signoff sim signoff/timing_core.toml core` at commit e2fa075, trim codes 0 and 2 at tt, 0 at slow, 0 and 3 at fast |
+
+duty_sigma (0.726% over ten samples) was measured on the schematic in the CI of 67be4d4, and has not yet run on the extracted core outside CI. With the extracted core, bench duty reads pulse widths of 328 to 372 ps at the output flop's inputs at tt, 371 to 391 ps at slow and 261 to 318 ps at fast, trim codes 0, 0 and 2, periods of 55, 40 and 53 fine steps, and restorer power of 2.80, 2.51 and 3.63 mW. Its CPU rose from about 1,030 s to 1,764, 1,871 and 1,996 s a corner, since the extraction splits every finger into a device of its own. The layout fault (tests/faults/fine_trim_load_open.patch) leaves the gate of one trim load of the fine cell unconnected in the layout script, and LVS of the core catches it.
+
+### Logic flow and retune run
+
+Bench flow runs the logic through the kit's stock OpenROAD flow (flow/README.md). After the sequencer's restorer controls were moved onto flops, the lock detector's update shortened and the modulator's accumulators split, its run through `signoff sim` at commit 7ad077c (logic of 5164e77) gave setup slack of +0.049 ns at slow and +0.254 ns at fast, hold slack of 0.191 and 0.052 ns, no routing, antenna or electrical violation, 3,473 cells and 58,545 µm², in 546 s of CPU. The modulator's output is now one divider cycle later than before, which changes neither its sequence's spectrum nor its mean (doc/notes/mash-interface.md).
+
+| Figure | tt | Run |
+|---|---|---|
+| duty codes across a retune, model: lock to ready after the first lock and each relock, ns | 191.1, 166.8, 183.1 | bench logic, retune duty case with the logic bench's restorer model, commit 21ab608 |
+| largest duty error over the codes and the three locks, model, points | 0.50 | the same |
+| duty codes across a retune, transistors: lock to ready after the first lock and each relock, ns | 184.7, 191.8, 191.2 | `make retune` (benches/retune), the restorer with the core of the first layout extracted, commit 6ae62f6, 4,689 s of CPU |
+| duty at N 26.24, codes 5 to 11, and at N 24.96, codes 5, 8 and 11, % | 30.32 to 66.22; 31.92, 48.07, 68.67 | the same |
+| largest duty error after the relocks, transistors, points | 2.53 (code 11 at 820 MHz) | the same |
+
+The restorer held its output low from each channel write until lock returned, and detected again after each relock, in both runs.
+
+The following rows and parts are open and stand in `signoff/pending` with their reasons: the ten-cycle drift at fast, the restorer's width window at ss, 1.14 V and -40 °C, the oscillator's drift over temperature, the duty sweep's and time step's remaining runs, the duty at the channel's ends, the undrawn restorer cells' wire estimates, and the sign-off run's time on a 2-core machine.
 
 ### Sign-off time
 
