@@ -165,28 +165,28 @@ The divider rows are set in `signoff/lapel.toml` itself, and the others are the 
 
 ### Duty-cycle rows
 
-The duty rows judge the restorer with its timing core extracted once sign-off simulates the drawn core. The figures below are the schematic's until that run.
+The duty rows judge the restorer with its timing core drawn and extracted (Magic, capacitance only) and its other cells as schematic with estimated wire loads. core_duty judges the drawn core alone, with its line inputs driven a code's share of the period apart.
 
 | Row | Limit | tt | slow | fast | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| duty_accuracy, points | at most 4 | 1.61 | 2.06 | 0.90 | met | schematic, commit 67be4d4 | bench duty |
-| duty_sigma, % | at most 1 | 0.726 | | | met | schematic, commit 67be4d4 | bench duty_mismatch, ten samples |
-| duty_ready (stretch), ns | at most 200 | 144.1 | 176.1 | 160.1 | met | schematic, commit 67be4d4 | bench duty |
-| core_duty, points | at most 4 | 1.173 | 2.066 | 0.547 | open | schematic, commits 6a8abd6 and 316c790 | bench core, `signoff sim signoff/timing_core.toml core --schematic` |
+| duty_accuracy, points | at most 4 | 1.31 | 2.07 | 1.14 | met | extracted core | bench duty, `signoff sim` at commit e2fa075 |
+| duty_sigma, % | at most 1 | 0.726 | | | met on the schematic | schematic, commit 67be4d4 | bench duty_mismatch, ten samples; not yet run on the extracted core outside CI |
+| duty_ready (stretch), ns | at most 200 | 128.1 | 160.1 | 160.1 | met | extracted core | bench duty, as duty_accuracy |
+| core_duty, points | at most 4 | 0.43 | 1.29 | 0.41 | met | extracted core | bench core, `signoff sim signoff/timing_core.toml core` at commit e2fa075 |
 
-core_duty is judged on the extracted core in `signoff/timing_core.toml`, whose extracted run has not been made. It stands in `signoff/pending` with the layout fault.
+On the schematic at commit 67be4d4, duty_accuracy read 1.61, 2.06 and 0.90 points and duty_ready 144.1, 176.1 and 160.1 ns.
 
 ### Flow rows
 
-These figures come from bench flow at commit 3d63a60, run through `signoff sim` (flow/README.md), and not from the sign-off run. All three rows still stand in `signoff/pending`.
+These come from bench flow run through `signoff sim` at commit 7ad077c, the logic of commit 5164e77 (flow/README.md).
 
 | Row | Limit | Figure | Status | Source |
 |---|---|---|---|---|
-| flow_setup, ns | at least 0 | -3.5435 (slow), -0.6643 (fast) | not met | routed logic, OpenSTA at the kit's slow and fast Liberty corners with a 5% derate |
-| flow_hold, ns | at least 0 | 0.2051 (slow), 0.0578 (fast) | open | as above |
-| flow_violations | 0 | 0 (DRC 0, antenna 0) | open | routed logic |
+| flow_setup, ns | at least 0 | +0.0489 (slow), +0.2544 (fast) | met | routed logic, OpenSTA at the kit's slow and fast Liberty corners with a 5% derate |
+| flow_hold, ns | at least 0 | 0.1912 (slow), 0.0522 (fast) | met | as above |
+| flow_violations | 0 | 0 (DRC 0, antenna 0) | met | routed logic |
 
-Setup is not met for two reasons. The restorer's control outputs miss their 1.5 ns because the sequencer decodes them combinationally, and at slow the lock detector's update and p miss the 240 MHz divider clock by up to 0.57 ns, although neither runs above 181 MHz.
+The routed logic holds 3,473 cells in 58,545 µm².
 
 ## Other measured figures
 
@@ -215,7 +215,9 @@ These come from the same CI run of commit 67be4d4 as the rows above, on the sche
 | restorer supply power over one code's cycle, mW | 2.32 | 2.04 | 3.12 | bench duty |
 | duty at the 50% code over the ten samples, % | 48.23 to 50.85 | | | bench duty_mismatch |
 | reach left over the -40 to 125 °C ramp, MHz | 20.6 | | | bench logic, with the drift of the earlier tank-on-vdd oscillator |
-| timing core area and wiring capacitance | from the next sign-off run of `signoff/timing_core.toml` | | | |
+| timing core area, µm², and wiring capacitance, fF | 7,977 and 988 | | | `signoff run signoff/timing_core.toml --release` at commit 0717fcc, drawn layout |
+| duty across a retune, lock to ready after the first lock and each relock, ns | 184.7, 191.8, 191.2 | | | `make retune`, commit 6ae62f6, restorer with the core of the first layout extracted |
+| largest duty error after the relocks, points | 2.53 (code 11 at 820 MHz) | | | the same |
 
 The logic's power is an estimate, f·V² times the clock load plus a tenth of the other pin load, over the clock domains of the Yosys netlist on the kit's cells.
 
@@ -226,7 +228,7 @@ The logic's power is an estimate, f·V² times the clock load plus a tenth of th
 | doc/plots/tuning_curves.png | Frequency against vctrl for the 16 bands at tt, slow and fast, measured at 0.3 V, vdd/2 and vdd - 0.3 V behind the loop filter, with 3.12 to 3.28 GHz shaded, from bench vco of the clean-clone CI at commit 67be4d4. |
 | doc/plots/lock_transient.png | vctrl and band from the release of reset to lock at N 25.6 and tt, from `lapel_model transient` on the parameter file that bench model wrote at tt in the same run. |
 | doc/plots/phase_noise.png | Output phase noise of each source and their sum from 10 kHz to 50 MHz at tt and the worst channel, from `lapel_model noise` on the same parameter file. |
-| doc/plots/layout.png | The drawn timing core in the kit's layer colours, made by `make layout-plot` from build/layout/dcc_core.gds. It is not committed yet. |
+| doc/plots/layout.png | The drawn timing core in the kit's layer colours, made by `make layout-plot` from build/layout/dcc_core.gds at the layout of commit e2fa075. |
 
 ## How the figures are made
 
@@ -234,7 +236,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 A transistor settling run of the closed loop would take over three hours a corner, so the loop takes two runs at every corner. The settling run (3 µs) has ref_buf, pfd, pump, bias_gen and loop_filter as transistors and the modulator in Icarus, around a phase-domain oscillator and divider fitted to the oscillator runs at that corner. Ten reference cycles on transistors alone then go on from its settled state, once as settled and once each with the reference 1 ns early and late, and give the divider count and the sign of the correction.
 
-Every block is simulated as a schematic with junction areas and estimated wire loads. No figure above comes from an extracted layout yet. The timing core (one-shot, fine and matching lines, output flop) is drawn, and `signoff/lapel.toml` and `signoff/timing_core.toml` take its extracted netlist in their next run, so the duty rows and core_duty will then come from the extracted core. The CI run of commit 67be4d4 took 43.7 minutes on 8 cores.
+Every block but the restorer's timing core is simulated as a schematic with junction areas and estimated wire loads. The timing core (one-shot, fine and matching lines, output flop) is drawn by `layout/dcc_core.py` with the kit's PCells, and the duty rows and core_duty simulate its extracted netlist. Its cells were resized against that netlist, because its wiring is several times the estimates that the undrawn cells still carry.
 
 ## Open items
 
@@ -242,11 +244,10 @@ These stand in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| flow_setup, flow_hold, flow_violations | listed as not built, and bench flow at 3d63a60 misses setup as shown above |
-| timing core layout and the layout fault | drawn, with its extracted run and the layout fault not yet made |
-| retune run | duty codes through the registers across a retune, not built |
 | ten-cycle drift at fast | run hold moves vctrl by -18.0 mV against 10 mV aimed at |
 | restorer width window at ss, 1.14 V, -40 °C | 412 to 449 ps against 391 ps |
 | oscillator drift over temperature | not run on the centre-tap oscillator, nor the ramp at slow and fast |
-| duty sweep and time step | sweep not run on the present cells, and the 10 ps step misses the 1 ps criterion at tt |
+| duty sweep and time step | sweep not run on the present cells nor on the extracted core, and the 10 ps step misses the 1 ps criterion at tt |
+| duty at the channel's ends | bench duty runs at 800 MHz alone; the retune run read 2.53 points at 820 MHz at tt |
+| wire estimates of the undrawn restorer cells | the drawn core's wiring is several times the estimates that the coarse line, muxes and detectors keep |
 | sign-off on a 2-core machine | about 1.9 hours of simulation, past CI's 2 hours with the build |
