@@ -2,7 +2,7 @@
 
 Bench `core` of signoff/timing_core.toml judges the restorer's timing core `dcc_core` alone: the one-shot, the fine line, the matching line and the output flop. The core is cut after MUX2 and after its replica, so the bench drives each line input through a dcc_mux4 of its own, both with input 0 selected and the other inputs grounded, as MUX2's replica is wired in generation. A bench source feeds each mux through 50 ohm and 20 fF, the same route as the word clock's. The reset line's rising edge comes code × 1.25 ns / 16 after the set line's, so that with both lines alike the output duty must be code × 6.25 %. The fine loads and the half step are off, the output flop's data (oen) is high, and the trim is set by the case.
 
-The word clock is the clipped sine of bench duty (800 MHz, 60 ps edges) behind 50 ohm and 20 fF. It drives a dcc_buf (the restorer's xbin), whose output `ck` clocks the core's one-shot and a dcc_div2 with det low. The pulse is loaded by the two dcc_mux2 of MUX0 and its replica in generation and by 6 fF, `set` and `rst` each by one dcc_tspc (the fine detector and the offset sampler) and 2 fF, and `out` (net `wclk`) by a dcc_count, 20 fF and a sg13g2_buf_4, as in dcc_restorer and bench duty. Both supplies ramp from 0 V in 0.5 ns.
+The word clock is the clipped sine of bench duty (800 MHz, 60 ps edges) behind 50 ohm and 20 fF. It drives a dcc_buf (the restorer's xbin), whose output `ck` clocks the core's one-shot and a dcc_div2 with det low. The pulse is loaded by the two dcc_mux2 of MUX0 and its replica in generation and by 6 fF, `set` and `rst` each by one dcc_tspc (the fine detector and the offset sampler) and 2 fF, and `out` (net `wclk`) by a dcc_count, 20 fF and a sg13g2_buf_4, as in dcc_restorer and bench duty. These drivers and loads are the bench's own: run.sh includes their schematic files from circuits/ beside signoff's netlist, which holds the core alone, so that the row judges the drawn core and no undrawn cell. Both supplies ramp from 0 V in 0.5 ns.
 
 The line sources must carry pulses as wide as the one-shot's own at that corner, trim and input duty. Each case therefore runs benches/core/core.sp twice. The first run (5 ns) holds the line sources low and reads the mean width of `pulse` at vdd/2 from 1.4 ns on. The second run gives both sources that width, with tanh edges of 60 ps from 10 to 90 %, and steps the code from 5 to 11. It reads the one-shot's width again in every code window and fails if it differs from the first run's by 2 ps or more.
 
@@ -82,4 +82,4 @@ Not run: other trim codes, a 50 % input, the crossings, mismatch samples and a c
 
 ## Running
 
-`signoff sim signoff/timing_core.toml core --corner tt --schematic -j 1` runs one corner on the schematic. For a hand run, set SIGNOFF_DIR to a run folder, SIGNOFF_HEADER to a corner header, SIGNOFF_NETLIST to the cells concatenated, and SPICE_USERINIT_DIR to a folder with the kit's .spiceinit, then run `bash benches/core/run.sh` from the project root.
+`signoff sim signoff/timing_core.toml core --corner tt --schematic -j 1` runs one corner on the schematic. For a hand run, set SIGNOFF_DIR to a run folder, SIGNOFF_HEADER to a corner header, SIGNOFF_NETLIST to the core's netlist, and SPICE_USERINIT_DIR to a folder with the kit's .spiceinit, then run `bash benches/core/run.sh` from the project root.
