@@ -78,7 +78,10 @@ Runs without `--schematic` on build/layout/dcc_core.gds as written at 02:10 on 2
 
 These runs also went one or two at a time with other simulations on the machine, and take about twice the CPU of the schematic. At trim 0 the extracted one-shot is wider than the schematic's at every corner (290 against 191 ps at fast). At tt and fast the row is met. At slow the extracted lines widen the pulse from about 367 ps to 599 to 643 ps. At code 11 the reset line is then still high at the next set edge, the output flop's set-to-output delay rises from 398 to 445 ps, and the duty reads 7.1 points low at trim 0 (7.9 at trim 3, whose worst single period is 8.4 points low). At trim 3 with a 70 % input the one-shot gives only 252 ps, starting about 770 ps after the input's rising edge, and neither line carries it to the output flop, so `wclk` never toggles and the bench fails.
 
-Not run: other trim codes, a 50 % input, the crossings, mismatch samples and a convergence run at a 5 ps step.
+
+With the fine cell redrawn and resized and the output flop rebalanced on their extracted netlists (commit e2fa075, `signoff sim signoff/timing_core.toml core --corner CORNER -j 1`, trim codes as the corner's cases give), the row is met at every corner: duty_error_pts 0.428 at tt, 1.285 at slow and 0.414 at fast. At trim 0 the one-shot gives 343 and 371 ps at tt (30 % and 70 %), 367 and 384 ps at slow and 290 ps at fast, and the lines carry 327 to 362 ps, 369 to 389 ps and 266 to 267 ps to the output flop. The slow run took 250 s of CPU.
+
+Not run: trim codes other than the corner's cases, a 50 % input, the crossings, mismatch samples and a convergence run at a 5 ps step.
 
 ## Running
 
