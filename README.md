@@ -95,6 +95,8 @@ Drawing the core showed that its wiring is far larger than the schematic's estim
 
 duty_sigma (0.726% over ten samples) was measured on the schematic in the CI of 67be4d4, and has not yet run on the extracted core outside CI. With the extracted core, bench duty reads pulse widths of 328 to 372 ps at the output flop's inputs at tt, 371 to 391 ps at slow and 261 to 318 ps at fast, trim codes 0, 0 and 2, periods of 55, 40 and 53 fine steps, and restorer power of 2.80, 2.51 and 3.63 mW. Its CPU rose from about 1,030 s to 1,764, 1,871 and 1,996 s a corner, since the extraction splits every finger into a device of its own. The layout fault (tests/faults/fine_trim_load_open.patch) leaves the gate of one trim load of the fine cell unconnected in the layout script, and LVS of the core catches it.
 
+`signoff run signoff/timing_core.toml --release` at commit b0645a4 (the code of 4bf9082) ended SIGNOFF PASS: zero DRC violations, an LVS match, core_duty from 0.414 to 1.285 points over the corners (1.285 at slow), and the layout fault caught by LVS. An earlier release run at commit 0717fcc ended SIGNOFF FAIL, because bench core then listed its schematic drivers and loads as cells of the configuration with no layout, so that core_duty counted as met on the schematic only; commit 4bf9082 made them the bench's own fixtures. `signoff run --release` has not been run on `signoff/lapel.toml`, whose pending rows would keep it from a release.
+
 ### Logic flow and retune run
 
 Bench flow runs the logic through the kit's stock OpenROAD flow (flow/README.md). After the sequencer's restorer controls were moved onto flops, the lock detector's update shortened and the modulator's accumulators split, its run through `signoff sim` at commit 7ad077c (logic of 5164e77) gave setup slack of +0.049 ns at slow and +0.254 ns at fast, hold slack of 0.191 and 0.052 ns, no routing, antenna or electrical violation, 3,473 cells and 58,545 µm², in 546 s of CPU. The modulator's output is now one divider cycle later than before, which changes neither its sequence's spectrum nor its mean (doc/notes/mash-interface.md).
