@@ -87,13 +87,14 @@ Drawing the core showed that its wiring is far larger than the schematic's estim
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | duty_accuracy, points, schematic | at most 4 | 1.61 | 2.06 | 0.90 | clean-clone CI of 67be4d4, bench duty |
-| duty_accuracy, points, extracted core | at most 4 | 1.31 | 2.07 | 1.14 | `signoff sim signoff/lapel.toml duty` at commit e2fa075, each corner |
+| duty_accuracy, points, extracted core | at most 4 | 1.31 | 2.07 | 1.14 | clean-clone CI of 4bf9082, bench duty (the same figures as `signoff sim` at commit e2fa075) |
+| duty_sigma, %, extracted core | at most 1 | 0.861 | | | clean-clone CI of 4bf9082, bench duty_mismatch, ten samples, duty 47.47 to 50.35% |
 | duty_ready (stretch), ns, schematic | at most 200 | 144.1 | 176.1 | 160.1 | clean-clone CI of 67be4d4, bench duty |
-| duty_ready (stretch), ns, extracted core | at most 200 | 128.1 | 160.1 | 160.1 | as the extracted duty_accuracy |
+| duty_ready (stretch), ns, extracted core | at most 200 | 128.1 | 160.1 | 160.1 | clean-clone CI of 4bf9082, bench duty |
 | core_duty, points, schematic | at most 4 | 1.16 | 2.07 | 0.55 | `signoff sim signoff/timing_core.toml core --schematic` at commit 3987b96, trim codes 0 and 3 |
 | core_duty, points, extracted core | at most 4 | 0.43 | 1.29 | 0.41 | `signoff sim signoff/timing_core.toml core` at commit e2fa075, trim codes 0 and 2 at tt, 0 at slow, 0 and 3 at fast |
 
-duty_sigma (0.726% over ten samples) was measured on the schematic in the CI of 67be4d4, and has not yet run on the extracted core outside CI. With the extracted core, bench duty reads pulse widths of 328 to 372 ps at the output flop's inputs at tt, 371 to 391 ps at slow and 261 to 318 ps at fast, trim codes 0, 0 and 2, periods of 55, 40 and 53 fine steps, and restorer power of 2.80, 2.51 and 3.63 mW. Its CPU rose from about 1,030 s to 1,764, 1,871 and 1,996 s a corner, since the extraction splits every finger into a device of its own. The layout fault (tests/faults/fine_trim_load_open.patch) leaves the gate of one trim load of the fine cell unconnected in the layout script, and LVS of the core catches it.
+duty_sigma read 0.726% over ten samples on the schematic in the CI of 67be4d4. signoff labels the duty rows' netlist schematic in its tables, as it does for every cell of a configuration of kind models, but the netlist that those runs include holds the core as Magic extracted it. With the extracted core, bench duty reads pulse widths of 328 to 372 ps at the output flop's inputs at tt, 371 to 391 ps at slow and 261 to 318 ps at fast, trim codes 0, 0 and 2, periods of 55, 40 and 53 fine steps, and restorer power of 2.80, 2.51 and 3.63 mW. Its CPU rose from about 1,030 s to 1,764, 1,871 and 1,996 s a corner, since the extraction splits every finger into a device of its own. The layout fault (tests/faults/fine_trim_load_open.patch) leaves the gate of one trim load of the fine cell unconnected in the layout script, and LVS of the core catches it.
 
 `signoff run signoff/timing_core.toml --release` at commit b0645a4 (the code of 4bf9082) ended SIGNOFF PASS: zero DRC violations, an LVS match, core_duty from 0.414 to 1.285 points over the corners (1.285 at slow), and the layout fault caught by LVS. An earlier release run at commit 0717fcc ended SIGNOFF FAIL, because bench core then listed its schematic drivers and loads as cells of the configuration with no layout, so that core_duty counted as met on the schematic only; commit 4bf9082 made them the bench's own fixtures. `signoff run --release` has not been run on `signoff/lapel.toml`, whose pending rows would keep it from a release.
 
@@ -115,22 +116,17 @@ The following rows and parts are open and stand in `signoff/pending` with their 
 
 ### Sign-off time
 
-The run of `.ci/run` at commit 67be4d4 took 43.7 minutes of wall time on 8 cores: the build and tests, then the specification's runs (29.3 minutes) and the three faults (13.1 minutes). Its CPU by bench and corner, in seconds, is below. For the command benches it is the bench's own count of its ngspice and Icarus runs, and for the deck benches the wall time of their single-threaded run.
+The run of `.ci/run` on a clean clone at commit 4bf9082 (2026-12-22, 8 cores, empty HOME) passed all 24 items of the specification in `signoff/lapel.toml` in 3,107 s (51.8 minutes) of wall time, with every duty row on the restorer with the drawn core extracted, and the flow rows met (setup 0.0489 ns, hold 0.0522 ns, no violation). Its CPU by bench and corner, in seconds, from the benches' own counts:
 
 | Bench | Budget a corner or sample | tt | slow | fast | Sum |
 |---|---|---|---|---|---|
-| vco | 480 | 376 | 344 | 388 | 1108 |
-| pump | | 68 | 65 | 73 | 206 |
-| div | | 103 | 102 | 106 | 311 |
-| model | 480 | 412 | 366 | 383 | 1161 |
-| loop | 1200 | 754 | 676 | 737 | 2167 |
-| duty | 1500 | 1031 | 1013 | 980 | 3024 |
-| duty_mismatch, ten samples at tt | 600 | 408 to 575 | | | 4505 |
-| pump fault (bench model) | | 382 | 368 | 410 | 1160 |
-| modin fault (bench div) | | 106 | 102 | 107 | 315 |
-| logic and its fault | | | | | a few seconds each, not counted |
+| model | 480 | 558 | 530 | 588 | 1676 |
+| loop | 1200 | 979 | 877 | 940 | 2796 |
+| duty | 1500 | 1787 | 1939 | 1955 | 5681 |
+| duty_mismatch, ten samples at tt | 600 | 747 to 1084 | | | 8560 |
+| flow, no corner | | 540 | | | 540 |
 
-The sum is about 13,980 s (3.9 hours), build and tests aside. Every bench meets its budget, and no run of a bench at a corner or sample exceeds 25 minutes (the longest is bench duty at tt, 17.2 minutes). The run needs CI's 8 cores: on a 2-core machine its simulations alone would take about 1.9 hours, and with the build and tests it would pass CI's 2-hour limit, which stands in `signoff/pending`.
+The duty benches now exceed the plan's budgets (duty 25 minutes a corner, a mismatch sample 10), since the extraction splits every finger of the core into a device of its own, and the specification's runs alone took longer than CI's 30-minute aim. This stands in `signoff/pending` (ci-two-cores). The CI run of commit 67be4d4, on the schematic, took 43.7 minutes in all.
 
 ## Commands
 
