@@ -169,12 +169,12 @@ The duty rows judge the restorer with its timing core drawn and extracted (Magic
 
 | Row | Limit | tt | slow | fast | Status | Source | Run |
 |---|---|---|---|---|---|---|---|
-| duty_accuracy, points | at most 4 | 1.31 | 2.07 | 1.14 | met | extracted core | bench duty, `signoff sim` at commit e2fa075 |
-| duty_sigma, % | at most 1 | 0.726 | | | met on the schematic | schematic, commit 67be4d4 | bench duty_mismatch, ten samples; not yet run on the extracted core outside CI |
-| duty_ready (stretch), ns | at most 200 | 128.1 | 160.1 | 160.1 | met | extracted core | bench duty, as duty_accuracy |
+| duty_accuracy, points | at most 4 | 1.31 | 2.07 | 1.14 | met | extracted core | bench duty, clean-clone CI of 4bf9082 |
+| duty_sigma, % | at most 1 | 0.861 | | | met | extracted core | bench duty_mismatch, ten samples, clean-clone CI of 4bf9082 |
+| duty_ready (stretch), ns | at most 200 | 128.1 | 160.1 | 160.1 | met | extracted core | bench duty, clean-clone CI of 4bf9082 |
 | core_duty, points | at most 4 | 0.43 | 1.29 | 0.41 | met | extracted core | bench core, `signoff sim signoff/timing_core.toml core` at commit e2fa075 |
 
-On the schematic at commit 67be4d4, duty_accuracy read 1.61, 2.06 and 0.90 points and duty_ready 144.1, 176.1 and 160.1 ns.
+On the schematic at commit 67be4d4, duty_accuracy read 1.61, 2.06 and 0.90 points, duty_sigma 0.726% and duty_ready 144.1, 176.1 and 160.1 ns.
 
 ### Flow rows
 
