@@ -116,7 +116,7 @@ The following rows and parts are open and stand in `signoff/pending` with their 
 
 ### Sign-off time
 
-The run of `.ci/run` on a clean clone at commit 4bf9082 (2026-12-22, 8 cores, empty HOME) passed all 24 items of the specification in `signoff/lapel.toml` in 3,107 s (51.8 minutes) of wall time and its three faults in 928 s, and `signoff/lapel.toml` ended SIGNOFF PASS, with every duty row on the restorer with the drawn core extracted, and the flow rows met (setup 0.0489 ns, hold 0.0522 ns, no violation). Its CPU by bench and corner, in seconds, from the benches' own counts:
+The run of `.ci/run` on a clean clone at commit 4bf9082 (2026-12-22, 8 cores, empty HOME) passed all 24 items of the specification in `signoff/lapel.toml` in 3,107 s (51.8 minutes) of wall time and its three faults in 928 s, and `signoff/lapel.toml` ended SIGNOFF PASS, as did `signoff/timing_core.toml`; the whole `.ci/run` exited 0 after 82.5 minutes (413 minutes of CPU), past CI's 60-minute limit on 8 cores, with every duty row on the restorer with the drawn core extracted, and the flow rows met (setup 0.0489 ns, hold 0.0522 ns, no violation). Its CPU by bench and corner, in seconds, from the benches' own counts:
 
 | Bench | Budget a corner or sample | tt | slow | fast | Sum |
 |---|---|---|---|---|---|
