@@ -96,7 +96,7 @@ Drawing the core showed that its wiring is far larger than the schematic's estim
 
 duty_sigma read 0.726% over ten samples on the schematic in the CI of 67be4d4. signoff labels the duty rows' netlist schematic in its tables, as it does for every cell of a configuration of kind models, but the netlist that those runs include holds the core as Magic extracted it. With the extracted core, bench duty reads pulse widths of 328 to 372 ps at the output flop's inputs at tt, 371 to 391 ps at slow and 261 to 318 ps at fast, trim codes 0, 0 and 2, periods of 55, 40 and 53 fine steps, and restorer power of 2.80, 2.51 and 3.63 mW. Its CPU rose from about 1,030 s to 1,764, 1,871 and 1,996 s a corner, since the extraction splits every finger into a device of its own. The layout fault (tests/faults/fine_trim_load_open.patch) leaves the gate of one trim load of the fine cell unconnected in the layout script, and LVS of the core catches it.
 
-`signoff run signoff/timing_core.toml --release` at commit b0645a4 (the code of 4bf9082) ended SIGNOFF PASS: zero DRC violations, an LVS match, core_duty from 0.414 to 1.285 points over the corners (1.285 at slow), and the layout fault caught by LVS. An earlier release run at commit 0717fcc ended SIGNOFF FAIL, because bench core then listed its schematic drivers and loads as cells of the configuration with no layout, so that core_duty counted as met on the schematic only; commit 4bf9082 made them the bench's own fixtures. `signoff run --release` has not been run on `signoff/lapel.toml`, whose pending rows would keep it from a release.
+`signoff run signoff/timing_core.toml --release` at commit b0645a4 (the code of 4bf9082) ended SIGNOFF PASS: zero DRC violations, an LVS match, core_duty from 0.414 to 1.285 points over the corners (1.285 at slow), and the layout fault caught by LVS. An earlier release run at commit 0717fcc ended SIGNOFF FAIL, because bench core then listed its schematic drivers and loads as cells of the configuration with no layout, so that core_duty counted as met on the schematic only; commit 4bf9082 made them the bench's own fixtures. `signoff run signoff/lapel.toml --release -j 4` at commit 5f1d013 (the code of 4bf9082, with the benches listed longest first) ended SIGNOFF PASS: all 24 items of the specification in 5,064 s and the three faults in 1,319 s, with the same figures as the CI run of 4bf9082 (duty_accuracy worst 2.07 points at slow, duty_sigma 0.861%, model_agreement 8.55%, jitter 1.016 ps at slow, flow setup 0.0489 ns and hold 0.0522 ns). It ran on four cores beside no other simulation, 106 minutes of wall time. Its stretch rows fractional_spur and duty_ready are met on the schematic of the undrawn blocks, as its notes say, and the project's own rows in `signoff/pending` stay open.
 
 ### Logic flow and retune run
 
@@ -145,7 +145,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off), n
 | `make retune RETUNE_CORNER=tt` | the retune run's transistor part: the restorer and its sequencer fed by the word clock and lock of bench logic's retune timeline, about 80 minutes of CPU at tt (benches/retune/README.md) |
 | `make duty-sweep DUTY_CORNER=tt` | the duty bench's longer cases outside sign-off: detection at a 70% input, the four forced trim codes, and a 50% input at codes 5 and 11; results in doc/notes/duty-sweep.md |
 
-`.ci/run` installs what it uses, builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met and every part of the specification not built yet.
+`.ci/run` installs what it uses, builds everything, then runs `make test` and `signoff run` on each configuration in `signoff/` side by side, each into its own log under build/ci/, and prints the logs in turn. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not met and every part of the specification not built yet.
 
 ## Repository
 
