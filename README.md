@@ -128,6 +128,8 @@ The run of `.ci/run` on a clean clone at commit 4bf9082 (2026-12-22, 8 cores, em
 
 The duty benches now exceed the plan's budgets (duty 25 minutes a corner, a mismatch sample 10), since the extraction splits every finger of the core into a device of its own, and the specification's runs alone took longer than CI's 30-minute aim. This stands in `signoff/pending` (ci-two-cores). The CI run of commit 67be4d4, on the schematic, took 43.7 minutes in all.
 
+The run of `.ci/run` on a clean clone at commit c765d14 (2026-12-22, 8 cores, empty HOME), with the benches listed longest first and make test and both configurations side by side, exited 0 after 64.0 minutes (375 minutes of CPU): the specification of `signoff/lapel.toml` passed all 24 items in 2,958 s and its three faults in 855 s, and both `signoff/lapel.toml` and `signoff/timing_core.toml` ended SIGNOFF PASS. That is still past CI's 60-minute limit on 8 cores (`signoff/pending`, ci-two-cores).
+
 ## Commands
 
 The project needs these tools on the path: `signoff` (the project's sign-off), ngspice 45 with its XSPICE Icarus bridge, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME`, g++ with C++17, GNU make, a Python with the klayout module (`$PYTHON_EXE`), and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. signoff runs KLayout, Magic and Netgen for the drawn core's DRC, LVS and extraction.
